@@ -1,0 +1,31 @@
+PYTHON_311 ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all views test pytest signoff clean
+
+all: $(VENV)/.installed
+	$(PYTHON) -m ebhvdetgen build
+
+views: all
+	$(PYTHON) -m ebhvdetgen publish
+
+test: $(VENV)/.installed
+	scripts/stage build $(PYTHON) -m ebhvdetgen build
+	scripts/stage pytest $(PYTHON) -m pytest -q -p no:cacheprovider
+	scripts/stage signoff signoff run signoff/ebhv.toml
+
+pytest: $(VENV)/.installed
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+signoff:
+	signoff run signoff/ebhv.toml
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_311) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

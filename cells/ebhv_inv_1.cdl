@@ -1,0 +1,6 @@
+* ebhv_inv_1: inverter, thick-oxide devices
+.SUBCKT ebhv_inv_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1
+.ENDS

@@ -1,0 +1,188 @@
+import os
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import celltable, fallback, kit, rules as rules_module
+from .rules import ROOT
+
+
+class BuildError(Exception):
+    pass
+
+
+@dataclass
+class CellResult:
+    name: str
+    engine: str
+    why: str
+    gds: Path
+    width_um: float
+    height_um: float
+    seconds: float
+    lclayout_error: str = ""
+    stale: bool = False
+    notes: list = field(default_factory=list)
+
+
+def run_name():
+    """Names the run in reports: the commit it was built from and whether the tree differed."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "make (no git commit)"
+    return f"make at {commit}{' with local changes' if dirty else ''}"
+
+
+def _layout_size(gds, name, rules):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise BuildError(f"{gds}: no top cell {name}")
+    index = layout.find_layer(*rules.layer("prBoundary.boundary"))
+    if index is None or cell.shapes(index).is_empty():
+        raise BuildError(f"{gds}: no prBoundary in {name}")
+    bbox = cell.shapes(index).bbox()
+    return round(bbox.width() * layout.dbu, 3), round(bbox.height() * layout.dbu, 3)
+
+
+def build_cell(cell, rules, out_dir, tech_path=None, write_placement=False, cells_dir=None):
+    """Lay out one cell: lclayout first where the table allows, the klayout.db drawing otherwise."""
+    from . import lclayout_engine
+
+    cells_dir = Path(cells_dir or ROOT / "cells")
+    out_dir = Path(out_dir)
+    gds = out_dir / "gds" / f"{cell.name}.gds"
+    started = time.monotonic()
+    cell.subckt(rules)
+
+    error, stale = "", False
+    if cell.engine == "auto":
+        outcome = lclayout_engine.run(cell, rules, out_dir / "run" / "lclayout" / cell.name,
+                                      placement=cells_dir / f"{cell.name}.placement.json",
+                                      write_placement=write_placement, tech_path=tech_path)
+        stale = outcome.stale
+        if outcome.ok:
+            gds.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(outcome.gds, gds)
+            width, height = _layout_size(gds, cell.name, rules)
+            return CellResult(cell.name, "lclayout", "lclayout exited 0 with its own LVS passing", gds,
+                              width, height, time.monotonic() - started, stale=stale)
+        error = outcome.error or "lclayout failed without an error line"
+        why = "lclayout failed"
+    else:
+        why = f"pinned in the cell table: {cell.reason}"
+
+    fallback.draw(cell, rules, gds, cells_dir)
+    width, height = _layout_size(gds, cell.name, rules)
+    return CellResult(cell.name, "klayout.db", why, gds, width, height, time.monotonic() - started,
+                      lclayout_error=error, stale=stale)
+
+
+def write_report(results, path, run, short=False):
+    lines = ["# Layout engines", ""]
+    if not short:
+        lines += [f"Run: {run}.", ""]
+    lines += ["| Cell | Engine | Why | Size (um) |", "|---|---|---|---|"]
+    for result in results:
+        why = result.why + (" (stale placement, retried without it)" if result.stale else "")
+        lines.append(f"| {result.name} | {result.engine} | {why} | {result.width_um:.2f} x {result.height_um:.2f} |")
+    quoted = [r for r in results if r.lclayout_error]
+    if quoted:
+        lines += ["", "## lclayout errors", ""]
+        for result in quoted:
+            lines += [f"{result.name}:", "", "```", result.lclayout_error.strip(), "```", ""]
+    if not short:
+        lines += ["", "| Cell | Seconds |", "|---|---|"]
+        lines += [f"| {r.name} | {r.seconds:.1f} |" for r in results]
+    text = "\n".join(lines).rstrip() + "\n"
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def build(out_dir=ROOT / "build", names=None, write_placement=False):
+    from . import lctech, lef, verilog
+
+    rules = rules_module.load()
+    rules_module.check_layers(rules, kit.layer_properties(rules["kit"]))
+    cells = celltable.load()
+    if names:
+        unknown = [n for n in names if n not in cells]
+        if unknown:
+            raise BuildError(f"not in the cell table: {', '.join(unknown)}")
+        cells = {n: cells[n] for n in names}
+    for cell in cells.values():
+        cell.subckt(rules)
+
+    out_dir = Path(out_dir)
+    tech_path = out_dir / "lclayout" / "ebhv_tech.py"
+    lctech.write_tech(rules, tech_path)
+
+    results = [build_cell(cell, rules, out_dir, tech_path, write_placement) for cell in cells.values()]
+
+    lef.write_site(rules, out_dir / "lef" / "ebhv_site.lef")
+    for result in results:
+        cell = cells[result.name]
+        lef.write_cell(result.gds, cell, rules, out_dir / "lef" / f"{cell.name}.lef")
+        verilog.write_cell(cell, out_dir / "verilog" / f"{cell.name}.v")
+
+    run = run_name()
+    write_report(results, out_dir / "report.md", run)
+    write_report(results, out_dir / "layout_engines.md", run, short=True)
+    return results
+
+
+def publish(out_dir=ROOT / "build"):
+    """Copy the built LEF, Verilog and short report into the committed folders, all or nothing."""
+    out_dir = Path(out_dir)
+    cells = celltable.load()
+    pairs = [(out_dir / "lef" / "ebhv_site.lef", ROOT / "lef" / "ebhv_site.lef"),
+             (out_dir / "layout_engines.md", ROOT / "reports" / "layout_engines.md")]
+    for name in cells:
+        pairs.append((out_dir / "lef" / f"{name}.lef", ROOT / "lef" / f"{name}.lef"))
+        pairs.append((out_dir / "verilog" / f"{name}.v", ROOT / "verilog" / f"{name}.v"))
+    missing = [str(src) for src, _ in pairs if not src.is_file()]
+    if missing:
+        raise BuildError(f"nothing published; not built: {', '.join(missing)}")
+    for src, dst in pairs:
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        partial = dst.with_name(dst.name + ".partial")
+        shutil.copyfile(src, partial)
+    for _, dst in pairs:
+        dst.with_name(dst.name + ".partial").replace(dst)
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="ebhvdetgen")
+    sub = parser.add_subparsers(dest="command", required=True)
+    make = sub.add_parser("build", help="lay out the cells and write every view into build/")
+    make.add_argument("cells", nargs="*")
+    make.add_argument("--write-placement", action="store_true",
+                      help="copy lclayout placements that routed into cells/ (never in CI)")
+    sub.add_parser("publish", help="copy built LEF, Verilog and the engine report into the repository")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "build":
+            if args.write_placement and os.environ.get("CI"):
+                raise BuildError("CI never writes placements into cells/")
+            for result in build(names=args.cells or None, write_placement=args.write_placement):
+                print(f"{result.name}: {result.engine} ({result.why}), {result.width_um:.2f} x {result.height_um:.2f} um")
+        else:
+            publish()
+    except Exception as err:
+        print(f"ebhvdetgen: {err}", file=sys.stderr)
+        return 1
+    return 0

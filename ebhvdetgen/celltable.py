@@ -1,0 +1,86 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cdl
+from .rules import ROOT
+
+TABLE = ROOT / "cells" / "cells.toml"
+KINDS = ("logic", "tie", "tap")
+ENGINES = ("auto", "fallback")
+SUPPLIES = ["VDD", "VSS"]
+
+
+class CellTableError(Exception):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    inputs: list
+    outputs: list
+    function: dict
+    engine: str
+    reason: str
+    netlist: Path
+
+    @property
+    def pins(self):
+        return self.inputs + self.outputs + SUPPLIES
+
+    def subckt(self, rules):
+        models = (rules["device.nmos"], rules["device.pmos"])
+        found = cdl.read(self.netlist, models)
+        if self.name not in found:
+            raise cdl.NetlistError(f"{self.netlist}: no .SUBCKT {self.name}")
+        sub = found[self.name]
+        missing = [p for p in sub.ports if p not in self.pins]
+        if missing:
+            raise CellTableError(f"{self.netlist}: pin {', '.join(missing)} of {self.name} is missing from {TABLE.name}")
+        if sub.ports != self.pins:
+            raise CellTableError(f"{self.netlist}: ports {sub.ports} differ from the cell table's {self.pins}")
+        return sub
+
+
+def _strings(value, where):
+    if not isinstance(value, list) or not all(isinstance(v, str) and v for v in value):
+        raise CellTableError(f"{where} must be a list of names")
+    return list(value)
+
+
+def load(path=TABLE, cells_dir=None):
+    path = Path(path)
+    cells_dir = Path(cells_dir) if cells_dir else path.parent
+    if not path.is_file():
+        raise CellTableError(f"{path}: cell table not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise CellTableError(f"{path}: not readable as TOML ({err})") from None
+    cells = {}
+    for entry in data.get("cell", []):
+        name = entry.get("name")
+        where = f"{path}: cell {name!r}"
+        if not isinstance(name, str) or not name.startswith("ebhv_"):
+            raise CellTableError(f"{where}: names start with ebhv_")
+        kind = entry.get("kind")
+        if kind not in KINDS:
+            raise CellTableError(f"{where}: kind must be one of {KINDS}")
+        engine = entry.get("engine", "auto")
+        if engine not in ENGINES:
+            raise CellTableError(f"{where}: engine must be one of {ENGINES}")
+        reason = entry.get("reason", "")
+        if engine == "fallback" and not reason:
+            raise CellTableError(f"{where}: a cell pinned to the fallback needs a written reason")
+        inputs = _strings(entry.get("inputs", []), f"{where} inputs")
+        outputs = _strings(entry.get("outputs", []), f"{where} outputs")
+        function = entry.get("function", {})
+        if not isinstance(function, dict) or set(function) != set(outputs):
+            raise CellTableError(f"{where}: function must give every output and nothing else")
+        cells[name] = Cell(name, kind, inputs, outputs, dict(function), engine, reason,
+                           cells_dir / f"{name}.cdl")
+    if not cells:
+        raise CellTableError(f"{path}: no cells")
+    return cells

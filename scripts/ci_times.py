@@ -1,0 +1,87 @@
+"""Turn build/stage_times.tsv into the CI time table, with each line against its budget."""
+import os
+import sys
+
+BUDGET_MINUTES = {
+    "install": 5,
+    "build": 5,
+    "pytest": 10,
+    "signoff": 10,
+}
+TOTAL_MINUTES = 60
+
+
+class TimesError(Exception):
+    pass
+
+
+def read(path):
+    rows = []
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise TimesError(f"{path}: {err.strerror}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        parts = line.split("\t")
+        if len(parts) != 3 or parts[0] not in BUDGET_MINUTES:
+            raise TimesError(f"{path}:{number}: cannot read {line!r}")
+        try:
+            seconds, status = int(parts[1]), int(parts[2])
+        except ValueError:
+            raise TimesError(f"{path}:{number}: cannot read {line!r}") from None
+        if seconds < 0:
+            raise TimesError(f"{path}:{number}: negative time")
+        rows.append((parts[0], seconds, status))
+    if not rows:
+        raise TimesError(f"{path}: no stages")
+    return rows
+
+
+def table(rows, cores):
+    lines = [f"| Stage | Wall time (s) | Budget (s) | Within | Exit |", "|---|---|---|---|---|"]
+    over = []
+    for name, seconds, status in rows:
+        budget = BUDGET_MINUTES[name] * 60
+        within = seconds <= budget
+        if not within:
+            over.append(name)
+        lines.append(f"| {name} | {seconds} | {budget} | {'yes' if within else 'no'} | {status} |")
+    total = sum(seconds for _, seconds, _ in rows)
+    if total > TOTAL_MINUTES * 60:
+        over.append("total")
+    lines.append(f"| total | {total} | {TOTAL_MINUTES * 60} | {'yes' if total <= TOTAL_MINUTES * 60 else 'no'} | |")
+    head = [f"Machine: {cores} cores.", ""]
+    return "\n".join(head + lines) + "\n", over
+
+
+def pending_stages(path):
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as err:
+        raise TimesError(f"{path}: {err.strerror}") from None
+    return {line.split()[0].split(":")[2] for line in lines
+            if line.startswith("plan:time:") and len(line.split()[0].split(":")) == 3}
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: ci_times.py STAGE_TIMES.tsv PENDING", file=sys.stderr)
+        return 2
+    try:
+        text, over = table(read(argv[1]), os.cpu_count())
+        listed = pending_stages(argv[2])
+    except TimesError as err:
+        print(f"ci_times: {err}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    unlisted = [name for name in over if name not in listed]
+    if over:
+        sys.stdout.write(f"\nOver budget: {', '.join(over)}\n")
+    if unlisted:
+        print(f"ci_times: over budget with no plan:time row in {argv[2]}: {', '.join(unlisted)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
