@@ -1,14 +1,12 @@
 # klayout.db drawing of ebhv_tap_1: a P+ substrate tie in the NMOS band and an N+ NWell tie in the
-# PMOS band, one site wide. The NWell reaches past the sides far enough to hold NW.e1 around the
-# N+ tie on a lone tap; in a row it merges with the neighbours' NWell.
+# PMOS band. The tap is two sites wide because two one-site taps side by side break Act.b and
+# pSD.b, and at two sites the row's usual NWell overhang already holds NW.e1 around the N+ tie.
 
 def draw(rules, cell, Drawer):
     d = Drawer(rules, cell.name, gates=0)
-    d.width = rules["row.site_width"]
     x = d.width / 2
     tie = rules.rule("Cnt_a") + 2 * rules.rule("Cnt_c")
-    side = rules.rule("NW_e1") - (d.width - tie) / 2
-    d.frame(psd=False, nwell_side=side)
+    d.frame(psd=False)
 
     # SUBSTRATE TIE
     y0, y1 = rules["band.nmos_y0"], rules["band.nmos_y1"]

@@ -49,7 +49,7 @@ def _layout_size(gds, name, rules):
     index = layout.find_layer(*rules.layer("prBoundary.boundary"))
     if index is None or cell.shapes(index).is_empty():
         raise BuildError(f"{gds}: no prBoundary in {name}")
-    bbox = cell.shapes(index).bbox()
+    bbox = db.Region(cell.shapes(index)).bbox()
     return round(bbox.width() * layout.dbu, 3), round(bbox.height() * layout.dbu, 3)
 
 

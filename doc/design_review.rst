@@ -1,0 +1,164 @@
+Design review
+=============
+
+This table carries every failing case found in the review of the plan, and the cases of the
+second review, with the fix taken and the test or run that covers it. Where the part is not built
+yet, the row names the step of the plan that will build it, and signoff/pending holds a row for
+it until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR-1
+     - OpenROAD's tapcell places a checkerboard, so -distance 36 leaves inner rows with a tap
+       every 72 um and no tie in the first 36 um of a row; an NMOS near a row end lies about
+       32 um from a tie, past LU.b (20 um).
+     - serious
+     - ebhv_tap_1 is drawn and is also the endcap (``tap`` in signoff/ebhv.toml). The rule table
+       holds the 36 um tap spacing (``tap.max_spacing``); the platform's tapcell.tcl will derive
+       -distance from it as half the row pitch of taps.
+     - Not built yet: the routed block step. ``signoff run`` DRC of the routed block must show no
+       LU.a or LU.b marker. Row ``ebhv:routed`` in signoff/pending.
+   * - DR-2
+     - The crowbar current behind a degraded high decays over microseconds, so Liberty leakage
+       sampled at 20 ns differs from a DC re-simulation by about 70 times.
+     - serious
+     - Liberty leakage will be the DC operating point after the state is clocked in; the crowbar
+       goes to the study as energy per cycle.
+     - Not built yet: characterisation and the flip-flop steps. Leakage items of ``arcs`` for
+       ebhv_detff_cfi_1 at all six corners, and a 10 ms hold transient against the x-high state.
+   * - DR-3
+     - lclayout stores each placement before routing it, so a failed run leaves an unroutable
+       placement that the next run reloads as its only candidate.
+     - serious
+     - ebhvdetgen.lclayout_engine points lclayout's placement file into the cell's run folder
+       under build/run/ and copies it to cells/ only after lclayout exits 0 with its own LVS
+       passing, and only when asked to (never in CI). A committed placement that fails is retried
+       once without it and reported as stale.
+     - tests/test_lclayout_engine.py with the cases in tests/cases/lclayout/: an unroutable
+       technology leaves no placement file and quotes lclayout's error; a stale placement is
+       retried.
+   * - DR-4
+     - Tying D and CLK with two ideal drivers stops ngspice, and a resistor or a layout-only tie
+       is missed or fails LVS instead of logic.
+     - moderate
+     - The fault patch will move every internal D connection of ebhv_detff_ptfb_1 onto CLK in the
+       CDL and the layout source alike.
+     - Not built yet: the ebhv_detff_ptfb_1 step. The fault must fail ``logic`` with no ngspice
+       error while ``lvs`` passes. Row ``plan:fault:ptfb_d_on_clk``.
+   * - DR-5
+     - 5 x 5 constraint tables with about 10 search steps come to roughly 38,000 transients per
+       run, about an hour on two cores.
+     - moderate
+     - Constraint tables will be 3 x 3, each search seeded from its neighbour and limited to six
+       steps, with the point count logged for each corner.
+     - Not built yet: characterisation. reports/ci_times.md will carry the characterisation line.
+   * - DR-6
+     - A minimum-size ebhv_detff_cfi_1 cannot write: at the falling edge the NMOS feedback device
+       pulls a2 from 0 to 1.96 V against a threshold of 1.24 V, and 1.5 to 2 fF of wiring flips
+       the outcome.
+     - serious
+     - The sizing rule gains a write-ratio clause: stacked feedback devices or stronger data
+       inverters until the write wins by 0.5 V, also with 2 fF added to x, a1 and a2.
+     - Not built yet: the ebhv_detff_cfi_1 step. A write bench at all six corners with and without
+       the 2 fF, and ``logic`` of every flip-flop.
+   * - DR-7
+     - The PMOS feedback devices of ebhv_detff_ptfb_1 leave a low of 1.27 V, and one finger of
+       the PMOS band gives a threshold of 1.59 V where 1.78 V is needed.
+     - serious
+     - The rule allows parallel fingers and series stacks (``device.max_fingers`` in the rule
+       table) and measures the degraded level 20 ns after the write.
+     - Not built yet: the ebhv_detff_ptfb_1 step. A degraded-level bench at every corner and the
+       study's area table.
+   * - DR-8
+     - At 10 MHz the crowbar is about 8 times the clock power, so the halved clock power of the
+       common-feedback design cannot show.
+     - serious
+     - The study reports the crowbar as its own component at 1, 10 and 100 MHz and carries a
+       level-restorer variant.
+     - Not built yet: the study. Its table of power by component, and a hand check of C_clk
+       V^2 per cycle.
+   * - DR-9
+     - A retention transient at ngspice's default step costs close to an hour, and sign-off's own
+       re-simulation had no budget line.
+     - moderate
+     - Every deck will set its maximum step. CI records each stage's wall time against its
+       budget, and a stage over budget fails CI unless it has a ``plan:time`` row in
+       signoff/pending.
+     - scripts/ci_times.py with tests/test_ci_times.py; reports/ci_times.md. The benches are not
+       built yet.
+   * - DR-10
+     - The retention bench took CLK low with D opposite to Q, which stores D on a double-edge
+       flip-flop, so a correct cell fails.
+     - serious
+     - D equals Q at every clock edge and takes the opposite value only inside each hold.
+     - Not built yet: the retention step. Rows ``ebhv:spec:retention_*`` in signoff/pending.
+   * - DR-11
+     - With Metal2 at offset 0.24 um the gates of lclayout lie off its routing grid and no pin
+       crosses a Metal2 track.
+     - serious
+     - Metal2 tracks lie on the site boundaries (offset 0), and rules.py refuses a table where
+       they do not. Every pin is a Metal1 strip at least 0.21 um wide on a multiple of 0.48 um.
+     - tests/test_lef.py checks a Via1 landing on a Metal2 track for every pin of every built
+       LEF. reports/layout_engines.md says whether lclayout exited 0 on ebhv_inv_1.
+   * - DR-12
+     - A minimum Metal1 wire on track 1 or 11 lies 0.12 um from a rail, under M1.b and M1.e.
+     - moderate
+     - Tracks 1 and 11 are blocked in the rule table. The klayout.db drawing keeps every contact
+       column far enough from the rails for a signal wire's end cap to hold M1.e.
+     - tests/test_rules.py checks every signal track against the rails; ``signoff run`` drc and
+       abutment on the three cells.
+
+Second review
+-------------
+
+The second review read the plan and the specification only. Each case is about a part that is
+not built yet, so its rule is written here and into its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R2-1
+     - Yosys's dfflibmap reads clocked_on and ignores clocked_on_also, so a posedge register
+       maps onto a double-edge flip-flop, which also stores on the falling edge. A probe with
+       yosys 0.69 on a two-cell Liberty (one ff group with clocked_on "CLK" and clocked_on_also
+       "!CLK") mapped ``always @(posedge clk)`` onto it; with ``dont_use : true`` on the cell the
+       register stayed unmapped as $_DFF_P_.
+     - serious
+     - Every double-edge flip-flop will carry ``dont_use : true`` in all Liberty files, and its
+       datasheet will say that it is instantiated by name only.
+     - Not built yet: the Liberty of the flip-flops. A test will synthesise a posedge register
+       against every ebhv Liberty and fail if it maps onto an ebhv_detff cell. Row
+       ``plan:case:synthesis_dont_use``.
+   * - R2-2
+     - Liberty with only delay, setup and hold accepts a 0.2 ns clock pulse after which a2 (or
+       a1) has not charged, so the stored value is lost with both constraints met.
+     - serious
+     - Each flip-flop will get min_pulse_width_high and min_pulse_width_low at all six corners,
+       found with both data values, in Liberty and as $width checks in the Verilog.
+     - Not built yet: the flip-flop characterisation. ``arcs`` simulates pulse width at one grid
+       point. Row ``plan:case:min_pulse_width``.
+   * - R2-3
+     - The crowbar behind a degraded high is absent from Liberty power: DC leakage is tens of nA,
+       and an energy window of a few ns around the edge misses a current that lasts the whole
+       half period.
+     - serious
+     - Internal energy of each CLK edge will be integrated over a stated 50 ns half period, the
+       window named in the Liberty and the datasheet, which will also print the 1, 10 and
+       100 MHz energies.
+     - Not built yet: the flip-flop characterisation. Row ``plan:case:crowbar_energy_window``.
