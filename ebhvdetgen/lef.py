@@ -1,0 +1,433 @@
+import os
+import re
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .template import LAYOUT_DBU
+
+LEF_VERSION = "5.8"
+DATABASE = round(1 / LAYOUT_DBU)            # database units per um, equal to the layout's
+DECIMALS = len(str(DATABASE)) - 1
+MACRO_SYMMETRY = "X Y"
+OBSTRUCTION_LAYERS = ("Via1", "Metal2")     # drawn inside a cell only where Metal1 cannot route it
+SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    use: str
+    shape: str = ""
+    rects: dict = field(default_factory=dict)      # layer -> [(x0, y0, x1, y1)] in database units
+
+
+@dataclass
+class Macro:
+    name: str
+    cls: str
+    size: tuple
+    site: str
+    pins: list = field(default_factory=list)
+    obstructions: dict = field(default_factory=dict)
+
+    def pin(self, name):
+        for pin in self.pins:
+            if pin.name == name:
+                return pin
+        raise KeyError(name)
+
+
+# FILES
+
+def write_atomic(path, text):
+    """Write text to path through a temporary file in the same folder, so a reader never sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w", newline="\n") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def write_site(rules, path):
+    site = rules["row.site"]
+    lines = _preamble() + [
+        f"SITE {site}",
+        "  CLASS CORE ;",
+        f"  SYMMETRY {rules['row.symmetry']} ;",
+        f"  SIZE {_um(rules.nm(rules['row.site_width']))} BY {_um(rules.nm(rules['row.height']))} ;",
+        f"END {site}",
+        "",
+        "END LIBRARY",
+    ]
+    return write_atomic(path, "\n".join(lines) + "\n")
+
+
+def write_cell(gds_path, cell, rules, path):
+    text = format_lef(read_gds(gds_path, cell, rules))
+    return write_atomic(path, text)
+
+
+# GDS
+
+def _region(layout, top, rules, name):
+    index = layout.find_layer(*rules.layer(name))
+    if index is None:
+        return db.Region()
+    region = db.Region(top.begin_shapes_rec(index))
+    region.merge()
+    return region
+
+
+def _labels(layout, top, rules, name):
+    index = layout.find_layer(*rules.layer(name))
+    found = []
+    if index is None:
+        return found
+    shapes = top.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            text = shape.text.transformed(shapes.trans())
+            found.append((text.string, text.x, text.y))
+        shapes.next()
+    return sorted(found)
+
+
+def _rects(region, where):
+    rects = []
+    for polygon in region.each():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_vtrapezoids):
+            if not part.is_box():
+                raise LefError(f"{where}: shape {part} is not a rectangle; only Manhattan geometry is written")
+            box = part.bbox()
+            rects.append((box.left, box.bottom, box.right, box.top))
+    return sorted(rects)
+
+
+def _point(x, y):
+    return f"({_um(x)}, {_um(y)})"
+
+
+def read_gds(gds_path, cell, rules):
+    """Pins, obstructions and size of one cell, taken from its GDS and checked against the rule table."""
+    gds_path = Path(gds_path)
+    if not gds_path.is_file():
+        raise LefError(f"{gds_path}: GDS not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as err:
+        raise LefError(f"{gds_path}: not readable as GDS ({err})") from None
+    if abs(layout.dbu - LAYOUT_DBU) > 1e-12:
+        raise LefError(f"{gds_path}: database unit {layout.dbu} um, the views are written for {LAYOUT_DBU} um")
+    top = layout.cell(cell.name)
+    if top is None:
+        names = ", ".join(c.name for c in layout.top_cells()) or "none"
+        raise LefError(f"{gds_path}: no cell {cell.name} (top cells: {names})")
+
+    metal = rules["pin.layer"]
+    if rules["rail.layer"] != metal:
+        raise LefError(f"{rules.source}: rail.layer and pin.layer differ; the LEF writer reads one pin layer")
+
+    # BOUNDARY
+    boundary = _region(layout, top, rules, "prBoundary.boundary")
+    if boundary.is_empty():
+        raise LefError(f"{gds_path}: no prBoundary shape in {cell.name}")
+    if boundary.count() != 1 or not boundary[0].is_box():
+        raise LefError(f"{gds_path}: prBoundary of {cell.name} is not one rectangle")
+    box = boundary.bbox()
+    if (box.left, box.bottom) != (0, 0):
+        raise LefError(f"{gds_path}: prBoundary of {cell.name} starts at {_point(box.left, box.bottom)}, "
+                       "not at the origin")
+    site = rules.nm(rules["row.site_width"])
+    if box.width() % site:
+        raise LefError(f"{gds_path}: prBoundary width {_um(box.width())} um of {cell.name} is not a whole "
+                       f"number of {_um(site)} um sites")
+    if box.height() != rules.nm(rules["row.height"]):
+        raise LefError(f"{gds_path}: prBoundary height {_um(box.height())} um of {cell.name} is not the "
+                       f"row height {rules['row.height']} um")
+
+    # PIN SHAPES UNDER LABELS
+    drawn = _region(layout, top, rules, f"{metal}.drawing")
+    pin_shapes = list(_region(layout, top, rules, f"{metal}.pin").each())
+    labels = _labels(layout, top, rules, f"{metal}.text")
+    stray = sorted({text for text, _, _ in labels if text not in cell.pins})
+    if stray:
+        raise LefError(f"{gds_path}: label {', '.join(stray)} on {metal}.text names no pin of {cell.name}")
+
+    owner = {}
+    regions = {}
+    for name in cell.pins:
+        points = [(x, y) for text, x, y in labels if text == name]
+        if not points:
+            raise LefError(f"{gds_path}: pin {name} of {cell.name} has no label on {metal}.text")
+        region = db.Region()
+        for x, y in points:
+            under = [i for i, shape in enumerate(pin_shapes) if shape.inside(db.Point(x, y))]
+            if not under:
+                raise LefError(f"{gds_path}: label {name} at {_point(x, y)} lies on no {metal}.pin shape")
+            for i in under:
+                if owner.setdefault(i, name) != name:
+                    raise LefError(f"{gds_path}: one {metal}.pin shape lies under labels {owner[i]} and {name}")
+                region.insert(pin_shapes[i])
+        region.merge()
+        bare = region - drawn
+        if not bare.is_empty():
+            corner = bare.bbox().p1
+            raise LefError(f"{gds_path}: {metal}.pin shape of {name} at {_point(corner.x, corner.y)} "
+                           f"has no {metal} under it")
+        regions[name] = region
+
+    # MACRO
+    where = f"{gds_path}: {cell.name}"
+    pins = []
+    for name in cell.pins:
+        if name in SUPPLY_USE:
+            pin = Pin(name, "INOUT", SUPPLY_USE[name], "ABUTMENT")
+        else:
+            pin = Pin(name, "INPUT" if name in cell.inputs else "OUTPUT", "SIGNAL")
+        pin.rects[metal] = _rects(regions[name], where)
+        pins.append(pin)
+
+    used = db.Region()
+    for region in regions.values():
+        used += region
+    obstructions = {}
+    rects = _rects((drawn - used).merged(), where)
+    if rects:
+        obstructions[metal] = rects
+    for name in OBSTRUCTION_LAYERS:
+        rects = _rects(_region(layout, top, rules, f"{name}.drawing"), where)
+        if rects:
+            obstructions[name] = rects
+
+    cls = "CORE WELLTAP" if cell.kind == "tap" else "CORE"
+    return Macro(cell.name, cls, (box.width(), box.height()), rules["row.site"], pins, obstructions)
+
+
+# WRITING
+
+def _um(units):
+    text = f"{units / DATABASE:.{DECIMALS}f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
+def _preamble():
+    return [
+        f"VERSION {LEF_VERSION} ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+    ]
+
+
+def _layer_lines(layers, indent):
+    lines = []
+    for layer, rects in layers.items():
+        lines.append(f"{indent}LAYER {layer} ;")
+        for rect in sorted(rects):
+            lines.append(f"{indent}  RECT {' '.join(_um(v) for v in rect)} ;")
+    return lines
+
+
+def format_lef(macro):
+    name = macro.name
+    lines = _preamble() + [
+        "UNITS",
+        f"  DATABASE MICRONS {DATABASE} ;",
+        "END UNITS",
+        "",
+        f"MACRO {name}",
+        f"  CLASS {macro.cls} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {_um(macro.size[0])} BY {_um(macro.size[1])} ;",
+        f"  SYMMETRY {MACRO_SYMMETRY} ;",
+        f"  SITE {macro.site} ;",
+    ]
+    for pin in macro.pins:
+        lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        if pin.shape:
+            lines.append(f"    SHAPE {pin.shape} ;")
+        lines += ["    PORT", *_layer_lines(pin.rects, "      "), "    END", f"  END {pin.name}"]
+    if macro.obstructions:
+        lines += ["  OBS", *_layer_lines(macro.obstructions, "    "), "  END"]
+    lines += [f"END {name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+# READING BACK
+
+class _Tokens:
+    def __init__(self, text, source):
+        text = re.sub(r"#[^\n]*", "", text)
+        self.words = re.findall(r'"[^"]*"|;|[^\s;]+', text)
+        self.position = 0
+        self.source = source
+
+    def fail(self, message):
+        raise LefError(f"{self.source}: {message} (word {self.position})")
+
+    def peek(self):
+        return self.words[self.position] if self.position < len(self.words) else None
+
+    def next(self):
+        word = self.peek()
+        if word is None:
+            self.fail("unexpected end of text")
+        self.position += 1
+        return word
+
+    def expect(self, word):
+        found = self.next()
+        if found != word:
+            self.fail(f"expected {word!r}, found {found!r}")
+
+    def statement(self):
+        words = []
+        while (word := self.next()) != ";":
+            words.append(word)
+        return words
+
+    def number(self):
+        word = self.next()
+        try:
+            value = float(word) * DATABASE
+        except ValueError:
+            self.fail(f"expected a number, found {word!r}")
+        if abs(value - round(value)) > 1e-6:
+            self.fail(f"{word} is off the {LAYOUT_DBU} um database grid")
+        return int(round(value))
+
+
+def _geometry(tokens, layers):
+    layer = None
+    while (word := tokens.next()) != "END":
+        if word == "LAYER":
+            layer = tokens.statement()[0]
+            layers.setdefault(layer, [])
+        elif word == "RECT":
+            if layer is None:
+                tokens.fail("RECT before LAYER")
+            rect = tuple(tokens.number() for _ in range(4))
+            tokens.expect(";")
+            if rect[0] >= rect[2] or rect[1] >= rect[3]:
+                tokens.fail(f"empty RECT {rect}")
+            layers[layer].append(rect)
+        else:
+            tokens.fail(f"{word} is not read in a PORT or OBS")
+
+
+def parse_lef(text, source="LEF text"):
+    """The one MACRO of a LEF file written by format_lef."""
+    tokens = _Tokens(text, source)
+    macros = []
+    while (word := tokens.peek()) is not None:
+        tokens.next()
+        if word == "MACRO":
+            macros.append(_macro(tokens))
+        elif word in ("UNITS", "SITE"):
+            name = "UNITS" if word == "UNITS" else tokens.next()
+            while tokens.next() != "END":
+                pass
+            tokens.expect(name)
+        elif word == "END":
+            tokens.expect("LIBRARY")
+            break
+        else:
+            tokens.position -= 1
+            tokens.statement()
+    if len(macros) != 1:
+        raise LefError(f"{source}: {len(macros)} MACROs, expected one")
+    return macros[0]
+
+
+def _macro(tokens):
+    macro = Macro(tokens.next(), "", None, "")
+    while (word := tokens.next()) != "END":
+        if word == "PIN":
+            macro.pins.append(_pin(tokens))
+        elif word == "OBS":
+            _geometry(tokens, macro.obstructions)
+        elif word == "SIZE":
+            width = tokens.number()
+            tokens.expect("BY")
+            macro.size = (width, tokens.number())
+            tokens.expect(";")
+        elif word == "CLASS":
+            macro.cls = " ".join(tokens.statement())
+        elif word == "SITE":
+            macro.site = tokens.statement()[0]
+        else:
+            tokens.statement()
+    tokens.expect(macro.name)
+    if macro.size is None:
+        tokens.fail(f"MACRO {macro.name} has no SIZE")
+    return macro
+
+
+def _pin(tokens):
+    pin = Pin(tokens.next(), "", "SIGNAL")
+    while (word := tokens.next()) != "END":
+        if word == "PORT":
+            _geometry(tokens, pin.rects)
+        elif word in ("DIRECTION", "USE", "SHAPE"):
+            setattr(pin, word.lower(), " ".join(tokens.statement()))
+        else:
+            tokens.statement()
+    tokens.expect(pin.name)
+    return pin
+
+
+# PIN ACCESS
+
+def _landing(rect, rules):
+    """True when a Via1 on some Metal2 track fits inside rect with its Metal1 enclosure."""
+    via = rules.nm(rules["pin.via"])
+    side = rules.nm(rules["pin.via_side"])
+    end = rules.nm(rules["pin.via_end"])
+    pitch = rules.nm(rules["tracks.m2_pitch"])
+    offset = rules.nm(rules["tracks.m2_offset"])
+    x0, y0, x1, y1 = rect
+
+    # Either orientation of the enclosure is legal, because V1.c1 asks for it on two opposite sides only.
+    for across, along in ((side, end), (end, side)):
+        if y1 - y0 < via + 2 * along:
+            continue
+        # Twice the via centre, to stay in whole units for an odd via size.
+        low = 2 * x0 + via + 2 * across - 2 * offset
+        high = 2 * x1 - via - 2 * across - 2 * offset
+        first = -(-low // (2 * pitch))
+        if first * 2 * pitch <= high:
+            return True
+    return False
+
+
+def check_pin_access(source, rules):
+    """Signal pins of a LEF text, LEF file or Macro with no Via1 landing on a Metal2 track."""
+    if isinstance(source, Macro):
+        macro = source
+    elif isinstance(source, Path):
+        if not source.is_file():
+            raise LefError(f"{source}: LEF not found")
+        macro = parse_lef(source.read_text(), str(source))
+    else:
+        macro = parse_lef(source)
+    layer = rules["pin.layer"]
+    return [pin.name for pin in macro.pins
+            if pin.use == "SIGNAL" and not any(_landing(rect, rules) for rect in pin.rects.get(layer, []))]

@@ -1,0 +1,176 @@
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ebhvdetgen import celltable, lef, rules as rules_module, template
+from ebhvdetgen.rules import ROOT
+
+CASES = Path(__file__).parent / "cases" / "lef"
+RULES = rules_module.load()
+CELLS = celltable.load()
+DRAWN = {case["name"]: case for case in tomllib.loads((CASES / "cells.toml").read_text())["case"]}
+FAILING = [name for name, case in DRAWN.items() if "error" in case]
+
+
+def draw(case, folder):
+    layout = template.new_layout()
+    top = layout.create_cell(case["cell"])
+    width = case["width"]
+
+    def put(name, rect):
+        top.shapes(template.layer(layout, RULES, name)).insert(template.box(RULES, *rect))
+
+    template.draw_rails(top, layout, RULES, width)
+    if case.get("boundary", True):
+        x, y = case.get("origin", [0.0, 0.0])
+        put("prBoundary.boundary", [x, y, x + width, y + case.get("height", RULES["row.height"])])
+    for key, name in (("metal", "Metal1.drawing"), ("via1", "Via1.drawing"), ("metal2", "Metal2.drawing")):
+        for rect in case.get(key, []):
+            put(name, rect)
+    for pin in case.get("pins", []):
+        x0, y0, x1, y1 = pin["rect"]
+        if pin.get("drawn", True):
+            put("Metal1.drawing", pin["rect"])
+        if pin.get("pin_shape", True):
+            put("Metal1.pin", pin["rect"])
+        if pin.get("label", True):
+            template.label(top, layout, RULES, pin["name"], (x0 + x1) / 2, (y0 + y1) / 2)
+    for extra in case.get("labels", []):
+        template.label(top, layout, RULES, extra["text"], *extra["at"])
+
+    path = folder / f"{case['name']}.gds"
+    layout.write(str(path))
+    return path
+
+
+def build(name, tmp_path):
+    case = DRAWN[name]
+    gds = draw(case, tmp_path)
+    out = tmp_path / "lef" / f"{case['cell']}.lef"
+    lef.write_cell(gds, CELLS[case["cell"]], RULES, out)
+    return gds, out
+
+
+# SITE AND MACRO
+
+def test_site(tmp_path):
+    text = lef.write_site(RULES, tmp_path / "ebhv_site.lef").read_text()
+    assert "SITE ebhvSite\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE 0.48 BY 5.04 ;\nEND ebhvSite" in text
+
+
+def test_size_is_the_boundary_on_the_site_grid(tmp_path):
+    _, out = build("inverter", tmp_path)
+    text = out.read_text()
+    macro = lef.parse_lef(text)
+    width, height = macro.size
+    assert (width, height) == (RULES.nm(DRAWN["inverter"]["width"]), RULES.nm(RULES["row.height"]))
+    assert width % RULES.nm(RULES["row.site_width"]) == 0
+    assert "  SIZE 1.44 BY 5.04 ;\n" in text and "  CLASS CORE ;\n" in text
+    assert [(p.name, p.direction, p.use, p.shape) for p in macro.pins] == [
+        ("A", "INPUT", "SIGNAL", ""), ("Y", "OUTPUT", "SIGNAL", ""),
+        ("VDD", "INOUT", "POWER", "ABUTMENT"), ("VSS", "INOUT", "GROUND", "ABUTMENT")]
+    assert macro.pin("A").rects == {"Metal1": [(375, 1680, 585, 2520)]}
+
+
+def test_every_metal_shape_is_under_a_pin_or_obs(tmp_path):
+    gds, out = build("inverter", tmp_path)
+    macro = lef.parse_lef(out.read_text())
+    layout = db.Layout()
+    layout.read(str(gds))
+    for name in ("Metal1", "Via1", "Metal2"):
+        drawn = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*RULES.layer(f"{name}.drawing"))))
+        written = db.Region()
+        for rects in [pin.rects.get(name, []) for pin in macro.pins] + [macro.obstructions.get(name, [])]:
+            for rect in rects:
+                written.insert(db.Box(*rect))
+        assert (drawn ^ written).is_empty(), name
+
+
+def test_output_is_stable(tmp_path):
+    _, first = build("inverter", tmp_path)
+    text = first.read_bytes()
+    _, second = build("inverter", tmp_path)
+    assert second.read_bytes() == text
+    assert lef.format_lef(lef.parse_lef(text.decode())) == text.decode()
+
+
+def test_tap_is_a_welltap(tmp_path):
+    _, out = build("tap", tmp_path)
+    text = out.read_text()
+    assert "  CLASS CORE WELLTAP ;\n" in text and "  SIZE 0.48 BY 5.04 ;\n" in text
+    assert lef.check_pin_access(text, RULES) == []
+
+
+# FAILURES
+
+@pytest.mark.parametrize("name", FAILING)
+def test_bad_cell_fails_and_leaves_no_file(name, tmp_path):
+    gds = draw(DRAWN[name], tmp_path)
+    out = tmp_path / "lef"
+    out.mkdir()
+    with pytest.raises(lef.LefError) as failure:
+        lef.write_cell(gds, CELLS[DRAWN[name]["cell"]], RULES, out / "ebhv_inv_1.lef")
+    assert str(gds) in str(failure.value)
+    assert DRAWN[name]["error"] in str(failure.value)
+    assert list(out.iterdir()) == []
+
+
+def test_missing_gds_fails(tmp_path):
+    gds = tmp_path / "ebhv_inv_1.gds"
+    with pytest.raises(lef.LefError, match="GDS not found") as failure:
+        lef.write_cell(gds, CELLS["ebhv_inv_1"], RULES, tmp_path / "ebhv_inv_1.lef")
+    assert str(gds) in str(failure.value)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_failed_write_keeps_the_old_view(tmp_path):
+    path = tmp_path / "ebhv_inv_1.lef"
+    path.write_text("old\n")
+    with pytest.raises(UnicodeEncodeError):
+        lef.write_atomic(path, "new \ud800\n")
+    assert path.read_text() == "old\n"
+    assert list(tmp_path.iterdir()) == [path]
+
+
+def test_garbled_lef_fails():
+    with pytest.raises(lef.LefError, match="expected a number"):
+        lef.check_pin_access(CASES / "garbled.lef", RULES)
+
+
+# PIN ACCESS
+
+def one_pin(rect):
+    pins = [lef.Pin("A", "INPUT", "SIGNAL", rects={"Metal1": [rect]}),
+            lef.Pin("VDD", "INOUT", "POWER", "ABUTMENT", {"Metal1": [(0, 4820, 1440, 5260)]})]
+    return lef.format_lef(lef.Macro("ebhv_inv_1", "CORE", (1440, 5040), "ebhvSite", pins))
+
+
+TRACK = 2 * RULES.nm(RULES["tracks.m2_pitch"]) + RULES.nm(RULES["tracks.m2_offset"])
+VIA = RULES.nm(RULES["pin.via"])
+SIDE = VIA + 2 * RULES.nm(RULES["pin.via_side"])    # narrowest pin across the track
+END = VIA + 2 * RULES.nm(RULES["pin.via_end"])      # shortest pin along the track
+STEP = 10                                           # 0.01 um
+
+
+@pytest.mark.parametrize("width, height, centre, offending", [
+    (SIDE, 840, TRACK, []),
+    (SIDE - STEP, 840, TRACK, ["A"]),
+    (SIDE, END, TRACK, []),
+    (SIDE, END - STEP, TRACK, ["A"]),
+    (840, SIDE, TRACK, []),
+    (840, SIDE - STEP, TRACK, ["A"]),
+    (SIDE, 840, TRACK + RULES.nm(RULES["tracks.m2_pitch"]) // 2, ["A"]),
+], ids=["side exact", "side short", "end exact", "end short", "lying exact", "lying short", "between tracks"])
+def test_pin_access(width, height, centre, offending):
+    left = centre - width // 2
+    text = one_pin((left, 1680, left + width, 1680 + height))
+    assert lef.check_pin_access(text, RULES) == offending
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_built_lef_has_pin_access(name):
+    path = ROOT / "build" / "lef" / f"{name}.lef"
+    assert path.is_file(), f"{path} is not built (python -m ebhvdetgen build)"
+    assert lef.check_pin_access(path, RULES) == []
