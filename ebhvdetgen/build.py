@@ -110,12 +110,13 @@ def write_report(results, path, run, short=False):
     partial.replace(path)
 
 
-def build(out_dir=ROOT / "build", names=None, write_placement=False):
+def build(out_dir=ROOT / "build", names=None, write_placement=False, table=celltable.TABLE):
     from . import lctech, lef, verilog
 
     rules = rules_module.load()
     rules_module.check_layers(rules, kit.layer_properties(rules["kit"]))
-    cells = celltable.load()
+    cells = celltable.load(table)
+    cells_dir = Path(table).parent
     if names:
         unknown = [n for n in names if n not in cells]
         if unknown:
@@ -128,7 +129,7 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False):
     tech_path = out_dir / "lclayout" / "ebhv_tech.py"
     lctech.write_tech(rules, tech_path)
 
-    results = [build_cell(cell, rules, out_dir, tech_path, write_placement) for cell in cells.values()]
+    results = [build_cell(cell, rules, out_dir, tech_path, write_placement, cells_dir) for cell in cells.values()]
 
     lef.write_site(rules, out_dir / "lef" / "ebhv_site.lef")
     for result in results:

@@ -1,0 +1,54 @@
+import shutil
+
+import pytest
+
+from ebhvdetgen import build, celltable, cdl, kit
+
+
+def copy_cells(tmp_path):
+    folder = tmp_path / "cells"
+    shutil.copytree(celltable.TABLE.parent, folder)
+    return folder
+
+
+def test_unknown_device_stops_before_any_view(tmp_path):
+    folder = copy_cells(tmp_path)
+    netlist = folder / "ebhv_tie_1.cdl"
+    netlist.write_text(netlist.read_text().replace("MP1 HI LO VDD VDD sg13_hv_pmos", "MP1 HI LO VDD VDD sg13_lv_pmos"))
+    out = tmp_path / "build"
+    with pytest.raises(cdl.NetlistError, match=r"ebhv_tie_1.cdl:\d+: unknown device 'sg13_lv_pmos'"):
+        build.build(out_dir=out, table=folder / "cells.toml")
+    assert not (out / "lef").exists() and not (out / "verilog").exists() and not (out / "gds").exists()
+
+
+def test_missing_kit_file_names_the_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nowhere"))
+    with pytest.raises(kit.KitError, match="nowhere/ihp-sg13g2: kit folder not found"):
+        build.build(out_dir=tmp_path / "build")
+    assert not (tmp_path / "build").exists()
+
+
+def test_unset_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        build.build(out_dir=tmp_path / "build")
+
+
+def test_publish_needs_every_view(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "ROOT", tmp_path)
+    with pytest.raises(build.BuildError, match="nothing published"):
+        build.publish(out_dir=tmp_path / "build")
+    assert not (tmp_path / "lef").exists() and not (tmp_path / "verilog").exists()
+
+
+def test_report_names_engine_and_quotes_error(tmp_path):
+    results = [
+        build.CellResult("ebhv_a_1", "lclayout", "lclayout exited 0 with its own LVS passing", tmp_path, 1.92, 5.04, 1.0),
+        build.CellResult("ebhv_b_1", "klayout.db", "lclayout failed", tmp_path, 2.88, 5.04, 2.0,
+                         lclayout_error="Graph has been disconnected by removal of reserved nodes", stale=True),
+    ]
+    build.write_report(results, tmp_path / "report.md", "a test run")
+    text = (tmp_path / "report.md").read_text()
+    assert "| ebhv_a_1 | lclayout |" in text
+    assert "| ebhv_b_1 | klayout.db | lclayout failed (stale placement, retried without it) | 2.88 x 5.04 |" in text
+    assert "Graph has been disconnected by removal of reserved nodes" in text
