@@ -55,7 +55,7 @@ def _layout_size(gds, name, rules):
 
 def build_cell(cell, rules, out_dir, tech_path=None, write_placement=False, cells_dir=None):
     """Lay out one cell: lclayout first where the table allows, the klayout.db drawing otherwise."""
-    from . import lclayout_engine
+    from . import lclayout_engine, postpass
 
     cells_dir = Path(cells_dir or ROOT / "cells")
     out_dir = Path(out_dir)
@@ -69,9 +69,12 @@ def build_cell(cell, rules, out_dir, tech_path=None, write_placement=False, cell
                                       placement=cells_dir / f"{cell.name}.placement.json",
                                       write_placement=write_placement, tech_path=tech_path)
         stale = outcome.stale
+        if outcome.timed_out:
+            # A time-out says nothing about the cell, so it stops the build instead of choosing the engine.
+            raise BuildError(f"{cell.name}: {outcome.error}; see {outcome.log}")
         if outcome.ok:
             gds.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(outcome.gds, gds)
+            postpass.finish(outcome.gds, cell, rules, gds)
             width, height = _layout_size(gds, cell.name, rules)
             return CellResult(cell.name, "lclayout", "lclayout exited 0 with its own LVS passing", gds,
                               width, height, time.monotonic() - started, stale=stale)
@@ -87,9 +90,7 @@ def build_cell(cell, rules, out_dir, tech_path=None, write_placement=False, cell
 
 
 def write_report(results, path, run, short=False):
-    lines = ["# Layout engines", ""]
-    if not short:
-        lines += [f"Run: {run}.", ""]
+    lines = ["# Layout engines", "", f"Written by ebhvdetgen.build from the run: {run}.", ""]
     lines += ["| Cell | Engine | Why | Size (um) |", "|---|---|---|---|"]
     for result in results:
         why = result.why + (" (stale placement, retried without it)" if result.stale else "")
@@ -111,7 +112,7 @@ def write_report(results, path, run, short=False):
 
 
 def build(out_dir=ROOT / "build", names=None, write_placement=False, table=celltable.TABLE):
-    from . import lctech, lef, verilog
+    from . import lclayout_engine, lctech, lef, verilog
 
     rules = rules_module.load()
     rules_module.check_layers(rules, kit.layer_properties(rules["kit"]))
@@ -124,6 +125,8 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False, table=cellt
         cells = {n: cells[n] for n in names}
     for cell in cells.values():
         cell.subckt(rules)
+    if any(cell.engine == "auto" for cell in cells.values()) and not lclayout_engine.executable().is_file():
+        raise BuildError(f"lclayout not found at {lclayout_engine.executable()}; install requirements.txt")
 
     out_dir = Path(out_dir)
     tech_path = out_dir / "lclayout" / "ebhv_tech.py"

@@ -49,6 +49,15 @@ SCHEMA = {
     "pin.via_side": ("um", 0.0, 0.5),
     "pin.via_end": ("um", 0.0, 0.5),
     "tap.max_spacing": ("um", 1.0, 40.0),
+    "lclayout.orientation_change_penalty": ("int", 0, 100000),
+    "lclayout.weight_poly": ("int", 1, 1000),
+    "lclayout.weight_metal1": ("int", 1, 1000),
+    "lclayout.weight_metal2": ("int", 1, 1000),
+    "lclayout.via_weight_contact": ("int", 0, 1000000),
+    "lclayout.via_weight_via1": ("int", 0, 1000000),
+    "lclayout.place_max_candidates": ("int", 1, 100),
+    "lclayout.route_max_iter": ("int", 1, 100000),
+    "lclayout.time_limit": ("int", 1, 7200),
 }
 RULE_RANGE = ("um", 0.0, 50.0)
 REQUIRED_RULES = (

@@ -52,3 +52,29 @@ def test_report_names_engine_and_quotes_error(tmp_path):
     assert "| ebhv_a_1 | lclayout |" in text
     assert "| ebhv_b_1 | klayout.db | lclayout failed (stale placement, retried without it) | 2.88 x 5.04 |" in text
     assert "Graph has been disconnected by removal of reserved nodes" in text
+
+
+def test_cell_lclayout_cannot_route_ends_on_the_fallback(tmp_path):
+    import tomllib
+
+    from ebhvdetgen import lctech, rules
+    from test_lclayout_engine import CASES, table_with
+
+    case = tomllib.loads((CASES / "unroutable.toml").read_text())
+    unroutable = rules.load(table_with(tmp_path, case["section"], case["line"]))
+    tech = lctech.write_tech(unroutable, tmp_path / "unroutable_tech.py")
+    folder = copy_cells(tmp_path)
+    for placement in folder.glob("*.placement.json"):
+        placement.unlink()
+    cell = celltable.load(folder / "cells.toml")[case["cell"]]
+
+    result = build.build_cell(cell, rules.load(), tmp_path / "build", tech_path=tech, cells_dir=folder)
+    assert result.engine == "klayout.db" and result.why == "lclayout failed"
+    assert "routing terminal" in result.lclayout_error
+    assert result.gds.is_file()
+    assert list(folder.glob("*.placement.json")) == []
+
+    build.write_report([result], tmp_path / "report.md", "a test run")
+    text = (tmp_path / "report.md").read_text()
+    assert f"| {case['cell']} | klayout.db | lclayout failed |" in text
+    assert "routing terminal" in text
