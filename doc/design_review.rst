@@ -108,8 +108,10 @@ First review
      - serious
      - Metal2 tracks lie on the site boundaries (offset 0), and rules.py refuses a table where
        they do not. Every pin is a Metal1 strip at least 0.21 um wide on a multiple of 0.48 um.
-     - tests/test_lef.py checks a Via1 landing on a Metal2 track for every pin of every built
-       LEF. reports/layout_engines.md says whether lclayout exited 0 on ebhv_inv_1.
+     - tests/test_lclayout_engine.py runs lclayout on ebhv_inv_1 with the generated technology
+       file and needs exit 0 with lclayout's own LVS passing; reports/layout_engines.md shows
+       ebhv_inv_1 and ebhv_tie_1 made by lclayout. tests/test_lef.py checks a Via1 landing on a
+       Metal2 track for every pin of every built LEF.
    * - DR-12
      - A minimum Metal1 wire on track 1 or 11 lies 0.12 um from a rail, under M1.b and M1.e.
      - moderate
@@ -117,6 +119,44 @@ First review
        column far enough from the rails for a signal wire's end cap to hold M1.e.
      - tests/test_rules.py checks every signal track against the rails; ``signoff run`` drc and
        abutment on the three cells.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - B-1
+     - A one-site ebhv_tap_1 passes on its own, but two of them side by side break Act.b (tie
+       actives 0.18 um apart) and pSD.b (0.12 um). The first review checked the tap only against
+       logic cells.
+     - serious
+     - ebhv_tap_1 is two sites (0.96 um) wide. Its ties then sit 0.33 um from each side, and the
+       row's usual NWell overhang of 0.31 um holds NW.e1 around the N+ tie.
+     - ``signoff run`` abutment, which failed on the one-site tap and passes on the two-site one.
+   * - B-2
+     - lclayout 0.0.18 takes a device's channel type from the first letter of its model name, so
+       every sg13_hv device came out as a PMOS.
+     - serious
+     - ebhvdetgen.lclayout_engine gives lclayout its own copy of the netlist with the models
+       renamed nmos and pmos; the layout is still compared with the cell's CDL by ``signoff run``
+       lvs.
+     - tests/test_lclayout_engine.py; ``signoff run`` lvs on ebhv_inv_1 and ebhv_tie_1.
+   * - B-3
+     - lclayout's notch filling stops with "multiple conversion constructors" under klayout 0.30,
+       and its minimum-area fixing can fail while lclayout still exits 0.
+     - moderate
+     - Notch filling is off in the technology file. ebhvdetgen.postpass fills notches polygon by
+       polygon and stretches small Metal1 pads along the Metal2 tracks, and stops with an error
+       where a pad cannot grow.
+     - tests/test_postpass.py, including the kit's DRC of the post-passed ebhv_inv_1 and
+       ebhv_tie_1.
 
 Second review
 -------------

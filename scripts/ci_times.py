@@ -1,5 +1,6 @@
 """Turn build/stage_times.tsv into the CI time table, with each line against its budget."""
 import os
+import subprocess
 import sys
 
 BUDGET_MINUTES = {
@@ -50,8 +51,17 @@ def table(rows, cores):
     if total > TOTAL_MINUTES * 60:
         over.append("total")
     lines.append(f"| total | {total} | {TOTAL_MINUTES * 60} | {'yes' if total <= TOTAL_MINUTES * 60 else 'no'} | |")
-    head = [f"Machine: {cores} cores.", ""]
+    head = ["Written by scripts/ci_times.py from the stage times of one .ci/run "
+            f"at commit {commit()} on a machine with {cores} cores.", ""]
     return "\n".join(head + lines) + "\n", over
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
 
 
 def pending_stages(path):

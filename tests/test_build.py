@@ -78,3 +78,26 @@ def test_cell_lclayout_cannot_route_ends_on_the_fallback(tmp_path):
     text = (tmp_path / "report.md").read_text()
     assert f"| {case['cell']} | klayout.db | lclayout failed |" in text
     assert "routing terminal" in text
+
+
+def test_absent_lclayout_stops_the_build(tmp_path, monkeypatch):
+    from ebhvdetgen import lclayout_engine
+
+    monkeypatch.setattr(lclayout_engine, "executable", lambda: tmp_path / "bin" / "lclayout")
+    with pytest.raises(build.BuildError, match=r"lclayout not found at .*bin/lclayout"):
+        build.build(out_dir=tmp_path / "build")
+    assert not (tmp_path / "build" / "gds").exists()
+
+
+def test_lclayout_time_out_stops_the_build(tmp_path, monkeypatch):
+    from ebhvdetgen import lclayout_engine, rules
+
+    def timed_out(cell, table, run_dir, **_):
+        return lclayout_engine.Outcome(False, None, "lclayout did not finish within 900 s", False,
+                                       run_dir / "x.log", timed_out=True)
+
+    monkeypatch.setattr(lclayout_engine, "run", timed_out)
+    cell = celltable.load()["ebhv_inv_1"]
+    with pytest.raises(build.BuildError, match="did not finish"):
+        build.build_cell(cell, rules.load(), tmp_path / "build")
+    assert not (tmp_path / "build" / "gds").exists()
