@@ -78,7 +78,7 @@ def main(argv):
         print("usage: ci_times.py STAGE_TIMES.tsv PENDING", file=sys.stderr)
         return 2
     try:
-        text, over = table(read(argv[1]), os.cpu_count())
+        text, over = table(read(argv[1]), len(os.sched_getaffinity(0)))
         listed = pending_stages(argv[2])
     except TimesError as err:
         print(f"ci_times: {err}", file=sys.stderr)
