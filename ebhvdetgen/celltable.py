@@ -1,9 +1,8 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import cdl
-from .rules import ROOT
+from .rules import ROOT, read_toml
 
 TABLE = ROOT / "cells" / "cells.toml"
 KINDS = ("logic", "tie", "tap")
@@ -53,12 +52,7 @@ def _strings(value, where):
 def load(path=TABLE, cells_dir=None):
     path = Path(path)
     cells_dir = Path(cells_dir) if cells_dir else path.parent
-    if not path.is_file():
-        raise CellTableError(f"{path}: cell table not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as err:
-        raise CellTableError(f"{path}: not readable as TOML ({err})") from None
+    data = read_toml(path, CellTableError, "cell table")
     cells = {}
     for entry in data.get("cell", []):
         name = entry.get("name")

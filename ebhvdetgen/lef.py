@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import template
 from .template import LAYOUT_DBU
 
 LEF_VERSION = "5.8"
@@ -126,15 +127,7 @@ def _point(x, y):
 def read_gds(gds_path, cell, rules):
     """Pins, obstructions and size of one cell, taken from its GDS and checked against the rule table."""
     gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise LefError(f"{gds_path}: GDS not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as err:
-        raise LefError(f"{gds_path}: not readable as GDS ({err})") from None
-    if abs(layout.dbu - LAYOUT_DBU) > 1e-12:
-        raise LefError(f"{gds_path}: database unit {layout.dbu} um, the views are written for {LAYOUT_DBU} um")
+    layout = template.read_layout(gds_path, LefError)
     top = layout.cell(cell.name)
     if top is None:
         names = ", ".join(c.name for c in layout.top_cells()) or "none"

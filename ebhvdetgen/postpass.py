@@ -24,13 +24,7 @@ AREA_RULES = {"Metal1.drawing": ("M1_d", "M1_b"), "Metal2.drawing": ("M2_d", "M2
 
 def _read(raw_gds, cell_name):
     raw_gds = Path(raw_gds)
-    if not raw_gds.is_file():
-        raise PostPassError(f"{raw_gds}: layout not found")
-    layout = db.Layout()
-    try:
-        layout.read(str(raw_gds))
-    except RuntimeError as err:
-        raise PostPassError(f"{raw_gds}: not readable as GDS ({err})") from None
+    layout = template.read_layout(raw_gds, PostPassError)
     top = layout.cell(cell_name)
     tops = list(layout.each_top_cell())
     if top is None and len(tops) == 1:
@@ -38,8 +32,6 @@ def _read(raw_gds, cell_name):
     if top is None:
         names = ", ".join(c.name for c in layout.each_cell()) or "none"
         raise PostPassError(f"{raw_gds}: no cell {cell_name} and no single top cell (cells: {names})")
-    if abs(layout.dbu - template.LAYOUT_DBU) > 1e-12:
-        raise PostPassError(f"{raw_gds}: database unit {layout.dbu} um, expected {template.LAYOUT_DBU}")
     return layout, top
 
 

@@ -194,15 +194,19 @@ def check_kit(name):
     return name
 
 
-def load(path=TABLE) -> Rules:
+def read_toml(path, error, what):
     path = Path(path)
-    source = str(path)
     if not path.is_file():
-        raise RuleError(f"{source}: rule table not found")
+        raise error(f"{path}: {what} not found")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
-        raise RuleError(f"{source}: not readable as TOML ({err})") from None
+        raise error(f"{path}: not readable as TOML ({err})") from None
+
+
+def load(path=TABLE) -> Rules:
+    source = str(path)
+    data = read_toml(path, RuleError, "rule table")
 
     values = {}
     for key, (kind, least, greatest) in SCHEMA.items():

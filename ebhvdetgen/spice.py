@@ -2,12 +2,11 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
-from .rules import ROOT
+from .rules import ROOT, read_toml
 
 MODELS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -30,7 +29,7 @@ class Corner:
 
 
 def corners(path=ROOT / "signoff" / "ebhv.limits.toml"):
-    data = tomllib.loads(Path(path).read_text())
+    data = read_toml(path, SpiceError, "corner table")
     found = []
     for entry in data.get("corner", []):
         if entry.get("process") not in MODELS:

@@ -1,6 +1,23 @@
+from pathlib import Path
+
 import klayout.db as db
 
 LAYOUT_DBU = 0.001
+
+
+def read_layout(path, error):
+    """A GDS in the views' database unit; anything else raises error naming the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: GDS not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise error(f"{path}: not readable as GDS ({err})") from None
+    if abs(layout.dbu - LAYOUT_DBU) > 1e-12:
+        raise error(f"{path}: database unit {layout.dbu} um, the views are written for {LAYOUT_DBU} um")
+    return layout
 
 
 def new_layout():
