@@ -93,8 +93,10 @@ def _run_once(cell, rules, run_dir, tech, netlist, work_placement, program, log)
         sink.write("# " + " ".join(command) + "\n")
         sink.flush()
         try:
+            # lclayout walks sets of nets, whose order follows Python's string hashing, so the hash
+            # seed is fixed to make the same netlist give the same layout on every run.
             process = subprocess.Popen(command, stdout=sink, stderr=subprocess.STDOUT, cwd=run_dir,
-                                       start_new_session=True)
+                                       start_new_session=True, env=dict(os.environ, PYTHONHASHSEED="0"))
         except OSError as err:
             return _Attempt(False, f"lclayout could not be started: {err}", gds, log)
         try:

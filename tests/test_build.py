@@ -101,3 +101,16 @@ def test_lclayout_time_out_stops_the_build(tmp_path, monkeypatch):
     with pytest.raises(build.BuildError, match="did not finish"):
         build.build_cell(cell, rules.load(), tmp_path / "build")
     assert not (tmp_path / "build" / "gds").exists()
+
+
+def test_lclayout_gives_the_same_layout_every_run(tmp_path):
+    from ebhvdetgen import lef, rules
+
+    table = rules.load()
+    cell = celltable.load()["ebhv_tie_1"]
+    texts = []
+    for run in range(3):
+        result = build.build_cell(cell, table, tmp_path / f"run{run}")
+        assert result.engine == "lclayout"
+        texts.append(lef.format_lef(lef.read_gds(result.gds, cell, table)))
+    assert texts[0] == texts[1] == texts[2]
