@@ -155,8 +155,8 @@ Found while building
      - Notch filling is off in the technology file. ebhvdetgen.postpass fills notches polygon by
        polygon and stretches small Metal1 pads along the Metal2 tracks, and stops with an error
        where a pad cannot grow.
-     - tests/test_postpass.py, including the kit's DRC of the post-passed ebhv_inv_1 and
-       ebhv_tie_1.
+     - tests/test_postpass.py; ``signoff run`` drc and abutment on the post-passed ebhv_inv_1
+       and ebhv_tie_1.
 
 Second review
 -------------

@@ -95,18 +95,7 @@ def _region(layout, top, rules, name):
 
 
 def _labels(layout, top, rules, name):
-    index = layout.find_layer(*rules.layer(name))
-    found = []
-    if index is None:
-        return found
-    shapes = top.begin_shapes_rec(index)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_text():
-            text = shape.text.transformed(shapes.trans())
-            found.append((text.string, text.x, text.y))
-        shapes.next()
-    return sorted(found)
+    return sorted(template.texts(layout, top, rules.layer(name)))
 
 
 def _rects(region, where):

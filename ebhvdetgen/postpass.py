@@ -42,21 +42,6 @@ def _region(layout, cell, number):
     return db.Region(cell.begin_shapes_rec(index))
 
 
-def _texts(layout, cell, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return []
-    found = []
-    iterator = cell.begin_shapes_rec(index)
-    while not iterator.at_end():
-        shape = iterator.shape()
-        if shape.is_text():
-            text = shape.text.transformed(iterator.trans())
-            found.append((text.string, text.x, text.y))
-        iterator.next()
-    return found
-
-
 def _width(rules, layout, top):
     boundary = _region(layout, top, rules.layer("prBoundary.boundary"))
     if boundary.is_empty():
@@ -74,7 +59,7 @@ def _width(rules, layout, top):
 def _pin_labels(rules, cell, layout, top):
     text_layer = rules.layer(f"{rules['pin.layer']}.text")
     pin_shapes = _region(layout, top, rules.layer(f"{rules['pin.layer']}.pin"))
-    labels = _texts(layout, top, text_layer)
+    labels = template.texts(layout, top, text_layer)
     names = cell.inputs + cell.outputs
     supplies = set(cell.pins) - set(names)
 

@@ -26,6 +26,22 @@ def new_layout():
     return layout
 
 
+def texts(layout, cell, number):
+    """Every text on one (layer, datatype) below cell, as (string, x, y) in database units."""
+    index = layout.find_layer(*number)
+    found = []
+    if index is None:
+        return found
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text():
+            text = shape.text.transformed(shapes.trans())
+            found.append((text.string, text.x, text.y))
+        shapes.next()
+    return found
+
+
 def layer(layout, rules, name):
     number, datatype = rules.layer(name)
     return layout.layer(number, datatype, name)

@@ -7,6 +7,7 @@ BUDGET_MINUTES = {
     "install": 5,
     "build": 5,
     "pytest": 10,
+    "fallback": 10,
     "signoff": 10,
 }
 TOTAL_MINUTES = 60

@@ -1,10 +1,5 @@
-import os
-import shutil
-import subprocess
-from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 from ebhvdetgen import celltable, lclayout_engine, postpass, rules
@@ -147,26 +142,9 @@ def test_missing_or_garbled_raw_fails(tmp_path, table, inverter):
         postpass.finish(garbled, inverter, table, tmp_path / "out.gds")
 
 
-# KIT DRC OF THE REAL INVERTER
-
-def kit_drc(gds, run_dir):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    assert kit.is_file(), f"{kit}: kit DRC not found"
-    result = subprocess.run([shutil.which("python3") or "python3", str(kit), f"--path={gds}", f"--run_dir={run_dir}",
-                             "--no_density"], capture_output=True, text=True, timeout=600)
-    reports = list(Path(run_dir).glob("*_full.lyrdb"))
-    assert reports, f"kit DRC wrote no report:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}"
-    report = rdb.ReportDatabase()
-    report.load(str(reports[0]))
-    return {category.name() for category in report.each_category() if category.num_items()}
-
-
 @pytest.mark.parametrize("name", ["ebhv_inv_1", "ebhv_tie_1"])
-def test_lclayout_cell_is_clean_in_kit_drc(tmp_path, table, name):
+def test_lclayout_cell_needs_no_unfixable_pad(tmp_path, table, name):
     cell = celltable.load()[name]
     outcome = lclayout_engine.run(cell, table, tmp_path / "run", None, False)
     assert outcome.ok, outcome.error
-    out = tmp_path / f"{name}.gds"
-    assert postpass.finish(outcome.gds, cell, table, out) == []
-    # A lone tapless cell has no well tie, so only the latch-up distance rules may fire.
-    assert kit_drc(out, tmp_path / "drc") <= {"LU.a", "LU.b"}
+    assert postpass.finish(outcome.gds, cell, table, tmp_path / f"{name}.gds") == []

@@ -37,9 +37,15 @@ signoff/pending, which CI prints at its end; nothing may be released while that 
 
 | Cell | Function | Engine | Notes |
 |---|---|---|---|
-| ebhv_inv_1 | Y = !A | see reports/layout_engines.md | Wn 0.80 um, Wp 1.80 um |
-| ebhv_tie_1 | HI = 1, LO = 0 | see reports/layout_engines.md | no gate on a rail; a diode-held node starts HI on the first VDD ramp |
-| ebhv_tap_1 | none | klayout.db | substrate and NWell ties, also the row endcap |
+| ebhv_inv_1 | Y = !A | lclayout | Wn 0.80 um, Wp 1.80 um, 4 sites |
+| ebhv_tie_1 | HI = 1, LO = 0 | lclayout | no gate on a rail, 6 sites |
+| ebhv_tap_1 | none | klayout.db | substrate and NWell ties, also the row endcap, 2 sites |
+
+The engines are those of reports/layout_engines.md, written by the build. In ebhv_tie_1 a
+diode-connected NMOS holds n1 near VSS, so MP0 pulls HI up with the first ramp of VDD and MN1
+then holds LO low; MP1 closes the loop. benches/tie_powerup.sp ramps VDD from 0 over 10 us on the
+netlist of `signoff extract`, and tests/test_tie_powerup.py requires HI within 10 % of VDD and LO
+within 10 % of VSS halfway up the ramp and after it, at each of the six sign-off corners.
 
 The rest of the planned family (three double-edge flip-flops, ebhv_inv_4, ebhv_buf_2,
 ebhv_mux2_1, ebhv_nand2_1, ebhv_fill_1, ebhv_fill_4) is listed in signoff/pending until it is
@@ -52,7 +58,19 @@ from the rule table, and then finished by ebhvdetgen.postpass (ThickGateOx, NWel
 prBoundary, pin labels). Where lclayout fails, or where the cell table pins a cell to it with a
 written reason, the cell is drawn by its klayout.db script cells/CELL_layout.py on the same rule
 table. build/report.md names the engine of every cell and quotes lclayout's error where it fell
-back; reports/layout_engines.md is its committed short form.
+back; reports/layout_engines.md is its committed short form. Every cell with a klayout.db script
+is also drawn that way into build/gds_fallback/, and `make test` runs `signoff run` drc, lvs and
+abutment on those drawings too (`-D layouts=gds_fallback`), so the fallback stays ready for a cell
+that lclayout stops routing.
+
+lclayout 0.0.18 needed three adjustments, all made outside its code:
+
+- It takes a device's channel type from the first letter of the model name, so it is given its
+  own copy of the netlist with the models renamed nmos and pmos.
+- Its notch filling stops with an error under klayout 0.30, so the technology file turns it off
+  and the post-pass fills notches polygon by polygon.
+- It walks sets of nets in the order of Python's string hashing, so it runs with
+  PYTHONHASHSEED=0; otherwise ebhv_tie_1 came out in one of two routings at random.
 
 lclayout writes its placement file into the cell's run folder under build/run/. It is copied to
 cells/CELL.placement.json only after lclayout exits 0 with its own LVS passing, and only from
