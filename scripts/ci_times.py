@@ -53,7 +53,7 @@ def table(rows, cores):
         over.append("total")
     lines.append(f"| total | {total} | {TOTAL_MINUTES * 60} | {'yes' if total <= TOTAL_MINUTES * 60 else 'no'} | |")
     head = ["Written by scripts/ci_times.py from the stage times of one .ci/run "
-            f"at commit {commit()} on a machine with {cores} cores.", ""]
+            f"at commit {commit()}, with {cores} cores available to it.", ""]
     return "\n".join(head + lines) + "\n", over
 
 

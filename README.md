@@ -88,6 +88,17 @@ The layer numbers are checked against the kit's KLayout layer properties on ever
 Cells are tapless. ebhv_tap_1 is placed at both ends of every row and at most 36 um apart inside
 it. ThickGateOx, NWell and pSD reach past the cell box, so every gap in a row must be filled.
 
+## Reports
+
+| File | Contents | Written by |
+|---|---|---|
+| build/report.md | engine, reason, lclayout's error, size and time of every cell | `make` |
+| reports/layout_engines.md | the committed short form of build/report.md | `make views` |
+| reports/ci_times.md | wall time of each CI stage against its budget, with the core count | scripts/ci_times.py in `.ci/run`, copied from build/ci_times.md |
+| doc/design_review.rst | every failing case of the design reviews, its fix and its test | the project |
+
+A CI stage over its budget fails `.ci/run` unless signoff/pending has a `plan:time:STAGE` row for it.
+
 ## Packages
 
 All Python packages come from the package index as pinned in requirements.txt.
