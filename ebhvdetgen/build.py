@@ -125,8 +125,11 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False, table=cellt
         cells = {n: cells[n] for n in names}
     for cell in cells.values():
         cell.subckt(rules)
-    if any(cell.engine == "auto" for cell in cells.values()) and not lclayout_engine.executable().is_file():
-        raise BuildError(f"lclayout not found at {lclayout_engine.executable()}; install requirements.txt")
+    if any(cell.engine == "auto" for cell in cells.values()):
+        if not lclayout_engine.executable().is_file():
+            raise BuildError(f"lclayout not found at {lclayout_engine.executable()}; install requirements.txt")
+        if shutil.which("setarch") is None:
+            raise BuildError("setarch not found; lclayout needs it (package util-linux)")
 
     out_dir = Path(out_dir)
     tech_path = out_dir / "lclayout" / "ebhv_tech.py"

@@ -1,5 +1,6 @@
 import json
 import os
+import platform
 import re
 import shutil
 import signal
@@ -84,8 +85,13 @@ def _run_once(cell, rules, run_dir, tech, netlist, work_placement, program, log)
         gds.unlink()
     out_dir.mkdir(parents=True, exist_ok=True)
 
-    command = [str(program), "--cell", cell.name, "--netlist", str(netlist), "--tech", str(tech),
-               "--output-dir", str(out_dir), "--placement-file", str(work_placement),
+    # lclayout also walks sets of objects hashed by address, so its routing changed from run to run
+    # until address randomisation was switched off for it with setarch -R.
+    setarch = shutil.which("setarch")
+    if setarch is None:
+        return _Attempt(False, "setarch not found, so lclayout cannot run with fixed addresses", gds, log)
+    command = [setarch, platform.machine(), "-R", str(program),
+               "--cell", cell.name, "--netlist", str(netlist), "--tech", str(tech), "--output-dir", str(out_dir), "--placement-file", str(work_placement),
                "--place-max-candidates", str(rules["lclayout.place_max_candidates"]),
                "--route-max-iter", str(rules["lclayout.route_max_iter"])]
     limit = rules["lclayout.time_limit"]
@@ -93,8 +99,7 @@ def _run_once(cell, rules, run_dir, tech, netlist, work_placement, program, log)
         sink.write("# " + " ".join(command) + "\n")
         sink.flush()
         try:
-            # lclayout walks sets of nets, whose order follows Python's string hashing, so the hash
-            # seed is fixed to make the same netlist give the same layout on every run.
+            # The hash seed is fixed because lclayout walks sets of net names too.
             process = subprocess.Popen(command, stdout=sink, stderr=subprocess.STDOUT, cwd=run_dir,
                                        start_new_session=True, env=dict(os.environ, PYTHONHASHSEED="0"))
         except OSError as err:

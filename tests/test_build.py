@@ -103,14 +103,37 @@ def test_lclayout_time_out_stops_the_build(tmp_path, monkeypatch):
     assert not (tmp_path / "build" / "gds").exists()
 
 
-def test_lclayout_gives_the_same_layout_every_run(tmp_path):
-    from ebhvdetgen import lef, rules
+def layer_digest(gds):
+    import hashlib
+
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    parts = []
+    for index in sorted(layout.layer_indexes(), key=lambda i: str(layout.get_info(i))):
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        parts.append(f"{layout.get_info(index)}: " + " ".join(sorted(str(p) for p in region.each())))
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
+
+
+@pytest.mark.parametrize("name", ["ebhv_tie_1", "ebhv_inv_4_probe"])
+def test_lclayout_gives_the_same_layout_every_run(tmp_path, name):
+    from pathlib import Path
+
+    from ebhvdetgen import lclayout_engine, rules
 
     table = rules.load()
-    cell = celltable.load()["ebhv_tie_1"]
-    texts = []
+    if name in celltable.load():
+        cell = celltable.load()[name]
+    else:
+        netlist = Path(__file__).parent / "cases" / "lclayout" / f"{name}.cdl"
+        cell = celltable.Cell(name, "logic", ["A"], ["Y"], {"Y": "!A"}, "auto", "", netlist)
+    placement = tmp_path / "placement.json"
+    digests = []
     for run in range(3):
-        result = build.build_cell(cell, table, tmp_path / f"run{run}")
-        assert result.engine == "lclayout"
-        texts.append(lef.format_lef(lef.read_gds(result.gds, cell, table)))
-    assert texts[0] == texts[1] == texts[2]
+        outcome = lclayout_engine.run(cell, table, tmp_path / f"run{run}", placement, True)
+        assert outcome.ok, outcome.error
+        digests.append(layer_digest(outcome.gds))
+    assert digests[0] == digests[1] == digests[2]
