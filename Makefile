@@ -14,7 +14,8 @@ views: all
 test: $(VENV)/.installed
 	scripts/stage build $(PYTHON) -m ebhvdetgen build
 	scripts/stage pytest $(PYTHON) -m pytest -q -p no:cacheprovider
-	scripts/stage fallback signoff run signoff/ebhv.toml -D layouts=gds_fallback --only drc,lvs,abutment --out build/signoff/ebhv-fallback
+	scripts/stage fallback signoff run signoff/ebhv.toml -D layouts=gds_fallback -D lefs=build/lef_fallback \
+		--only drc,lvs,lef,abutment --out build/signoff/ebhv-fallback
 	scripts/stage signoff signoff run signoff/ebhv.toml
 
 pytest: $(VENV)/.installed

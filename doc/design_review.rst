@@ -157,6 +157,122 @@ Found while building
        where a pad cannot grow.
      - tests/test_postpass.py; ``signoff run`` drc and abutment on the post-passed ebhv_inv_1
        and ebhv_tie_1.
+   * - B-5
+     - A CI run on a clean clone failed ``rebuilt`` and ``lef``: lclayout had routed ebhv_tie_1
+       in one of two ways at random, because it walks sets of net names in the order of Python's
+       string hashing.
+     - serious
+     - lclayout runs with PYTHONHASHSEED=0, and without address randomisation (see L-1).
+     - tests/test_build.py, test_lclayout_gives_the_same_layout_every_run.
+
+Review of the changes
+---------------------
+
+The two-site tap, the signed-off fallback drawings and the lclayout adjustments were reviewed by a
+fresh reviewer. It ran OpenROAD's tapcell on our LEFs over 37 core widths, kit DRC on arrays of the
+drawn cells, and lclayout on netlists of its own for ebhv_detff_cfi_1, ebhv_mux2_1, ebhv_nand2_1,
+ebhv_inv_4 and ebhv_buf_2 (minimum sizes, not the planned ones).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L-1
+     - With the hash seed fixed, lclayout still routed ebhv_inv_4, ebhv_mux2_1, ebhv_buf_2 and
+       ebhv_detff_cfi_1 differently on every run from one placement, because it also walks sets
+       of objects hashed by address. The committed LEF would then fail ``rebuilt`` at random.
+     - serious
+     - lclayout runs under ``setarch -R`` (no address randomisation). Four runs of a four-finger
+       inverter then gave one layout, also with two cores, another environment and another run
+       folder.
+     - tests/test_build.py runs lclayout three times on ebhv_tie_1 and on
+       tests/cases/lclayout/ebhv_inv_4_probe.cdl and needs one layout; the second case fails when
+       setarch is taken out of the engine.
+   * - L-2
+     - lclayout draws a square Via1 pad of 0.29 um, which lies 0.17 um from a 0.21 um wire on the
+       next track, under M1.b. It gave 8 M1.b markers on ebhv_detff_cfi_1 while exiting 0 with its
+       LVS passing. ebhv_inv_1 and ebhv_tie_1 have no Via1.
+     - serious
+     - Not built yet: the first cell with Via1. The post-pass must trim each Via1 pad to V1.c
+       across the wire, or the cell is pinned to the fallback with that reason.
+     - ``signoff run`` drc of that cell. Row ``plan:case:via1_pad_m1b``.
+   * - L-3
+     - lclayout's Metal2 may run along the rail rows, 0.10 um past the cell top, so two flip-flops
+       stacked in flipped rows would short on Metal2.
+     - serious
+     - The LEF writer now stops the build when a signal pin or any obstruction reaches past the
+       cell box. The Metal2 rows on the rails are still in lclayout's grid, and taking them out is
+       left to the first cell with Metal2 (a run without them had not finished in 3 minutes).
+     - tests/test_lef.py cases metal2_past_top, pin_past_side and metal2_at_top. Row
+       ``plan:case:metal2_rail_rows``.
+   * - L-4
+     - check_pin_access ignored the cell's own Metal2, so a pin whose only track was covered by
+       an internal Metal2 wire passed.
+     - moderate
+     - A landing now also needs its Metal2 pad and its Via1 to keep M2.b and V1.b from the cell's
+       own Metal2 and Via1.
+     - tests/test_lef.py, test_pin_access_respects_the_cells_own_metal2, with each spacing exact
+       and 0.01 um short.
+   * - L-5
+     - In one run lclayout left the output of ebhv_mux2_1 with no Via1 landing.
+     - moderate
+     - With L-1 fixed the outcome is the same every run, and a cell without a landing fails the
+       build's pin-access test, so it must be pinned to the fallback with a written reason.
+     - tests/test_lef.py, test_built_lef_has_pin_access, on every built LEF.
+   * - L-6
+     - From a committed placement ebhv_detff_cfi_1 took 34 to 42 s in lclayout, and the build lays
+       out cells one at a time, so three flip-flops approach the 5-minute layout line.
+     - moderate
+     - None yet; the build line of reports/ci_times.md is held to 5 minutes and CI fails past it.
+       The flip-flop step should run the cells in a pool.
+     - reports/ci_times.md.
+   * - F-1
+     - The two drawings of a cell differ (Y of ebhv_inv_1 sits at 0.48 um from lclayout and at
+       1.44 um from the fallback), and only lclayout's drawing got a LEF and the ``lef`` check.
+     - moderate
+     - The fallback drawings get their own LEF in build/lef_fallback/, the pin-access test reads
+       them, and the fallback sign-off run includes ``lef``. A switch of engine still changes the
+       committed LEF, which ``rebuilt`` then reports.
+     - ``make test`` (the fallback stage) and tests/test_lef.py.
+   * - F-2
+     - Abutment between a fallback drawing and an lclayout drawing is not checked before a switch.
+       The reviewer found the present three clean in a kit DRC of such an array.
+     - minor
+     - None yet. Row ``plan:case:mixed_engine_abutment``.
+     - None yet.
+   * - F-3
+     - build/extracted/ holds what ``signoff extract`` last wrote, which can be older than the
+       GDS.
+     - minor
+     - The characteriser must extract in its own step and refuse a netlist older than its GDS.
+       tests/test_tie_powerup.py already extracts before it simulates.
+     - Not built yet: the characteriser.
+   * - B-4
+     - The plan's budget lines add up to the whole 60 minutes, and the tests and the fallback
+       sign-off had no line. scripts/ci_times.py gave ``signoff run`` 10 minutes where the plan
+       gives its three groups 30.
+     - moderate
+     - scripts/ci_times.py uses the plan's lines (installs 5, layout 5, sign-off 30) and gives the
+       tests and the fallback sign-off 2 minutes each. The total of 60 minutes binds.
+     - tests/test_ci_times.py; reports/ci_times.md.
+   * - T-1
+     - An unfilled gap also breaks NW.b1 (gaps of 0.96 and 1.44 um) and can cut an NWell off from
+       its tap (LU.a), not only TGO.e.
+     - minor
+     - The rule that every gap is filled stands; the reason is wider than the plan states.
+     - Not built yet: kit DRC of the routed block after fill.
+   * - T-2
+     - tapcell with -distance 18 put inner-row taps every 35.52 um and top and bottom row taps
+       every 17.28 um. With the two-site tap, taps and endcaps take about 2.7 % of an inner row and
+       5.6 % of a top or bottom row. The worst device-to-tie distance was 17.85 um.
+     - minor
+     - None needed for LU.a and LU.b; the area goes into the block estimate.
+     - Not built yet: the routed block's area figure.
 
 Second review
 -------------

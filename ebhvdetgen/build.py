@@ -140,7 +140,8 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False, table=cellt
     # The klayout.db drawings are kept signed off beside lclayout's, so the fallback is always ready.
     for cell in cells.values():
         if fallback.script_path(cell.name, cells_dir).is_file():
-            fallback.draw(cell, rules, out_dir / "gds_fallback" / f"{cell.name}.gds", cells_dir)
+            drawn = fallback.draw(cell, rules, out_dir / "gds_fallback" / f"{cell.name}.gds", cells_dir)
+            lef.write_cell(drawn, cell, rules, out_dir / "lef_fallback" / f"{cell.name}.lef")
 
     lef.write_site(rules, out_dir / "lef" / "ebhv_site.lef")
     for result in results:

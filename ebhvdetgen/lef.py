@@ -198,6 +198,16 @@ def read_gds(gds_path, cell, rules):
         if rects:
             obstructions[name] = rects
 
+    # METAL INSIDE THE BOX
+    # Only the rails may reach past the cell box, by half their width, where they merge with the
+    # neighbouring row. Anything else there would touch the cell above or below.
+    for name, rects in [(pin.name, pin.rects[metal]) for pin in pins if pin.use == "SIGNAL"] + \
+            [(f"OBS {layer}", rects) for layer, rects in obstructions.items()]:
+        for x0, y0, x1, y1 in rects:
+            if x0 < 0 or y0 < 0 or x1 > box.width() or y1 > box.height():
+                raise LefError(f"{gds_path}: {name} of {cell.name} reaches past the cell box at "
+                               f"{_point(x0, y0)} to {_point(x1, y1)}")
+
     cls = "CORE WELLTAP" if cell.kind == "tap" else "CORE"
     return Macro(cell.name, cls, (box.width(), box.height()), rules["row.site"], pins, obstructions)
 
@@ -379,13 +389,31 @@ def _pin(tokens):
 
 # PIN ACCESS
 
-def _landing(rect, rules):
-    """True when a Via1 on some Metal2 track fits inside rect with its Metal1 enclosure."""
+def _free(low, high, blocked):
+    """True when part of the closed span low..high lies outside every open interval in blocked."""
+    point = low
+    for start, stop in sorted(blocked):
+        if start >= point:
+            break
+        point = max(point, stop)
+    return point <= high
+
+
+def _landing(rect, rules, obstructions=None):
+    """True when a Via1 on some Metal2 track fits inside rect with its Metal1 enclosure, and its
+    Metal2 pad and the via itself keep their spacing to the cell's own Metal2 and Via1."""
     via = rules.nm(rules["pin.via"])
     side = rules.nm(rules["pin.via_side"])
     end = rules.nm(rules["pin.via_end"])
     pitch = rules.nm(rules["tracks.m2_pitch"])
     offset = rules.nm(rules["tracks.m2_offset"])
+    obstructions = obstructions or {}
+
+    # Keep-outs around the via centre: (rects, half width across, half height along the track, space)
+    pad_across = (max(rules.nm(rules.rule("M2_a")), via) + 1) // 2
+    pad_along = (via + 1) // 2 + rules.nm(rules.rule("M2_c1"))
+    keep = [(obstructions.get("Metal2", []), pad_across, pad_along, rules.nm(rules.rule("M2_b"))),
+            (obstructions.get("Via1", []), (via + 1) // 2, (via + 1) // 2, rules.nm(rules.rule("V1_b")))]
     x0, y0, x1, y1 = rect
 
     # Either orientation of the enclosure is legal, because V1.c1 asks for it on two opposite sides only.
@@ -395,9 +423,18 @@ def _landing(rect, rules):
         # Twice the via centre, to stay in whole units for an odd via size.
         low = 2 * x0 + via + 2 * across - 2 * offset
         high = 2 * x1 - via - 2 * across - 2 * offset
-        first = -(-low // (2 * pitch))
-        if first * 2 * pitch <= high:
-            return True
+        track = -(-low // (2 * pitch))
+        while track * 2 * pitch <= high:
+            x = track * pitch + offset
+            bottom, top = y0 + along + (via + 1) // 2, y1 - along - (via + 1) // 2
+            blocked = []
+            for rects, half_x, half_y, space in keep:
+                for ox0, oy0, ox1, oy1 in rects:
+                    if ox0 - space < x + half_x and x - half_x < ox1 + space:
+                        blocked.append((oy0 - space - half_y, oy1 + space + half_y))
+            if _free(bottom, top, blocked):
+                return True
+            track += 1
     return False
 
 
@@ -413,4 +450,5 @@ def check_pin_access(source, rules):
         macro = parse_lef(source)
     layer = rules["pin.layer"]
     return [pin.name for pin in macro.pins
-            if pin.use == "SIGNAL" and not any(_landing(rect, rules) for rect in pin.rects.get(layer, []))]
+            if pin.use == "SIGNAL"
+            and not any(_landing(rect, rules, macro.obstructions) for rect in pin.rects.get(layer, []))]

@@ -3,12 +3,15 @@ import os
 import subprocess
 import sys
 
+# The plan's lines: installs 5, layout 5, and sign-off 30 (drawn checks, re-simulation and benches,
+# 10 each, all in one signoff run). The tests and the sign-off of the fallback drawings have no line
+# of the plan and get 2 minutes each; the total of 60 minutes binds.
 BUDGET_MINUTES = {
     "install": 5,
     "build": 5,
-    "pytest": 10,
-    "fallback": 10,
-    "signoff": 10,
+    "pytest": 2,
+    "fallback": 2,
+    "signoff": 30,
 }
 TOTAL_MINUTES = 60
 

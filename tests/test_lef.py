@@ -141,10 +141,10 @@ def test_garbled_lef_fails():
 
 # PIN ACCESS
 
-def one_pin(rect):
+def one_pin(rect, obstructions=None):
     pins = [lef.Pin("A", "INPUT", "SIGNAL", rects={"Metal1": [rect]}),
             lef.Pin("VDD", "INOUT", "POWER", "ABUTMENT", {"Metal1": [(0, 4820, 1440, 5260)]})]
-    return lef.format_lef(lef.Macro("ebhv_inv_1", "CORE", (1440, 5040), "ebhvSite", pins))
+    return lef.format_lef(lef.Macro("ebhv_inv_1", "CORE", (1440, 5040), "ebhvSite", pins, obstructions or {}))
 
 
 TRACK = 2 * RULES.nm(RULES["tracks.m2_pitch"]) + RULES.nm(RULES["tracks.m2_offset"])
@@ -169,8 +169,45 @@ def test_pin_access(width, height, centre, offending):
     assert lef.check_pin_access(text, RULES) == offending
 
 
+M2_SPACE = RULES.nm(RULES.rule("M2_b"))
+PAD_ALONG = VIA // 2 + RULES.nm(RULES.rule("M2_c1"))     # Metal2 pad over the via, half length
+PAD_ACROSS = max(RULES.nm(RULES.rule("M2_a")), VIA) // 2
+V1_SPACE = RULES.nm(RULES.rule("V1_b"))
+PIN = (TRACK - SIDE // 2, 1680, TRACK + SIDE // 2, 1680 + END)     # one via position only
+CENTRE_Y = 1680 + END // 2
+
+
+@pytest.mark.parametrize("layer, rect, offending", [
+    ("Metal2", (TRACK - 100, 200, TRACK + 100, 4800), ["A"]),
+    ("Metal2", (TRACK - 100, CENTRE_Y + PAD_ALONG + M2_SPACE, TRACK + 100, 4800), []),
+    ("Metal2", (TRACK - 100, CENTRE_Y + PAD_ALONG + M2_SPACE - STEP, TRACK + 100, 4800), ["A"]),
+    ("Metal2", (TRACK + PAD_ACROSS + M2_SPACE, 200, TRACK + 600, 4800), []),
+    ("Metal2", (TRACK + PAD_ACROSS + M2_SPACE - STEP, 200, TRACK + 600, 4800), ["A"]),
+    ("Via1", (TRACK - VIA // 2, CENTRE_Y + VIA // 2 + V1_SPACE, TRACK + VIA // 2, CENTRE_Y + VIA // 2 + V1_SPACE + VIA), []),
+    ("Via1", (TRACK - VIA // 2, CENTRE_Y + VIA // 2 + V1_SPACE - STEP, TRACK + VIA // 2,
+              CENTRE_Y + VIA // 2 + V1_SPACE - STEP + VIA), ["A"]),
+], ids=["metal2 over the track", "metal2 at spacing above", "metal2 just inside above",
+        "metal2 at spacing beside", "metal2 just inside beside", "via1 at spacing", "via1 just inside"])
+def test_pin_access_respects_the_cells_own_metal2(layer, rect, offending):
+    assert lef.check_pin_access(one_pin(PIN), RULES) == []
+    assert lef.check_pin_access(one_pin(PIN, {layer: [rect]}), RULES) == offending
+
+
+def test_pin_reached_beside_an_obstruction_passes():
+    tall = (TRACK - SIDE // 2, 600, TRACK + SIDE // 2, 3600)
+    below = (TRACK - 100, 200, TRACK + 100, 1500)
+    assert lef.check_pin_access(one_pin(tall, {"Metal2": [below]}), RULES) == []
+
+
+@pytest.mark.parametrize("folder", ["lef", "lef_fallback"])
 @pytest.mark.parametrize("name", sorted(CELLS))
-def test_built_lef_has_pin_access(name):
-    path = ROOT / "build" / "lef" / f"{name}.lef"
+def test_built_lef_has_pin_access(name, folder):
+    path = ROOT / "build" / folder / f"{name}.lef"
     assert path.is_file(), f"{path} is not built (python -m ebhvdetgen build)"
     assert lef.check_pin_access(path, RULES) == []
+
+
+def test_metal_up_to_the_cell_edge_passes(tmp_path):
+    _, out = build("metal2_at_top", tmp_path)
+    macro = lef.parse_lef(out.read_text())
+    assert max(y1 for _, _, _, y1 in macro.obstructions["Metal2"]) == RULES.nm(RULES["row.height"])

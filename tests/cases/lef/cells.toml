@@ -113,3 +113,34 @@ pins = [
   { name = "A", rect = [0.375, 1.68, 0.585, 2.52] },
   { name = "Y", rect = [0.855, 0.51, 1.065, 4.54], drawn = false },
 ]
+
+[[case]]
+name = "metal2_past_top"
+cell = "ebhv_inv_1"
+width = 1.44
+metal2 = [[0.38, 4.94, 0.58, 5.045]]
+error = "OBS Metal2 of ebhv_inv_1 reaches past the cell box"
+pins = [
+  { name = "A", rect = [0.375, 1.68, 0.585, 2.52] },
+  { name = "Y", rect = [0.855, 0.51, 1.065, 4.54] },
+]
+
+[[case]]
+name = "pin_past_side"
+cell = "ebhv_inv_1"
+width = 1.44
+error = "Y of ebhv_inv_1 reaches past the cell box"
+pins = [
+  { name = "A", rect = [0.375, 1.68, 0.585, 2.52] },
+  { name = "Y", rect = [1.235, 0.51, 1.445, 4.54] },
+]
+
+[[case]]
+name = "metal2_at_top"
+cell = "ebhv_inv_1"
+width = 1.44
+metal2 = [[0.38, 4.94, 0.58, 5.04]]
+pins = [
+  { name = "A", rect = [0.375, 1.68, 0.585, 2.52] },
+  { name = "Y", rect = [1.23, 0.51, 1.44, 4.54] },
+]

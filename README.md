@@ -25,6 +25,7 @@ The machine must provide:
 | Tool | Used for |
 |---|---|
 | python3.11 | the generator and its tests |
+| setarch (util-linux) | running lclayout with fixed addresses |
 | the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | layer table, DRC, LVS, device models |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and Liberty checks |
 | iverilog, yosys | reading the Verilog models in the tests |
@@ -69,8 +70,9 @@ lclayout 0.0.18 needed three adjustments, all made outside its code:
   own copy of the netlist with the models renamed nmos and pmos.
 - Its notch filling stops with an error under klayout 0.30, so the technology file turns it off
   and the post-pass fills notches polygon by polygon.
-- It walks sets of nets in the order of Python's string hashing, so it runs with
-  PYTHONHASHSEED=0; otherwise ebhv_tie_1 came out in one of two routings at random.
+- It walks sets in the order of Python's hashing of names and of object addresses, so it runs
+  with PYTHONHASHSEED=0 and under `setarch -R`. Without them ebhv_tie_1 came out in one of two
+  routings at random, and a four-finger inverter in a new routing on every run.
 
 lclayout writes its placement file into the cell's run folder under build/run/. It is copied to
 cells/CELL.placement.json only after lclayout exits 0 with its own LVS passing, and only from
@@ -97,7 +99,9 @@ it. ThickGateOx, NWell and pSD reach past the cell box, so every gap in a row mu
 | reports/ci_times.md | wall time of each CI stage against its budget, with the core count | scripts/ci_times.py in `.ci/run`, copied from build/ci_times.md |
 | doc/design_review.rst | every failing case of the design reviews, its fix and its test | the project |
 
-A CI stage over its budget fails `.ci/run` unless signoff/pending has a `plan:time:STAGE` row for it.
+The budgets are the plan's (installs 5 minutes, layout 5, sign-off 30), with 2 minutes each for
+the tests and the sign-off of the fallback drawings, and 60 minutes for the whole run. A CI stage
+over its budget fails `.ci/run` unless signoff/pending has a `plan:time:STAGE` row for it.
 
 ## Packages
 
