@@ -168,10 +168,11 @@ Found while building
 Review of the changes
 ---------------------
 
-The two-site tap, the signed-off fallback drawings and the lclayout adjustments were reviewed by a
-fresh reviewer. It ran OpenROAD's tapcell on our LEFs over 37 core widths, kit DRC on arrays of the
+A fresh reviewer, given only the plan, its first review and the repository, hunted for failing
+cases in the two-site tap, the signed-off fallback drawings and the lclayout adjustments. It ran OpenROAD's tapcell on our LEFs over 37 core widths, kit DRC on arrays of the
 drawn cells, and lclayout on netlists of its own for ebhv_detff_cfi_1, ebhv_mux2_1, ebhv_nand2_1,
-ebhv_inv_4 and ebhv_buf_2 (minimum sizes, not the planned ones).
+ebhv_inv_4 and ebhv_buf_2 (minimum sizes, not the planned ones). It did not try
+ebhv_detff_tgfb_1 or ebhv_detff_ptfb_1, run signoff LVS on its probe cells, or draw the fill cells.
 
 .. list-table::
    :header-rows: 1
