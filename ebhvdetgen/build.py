@@ -103,12 +103,9 @@ def write_report(results, path, run, short=False):
     if not short:
         lines += ["", "| Cell | Seconds |", "|---|---|"]
         lines += [f"| {r.name} | {r.seconds:.1f} |" for r in results]
-    text = "\n".join(lines).rstrip() + "\n"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
+    from .lef import write_atomic
+
+    write_atomic(path, "\n".join(lines).rstrip() + "\n")
 
 
 def build(out_dir=ROOT / "build", names=None, write_placement=False, table=celltable.TABLE):
@@ -138,10 +135,17 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False, table=cellt
     results = [build_cell(cell, rules, out_dir, tech_path, write_placement, cells_dir) for cell in cells.values()]
 
     # The klayout.db drawings are kept signed off beside lclayout's, so the fallback is always ready.
-    for cell in cells.values():
-        if fallback.script_path(cell.name, cells_dir).is_file():
-            drawn = fallback.draw(cell, rules, out_dir / "gds_fallback" / f"{cell.name}.gds", cells_dir)
-            lef.write_cell(drawn, cell, rules, out_dir / "lef_fallback" / f"{cell.name}.lef")
+    for result in results:
+        cell = cells[result.name]
+        drawn = out_dir / "gds_fallback" / f"{cell.name}.gds"
+        if result.engine == "klayout.db":
+            drawn.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(result.gds, drawn)
+        elif fallback.script_path(cell.name, cells_dir).is_file():
+            fallback.draw(cell, rules, drawn, cells_dir)
+        else:
+            continue
+        lef.write_cell(drawn, cell, rules, out_dir / "lef_fallback" / f"{cell.name}.lef")
 
     lef.write_site(rules, out_dir / "lef" / "ebhv_site.lef")
     for result in results:
@@ -167,12 +171,18 @@ def publish(out_dir=ROOT / "build"):
     missing = [str(src) for src, _ in pairs if not src.is_file()]
     if missing:
         raise BuildError(f"nothing published; not built: {', '.join(missing)}")
-    for src, dst in pairs:
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        partial = dst.with_name(dst.name + ".partial")
-        shutil.copyfile(src, partial)
-    for _, dst in pairs:
-        dst.with_name(dst.name + ".partial").replace(dst)
+    partials = []
+    try:
+        for src, dst in pairs:
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            partials.append(dst.with_name(dst.name + ".partial"))
+            shutil.copyfile(src, partials[-1])
+    except BaseException:
+        for partial in partials:
+            partial.unlink(missing_ok=True)
+        raise
+    for partial, (_, dst) in zip(partials, pairs):
+        partial.replace(dst)
 
 
 def main(argv=None):

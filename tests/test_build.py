@@ -137,3 +137,18 @@ def test_lclayout_gives_the_same_layout_every_run(tmp_path, name):
         assert outcome.ok, outcome.error
         digests.append(layer_digest(outcome.gds))
     assert digests[0] == digests[1] == digests[2]
+
+
+def test_failed_publish_leaves_no_partial_view(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "ROOT", tmp_path)
+    out = tmp_path / "build"
+    for name in ["lef/ebhv_site.lef", "layout_engines.md"] + \
+            [f"{kind}/{cell}.{ext}" for cell in celltable.load() for kind, ext in (("lef", "lef"), ("verilog", "v"))]:
+        (out / name).parent.mkdir(parents=True, exist_ok=True)
+        (out / name).write_text("built\n")
+    (tmp_path / "verilog").mkdir()
+    (tmp_path / "verilog" / "ebhv_tap_1.v.partial").mkdir()     # a folder in the way stops the copy
+    with pytest.raises(OSError):
+        build.publish(out_dir=out)
+    left = sorted(p.name for p in tmp_path.rglob("*.partial") if p.is_file())
+    assert left == [] and not (tmp_path / "lef" / "ebhv_site.lef").exists()
