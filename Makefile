@@ -7,12 +7,14 @@ export PYTHONPATH := $(CURDIR)
 
 all: $(VENV)/.installed
 	$(PYTHON) -m ebhvdetgen build
+	$(PYTHON) -m ebhvdetgen characterise
 
 views: all
 	$(PYTHON) -m ebhvdetgen publish
 
 test: $(VENV)/.installed
 	scripts/stage build $(PYTHON) -m ebhvdetgen build
+	scripts/stage characterise $(PYTHON) -m ebhvdetgen characterise
 	scripts/stage pytest $(PYTHON) -m pytest -q -p no:cacheprovider
 	scripts/stage fallback signoff run signoff/ebhv.toml -D layouts=gds_fallback -D lefs=build/lef_fallback \
 		--only drc,lvs,lef,abutment --out build/signoff/ebhv-fallback

@@ -32,10 +32,12 @@ First review
      - The crowbar current behind a degraded high decays over microseconds, so Liberty leakage
        sampled at 20 ns differs from a DC re-simulation by about 70 times.
      - serious
-     - Liberty leakage will be the DC operating point after the state is clocked in; the crowbar
-       goes to the study as energy per cycle.
-     - Not built yet: characterisation and the flip-flop steps. Leakage items of ``arcs`` for
-       ebhv_detff_cfi_1 at all six corners, and a 10 ms hold transient against the x-high state.
+     - Liberty leakage is the DC operating point of each state. ebhvdetgen.characterise does this
+       for every input state of the combinational cells. For a flip-flop the state will be clocked
+       in first. The crowbar goes to the study as energy per cycle.
+     - ``arcs`` leakage items of ebhv_inv_1 pass at all six corners. Not built yet for the
+       flip-flops: leakage items of ebhv_detff_cfi_1 and a 10 ms hold transient against the
+       x-high state.
    * - DR-3
      - lclayout stores each placement before routing it, so a failed run leaves an unroutable
        placement that the next run reloads as its only candidate.
@@ -59,9 +61,11 @@ First review
      - 5 x 5 constraint tables with about 10 search steps come to roughly 38,000 transients per
        run, about an hour on two cores.
      - moderate
-     - Constraint tables will be 3 x 3, each search seeded from its neighbour and limited to six
-       steps, with the point count logged for each corner.
-     - Not built yet: characterisation. reports/ci_times.md will carry the characterisation line.
+     - Constraint tables are 3 x 3 (``constraint_slews`` in the rule table) and a search takes at
+       most ``constraint_steps`` (6). The characteriser logs the point count of each corner. The
+       constraint search itself comes with the first flip-flop.
+     - reports/ci_times.md carries the characterisation line and the points and ngspice time of
+       each corner. The constraint tables are not built yet.
    * - DR-6
      - A minimum-size ebhv_detff_cfi_1 cannot write: at the falling edge the NMOS feedback device
        pulls a2 from 0 to 1.96 V against a threshold of 1.24 V, and 1.5 to 2 fF of wiring flips
@@ -91,11 +95,11 @@ First review
      - A retention transient at ngspice's default step costs close to an hour, and sign-off's own
        re-simulation had no budget line.
      - moderate
-     - Every deck will set its maximum step. CI records each stage's wall time against its
-       budget, and a stage over budget fails CI unless it has a ``plan:time`` row in
-       signoff/pending.
-     - scripts/ci_times.py with tests/test_ci_times.py; reports/ci_times.md. The benches are not
-       built yet.
+     - Every characterisation deck sets its maximum step from the rule table (``max_step``, 5 ps).
+       CI records each stage's wall time against its budget, and a stage over budget fails CI
+       unless it has a ``plan:time`` row in signoff/pending.
+     - scripts/ci_times.py with tests/test_ci_times.py; reports/ci_times.md. The retention and
+       weakhigh benches are not built yet.
    * - DR-10
      - The retention bench took CLK low with D opposite to Q, which stores D on a double-edge
        flip-flop, so a correct cell fails.
@@ -250,9 +254,9 @@ ebhv_detff_tgfb_1 or ebhv_detff_ptfb_1, run signoff LVS on its probe cells, or d
      - build/extracted/ holds what ``signoff extract`` last wrote, which can be older than the
        GDS.
      - minor
-     - The characteriser must extract in its own step and refuse a netlist older than its GDS.
-       tests/test_tie_powerup.py already extracts before it simulates.
-     - Not built yet: the characteriser.
+     - ebhvdetgen.characterise runs ``signoff extract`` for every cell it simulates and stops on a
+       netlist older than its GDS, on a failed extraction and on a missing netlist.
+     - tests/test_characterise.py, the three extraction cases with a stand-in ``signoff``.
    * - B-4
      - The plan's budget lines add up to the whole 60 minutes, and the tests and the fallback
        sign-off had no line. scripts/ci_times.py gave ``signoff run`` 10 minutes where the plan
@@ -261,6 +265,23 @@ ebhv_detff_tgfb_1 or ebhv_detff_ptfb_1, run signoff LVS on its probe cells, or d
      - scripts/ci_times.py uses the plan's lines (installs 5, layout 5, sign-off 30) and gives the
        tests and the fallback sign-off 2 minutes each. The total of 60 minutes binds.
      - tests/test_ci_times.py; reports/ci_times.md.
+   * - B-6
+     - ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says. Eight runs sharing eight
+       cores took 40 s each where one run alone took 1 s, because the idle threads spin.
+     - serious
+     - Every run folder's .spiceinit starts with ``set num_threads=1`` (ebhvdetgen.spice).
+     - The characterisation line of reports/ci_times.md.
+   * - B-7
+     - The DC leakage of a cell depends on the solver's tolerances. With the default gmin
+       (1e-12 S) ebhv_tie_1 showed 114 pW at 27 C where its devices leak nothing, and with an
+       abstol of 1e-18 A the A state of ebhv_inv_1 came out 7 times too high at the slow corner
+       and -40 C.
+     - moderate
+     - Leakage decks use abstol 1e-15 A and gmin 1e-15 S. A state below 1e-4 pW is written as 0, and
+       one below -1e-4 pW stops the run.
+     - ``signoff run`` arcs leakage items of ebhv_inv_1 at the six corners, which repeat the
+       operating point with other tolerances; tests/test_characterise.py for the resolution.
+       ``arcs`` compares no leakage of ebhv_tie_1, because the cell has no input state.
    * - T-1
      - An unfilled gap also breaks NW.b1 (gaps of 0.96 and 1.44 um) and can cut an NWell off from
        its tap (LU.a), not only TGO.e.
@@ -307,7 +328,9 @@ not built yet, so its rule is written here and into its pending row.
        a1) has not charged, so the stored value is lost with both constraints met.
      - serious
      - Each flip-flop will get min_pulse_width_high and min_pulse_width_low at all six corners,
-       found with both data values, in Liberty and as $width checks in the Verilog.
+       found with both data values, in Liberty. The Verilog model will give x after a shorter
+       pulse in plain behavioural code, because Icarus ignores $width and Yosys refuses it
+       (DR-15).
      - Not built yet: the flip-flop characterisation. ``arcs`` simulates pulse width at one grid
        point. Row ``plan:case:min_pulse_width``.
    * - R2-3
@@ -315,7 +338,8 @@ not built yet, so its rule is written here and into its pending row.
        and an energy window of a few ns around the edge misses a current that lasts the whole
        half period.
      - serious
-     - Internal energy of each CLK edge will be integrated over a stated 50 ns half period, the
-       window named in the Liberty and the datasheet, which will also print the 1, 10 and
-       100 MHz energies.
+     - The plan changed after this case (DR-14). CLK-edge energy stays on the settled window that
+       ``arcs`` repeats, and a clocked bench at 1 and 10 MHz holds the Liberty prediction within
+       15 % in the row power_prediction. The datasheet will print the 1, 10 and 100 MHz
+       energies.
      - Not built yet: the flip-flop characterisation. Row ``plan:case:crowbar_energy_window``.

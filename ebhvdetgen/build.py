@@ -109,7 +109,7 @@ def write_report(results, path, run, short=False):
 
 
 def build(out_dir=ROOT / "build", names=None, write_placement=False, table=celltable.TABLE):
-    from . import lclayout_engine, lctech, lef, verilog
+    from . import lclayout_engine, lctech, lef
 
     rules = rules_module.load()
     rules_module.check_layers(rules, kit.layer_properties(rules["kit"]))
@@ -151,7 +151,6 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False, table=cellt
     for result in results:
         cell = cells[result.name]
         lef.write_cell(result.gds, cell, rules, out_dir / "lef" / f"{cell.name}.lef")
-        verilog.write_cell(cell, out_dir / "verilog" / f"{cell.name}.v")
 
     run = run_name()
     write_report(results, out_dir / "report.md", run)
@@ -159,15 +158,57 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False, table=cellt
     return results
 
 
+def engines(out_dir):
+    """Layout engine of each cell, read back from the build's short report."""
+    path = Path(out_dir) / "layout_engines.md"
+    if not path.is_file():
+        raise BuildError(f"{path}: not built; run the layout first")
+    found = {}
+    for line in path.read_text().splitlines():
+        cells = [part.strip() for part in line.strip().strip("|").split("|")]
+        if len(cells) == 4 and cells[0].startswith("ebhv_"):
+            found[cells[0]] = cells[1]
+    return found
+
+
+def characterise_views(out_dir=ROOT / "build", names=None, table=celltable.TABLE):
+    """Liberty at every corner from ngspice, then the views that read it: Verilog delays and datasheets."""
+    from . import characterise, datasheet, liberty, spice, verilog
+
+    out_dir = Path(out_dir)
+    settings = characterise.settings()
+    corners = spice.corners()
+    characterise.characterise(out_dir, names, table, corners)
+    cells = celltable.load(table)
+    library = liberty.read(out_dir / "lib" / f"ebhv_{settings.verilog_corner}.lib")
+    used = engines(out_dir)
+    run = run_name()
+    for cell in cells.values():
+        if names and cell.name not in names:
+            continue
+        verilog.write_cell(cell, out_dir / "verilog" / f"{cell.name}.v", verilog.specify(library, cell.name),
+                           timing_corner=settings.verilog_corner)
+        if cell.name not in used:
+            raise BuildError(f"{cell.name}: no layout engine in {out_dir / 'layout_engines.md'}")
+        datasheet.write(cell, corners, out_dir / "lib", out_dir / "lef" / f"{cell.name}.lef",
+                        out_dir / "gds" / f"{cell.name}.gds", used[cell.name], run, out_dir / "doc" / "cells")
+
+
 def publish(out_dir=ROOT / "build"):
-    """Copy the built LEF, Verilog and short report into the committed folders, all or nothing."""
+    """Copy the built LEF, Liberty, Verilog, datasheets and short report into the repository, all or nothing."""
+    from . import spice
+
     out_dir = Path(out_dir)
     cells = celltable.load()
     pairs = [(out_dir / "lef" / "ebhv_site.lef", ROOT / "lef" / "ebhv_site.lef"),
              (out_dir / "layout_engines.md", ROOT / "reports" / "layout_engines.md")]
+    for corner in spice.corners():
+        pairs.append((out_dir / "lib" / f"ebhv_{corner.name}.lib", ROOT / "lib" / f"ebhv_{corner.name}.lib"))
     for name in cells:
         pairs.append((out_dir / "lef" / f"{name}.lef", ROOT / "lef" / f"{name}.lef"))
         pairs.append((out_dir / "verilog" / f"{name}.v", ROOT / "verilog" / f"{name}.v"))
+        for suffix in (".md", ".png"):
+            pairs.append((out_dir / "doc" / "cells" / f"{name}{suffix}", ROOT / "doc" / "cells" / f"{name}{suffix}"))
     missing = [str(src) for src, _ in pairs if not src.is_file()]
     if missing:
         raise BuildError(f"nothing published; not built: {', '.join(missing)}")
@@ -195,7 +236,8 @@ def main(argv=None):
     make.add_argument("cells", nargs="*")
     make.add_argument("--write-placement", action="store_true",
                       help="copy lclayout placements that routed into cells/ (never in CI)")
-    sub.add_parser("publish", help="copy built LEF, Verilog and the engine report into the repository")
+    sub.add_parser("characterise", help="Liberty at every corner from ngspice, Verilog delays and datasheets")
+    sub.add_parser("publish", help="copy the built views and the engine report into the repository")
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
@@ -203,6 +245,8 @@ def main(argv=None):
                 raise BuildError("CI never writes placements into cells/")
             for result in build(names=args.cells or None, write_placement=args.write_placement):
                 print(f"{result.name}: {result.engine} ({result.why}), {result.width_um:.2f} x {result.height_um:.2f} um")
+        elif args.command == "characterise":
+            characterise_views()
         else:
             publish()
     except Exception as err:

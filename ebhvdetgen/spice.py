@@ -61,7 +61,9 @@ def run(deck, run_dir, timeout=600):
     """Run one ngspice deck in its own folder, on one thread, with the kit's .spiceinit beside it."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.file("ihp-sg13g2", "libs.tech/ngspice/.spiceinit"), run_dir / ".spiceinit")
+    # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, and they spin when runs share the cores.
+    init = kit.file("ihp-sg13g2", "libs.tech/ngspice/.spiceinit").read_text()
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n" + init)
     (run_dir / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     if shutil.which("ngspice") is None:

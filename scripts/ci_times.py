@@ -9,6 +9,7 @@ import sys
 BUDGET_MINUTES = {
     "install": 5,
     "build": 5,
+    "characterise": 15,
     "pytest": 2,
     "fallback": 2,
     "signoff": 30,
@@ -68,6 +69,36 @@ def commit():
         return "unknown"
 
 
+def read_corners(path):
+    """Points and ngspice seconds of each corner, as the characteriser wrote them."""
+    try:
+        text = open(path).read()
+    except OSError as err:
+        raise TimesError(f"{path}: {err.strerror}") from None
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        parts = line.split("\t")
+        try:
+            if len(parts) != 3:
+                raise ValueError
+            points, seconds = int(parts[1]), float(parts[2])
+        except ValueError:
+            raise TimesError(f"{path}:{number}: cannot read {line!r}") from None
+        if points <= 0 or seconds < 0:
+            raise TimesError(f"{path}:{number}: {line!r} is not a run")
+        rows.append((parts[0], points, seconds))
+    if not rows:
+        raise TimesError(f"{path}: no corners")
+    return rows
+
+
+def corner_table(rows):
+    lines = ["", "Characterisation by corner (ngspice seconds add up the runs of the corner, which share the cores):",
+             "", "| Corner | Points | ngspice (s) |", "|---|---|---|"]
+    lines += [f"| {corner} | {points} | {seconds:.1f} |" for corner, points, seconds in rows]
+    return "\n".join(lines) + "\n"
+
+
 def pending_stages(path):
     try:
         lines = open(path).read().splitlines()
@@ -78,11 +109,16 @@ def pending_stages(path):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: ci_times.py STAGE_TIMES.tsv PENDING", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: ci_times.py STAGE_TIMES.tsv PENDING [CORNERS.tsv]", file=sys.stderr)
         return 2
     try:
-        text, over = table(read(argv[1]), len(os.sched_getaffinity(0)))
+        stages = read(argv[1])
+        text, over = table(stages, len(os.sched_getaffinity(0)))
+        if any(name == "characterise" and status == 0 for name, _, status in stages):
+            if len(argv) != 4:
+                raise TimesError("the characterisation ran, and its corner times were not given")
+            text += corner_table(read_corners(argv[3]))
         listed = pending_stages(argv[2])
     except TimesError as err:
         print(f"ci_times: {err}", file=sys.stderr)

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from ebhvdetgen import build, celltable, cdl, kit
+from ebhvdetgen import build, celltable, cdl, kit, spice
 
 
 def copy_cells(tmp_path):
@@ -142,8 +142,10 @@ def test_lclayout_gives_the_same_layout_every_run(tmp_path, name):
 def test_failed_publish_leaves_no_partial_view(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "ROOT", tmp_path)
     out = tmp_path / "build"
+    views = (("lef", "lef"), ("verilog", "v"), ("doc/cells", "md"), ("doc/cells", "png"))
     for name in ["lef/ebhv_site.lef", "layout_engines.md"] + \
-            [f"{kind}/{cell}.{ext}" for cell in celltable.load() for kind, ext in (("lef", "lef"), ("verilog", "v"))]:
+            [f"lib/ebhv_{corner.name}.lib" for corner in spice.corners()] + \
+            [f"{kind}/{cell}.{ext}" for cell in celltable.load() for kind, ext in views]:
         (out / name).parent.mkdir(parents=True, exist_ok=True)
         (out / name).write_text("built\n")
     (tmp_path / "verilog").mkdir()

@@ -43,3 +43,35 @@ def test_garbled_or_empty_times_fail(tmp_path, text):
 
 def test_missing_file_fails(tmp_path):
     assert ci_times.main(["x", str(tmp_path / "none.tsv"), str(tmp_path / "none")]) == 1
+
+
+def corners(tmp_path, text):
+    path = tmp_path / "corners.tsv"
+    path.write_text(text)
+    return str(path)
+
+
+def test_corner_points_and_times_are_printed(tmp_path, capsys):
+    times, rows = write(tmp_path, [("characterise", 900)])
+    table = corners(tmp_path, "typ_3p30V_27C\t54\t3.9\nslow_3p00V_125C\t54\t4.1\n")
+    assert ci_times.main(["x", times, rows, table]) == 0
+    out = capsys.readouterr().out
+    assert "| characterise | 900 | 900 | yes |" in out
+    assert "| typ_3p30V_27C | 54 | 3.9 |" in out and "| slow_3p00V_125C | 54 | 4.1 |" in out
+
+
+def test_characterisation_one_second_over_fails(tmp_path):
+    times, rows = write(tmp_path, [("characterise", 901)])
+    assert ci_times.main(["x", times, rows, corners(tmp_path, "typ_3p30V_27C\t54\t3.9\n")]) == 1
+
+
+def test_characterisation_without_corner_times_fails(tmp_path):
+    times, rows = write(tmp_path, [("characterise", 10)])
+    assert ci_times.main(["x", times, rows]) == 1
+    assert ci_times.main(["x", times, rows, str(tmp_path / "none.tsv")]) == 1
+
+
+@pytest.mark.parametrize("text", ["", "typ\t54\n", "typ\tmany\t3.9\n", "typ\t0\t3.9\n", "typ\t54\t-1\n"])
+def test_garbled_corner_times_fail(tmp_path, text):
+    with pytest.raises(ci_times.TimesError):
+        ci_times.read_corners(corners(tmp_path, text))

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from ebhvdetgen import celltable, verilog
+from ebhvdetgen import celltable, liberty, verilog
 
 CELLS = celltable.load()
 
@@ -70,6 +70,33 @@ def test_garbled_function_fails_and_leaves_no_file(function, tmp_path):
 
 
 def test_specify_block_compiles(tmp_path):
-    path = verilog.write_cell(CELLS["ebhv_inv_1"], tmp_path / "ebhv_inv_1.v", specify=["(A => Y) = (0.1, 0.1);"])
+    path = verilog.write_cell(CELLS["ebhv_inv_1"], tmp_path / "ebhv_inv_1.v", specify=["(A => Y) = (0.1, 0.1);"],
+                              timing_corner="typ_3p30V_27C")
     assert "  specify\n    (A => Y) = (0.1, 0.1);\n  endspecify\nendmodule\n" in path.read_text()
     compile_checks(path)
+
+
+# SPECIFY FROM LIBERTY
+
+def test_specify_takes_the_middle_of_the_rise_and_fall_tables():
+    from test_liberty import library
+
+    parsed = liberty.parse(liberty.library_text(library()))
+    # cell_rise holds 1 + 10 * row + column and cell_fall 101 + 10 * row + column, so row 2, column 2
+    # gives 23 and 123; any other point, or the two tables swapped, gives other numbers.
+    assert verilog.specify(parsed, "ebhv_inv_1") == ["(A => Y) = (23.000, 123.000);"]
+    timing = parsed.child("cell", "ebhv_inv_1").child("pin", "Y").child("timing")
+    assert verilog.middle(parsed, timing.child("cell_rise")) == (23.0, 0.3, 0.02)
+
+
+def test_specify_of_an_unknown_arc_kind_fails():
+    from test_liberty import library
+
+    text = liberty.library_text(library()).replace("timing_type : combinational;", "timing_type : rising_edge;")
+    with pytest.raises(verilog.VerilogError, match="no specify form for timing_type rising_edge"):
+        verilog.specify(liberty.parse(text), "ebhv_inv_1")
+
+
+def test_specify_without_its_corner_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="need the corner"):
+        verilog.write_cell(CELLS["ebhv_inv_1"], tmp_path / "ebhv_inv_1.v", specify=["(A => Y) = (0.1, 0.1);"])

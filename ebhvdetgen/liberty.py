@@ -1,0 +1,412 @@
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .lef import write_atomic
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES = ("combinational", "rising_edge", "falling_edge", "setup_rising", "setup_falling",
+                "hold_rising", "hold_falling")
+
+# UNITS: ns, pF, V, pW; energy in pF * V^2 = pJ
+UNITS = {
+    "time_unit": '"1ns"',
+    "voltage_unit": '"1V"',
+    "current_unit": '"1mA"',
+    "pulling_resistance_unit": '"1kohm"',
+    "leakage_power_unit": '"1pW"',
+}
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Table:
+    template: str
+    index_1: list
+    index_2: list
+    values: list                    # values[i][j] at index_1[i], index_2[j]
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    timing_type: str
+    tables: dict                    # name -> Table
+    timing_sense: str = ""
+    when: str = ""
+
+
+@dataclass
+class Power:
+    related_pin: str
+    tables: dict
+    when: str = ""
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str = ""
+    capacitance: float = None       # pF
+    rise_capacitance: float = None
+    fall_capacitance: float = None
+    max_transition: float = None    # ns
+    max_capacitance: float = None   # pF
+    timing: list = field(default_factory=list)
+    power: list = field(default_factory=list)
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float                     # um2
+    leakage: float                  # pW, cell_leakage_power
+    states: list = field(default_factory=list)      # (when, pW)
+    pins: list = field(default_factory=list)
+    ff: dict = None                 # next_state, clocked_on, clocked_on_also
+    dont_use: bool = False
+
+
+@dataclass
+class Library:
+    name: str
+    corner: object                  # spice.Corner
+    thresholds: dict                # delay_pct, slew_low_pct, slew_high_pct
+    templates: dict                 # name -> (variable_1, variable_2, index_1, index_2, kind)
+    cells: list
+
+
+# WRITER
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LibertyError(f"{where}: {value!r} is not a finite number")
+    return f"{value:.6g}"
+
+
+def _list(values, where):
+    return ", ".join(_number(v, where) for v in values)
+
+
+def _check_index(values, where):
+    if not values:
+        raise LibertyError(f"{where}: empty index")
+    for low, high in zip(values, values[1:]):
+        if not high > low:
+            raise LibertyError(f"{where}: index {values} does not rise strictly")
+
+
+def _table_lines(name, table, templates, where, indent):
+    where = f"{where} {name}"
+    if table.template not in templates:
+        raise LibertyError(f"{where}: template {table.template} is not in the library")
+    _, _, index_1, index_2, _ = templates[table.template]
+    if list(table.index_1) != list(index_1) or list(table.index_2) != list(index_2):
+        raise LibertyError(f"{where}: index differs from template {table.template}")
+    if len(table.values) != len(index_1) or any(len(row) != len(index_2) for row in table.values):
+        raise LibertyError(f"{where}: values are not {len(index_1)} x {len(index_2)}")
+    pad = " " * indent
+    rows = [f'{pad}    "{_list(row, where)}"' for row in table.values]
+    return ([f"{pad}{name} ({table.template}) {{",
+             f'{pad}  index_1 ("{_list(index_1, where)}");',
+             f'{pad}  index_2 ("{_list(index_2, where)}");',
+             f"{pad}  values ( \\"]
+            + [row + (", \\" if n < len(rows) - 1 else " \\") for n, row in enumerate(rows)]
+            + [f"{pad}  );", f"{pad}}}"])
+
+
+def _timing_lines(timing, templates, where):
+    where = f"{where} timing from {timing.related_pin}"
+    if timing.timing_type not in TIMING_TYPES:
+        raise LibertyError(f"{where}: unknown timing_type {timing.timing_type!r}")
+    constraint = timing.timing_type.startswith(("setup", "hold"))
+    needed = CONSTRAINT_TABLES if constraint else TIMING_TABLES
+    missing = [name for name in needed if name not in timing.tables]
+    if missing:
+        raise LibertyError(f"{where}: missing {', '.join(missing)}")
+    extra = [name for name in timing.tables if name not in needed]
+    if extra:
+        raise LibertyError(f"{where}: {', '.join(extra)} do not belong to {timing.timing_type}")
+    lines = ["      timing () {", f'        related_pin : "{timing.related_pin}";',
+             f"        timing_type : {timing.timing_type};"]
+    if not constraint:
+        if timing.timing_sense not in SENSES:
+            raise LibertyError(f"{where}: unknown timing_sense {timing.timing_sense!r}")
+        lines.append(f"        timing_sense : {timing.timing_sense};")
+    if timing.when:
+        lines.append(f'        when : "{timing.when}";')
+    for name in needed:
+        lines += _table_lines(name, timing.tables[name], templates, where, 8)
+    return lines + ["      }"]
+
+
+def _power_lines(power, templates, where):
+    where = f"{where} internal_power from {power.related_pin}"
+    missing = [name for name in POWER_TABLES if name not in power.tables]
+    if missing:
+        raise LibertyError(f"{where}: missing {', '.join(missing)}")
+    lines = ["      internal_power () {", f'        related_pin : "{power.related_pin}";']
+    if power.when:
+        lines.append(f'        when : "{power.when}";')
+    for name in POWER_TABLES:
+        lines += _table_lines(name, power.tables[name], templates, where, 8)
+    return lines + ["      }"]
+
+
+def _pin_lines(pin, templates, where):
+    where = f"{where} pin {pin.name}"
+    if pin.direction not in ("input", "output"):
+        raise LibertyError(f"{where}: direction must be input or output")
+    lines = [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
+    if pin.direction == "input":
+        if pin.capacitance is None:
+            raise LibertyError(f"{where}: an input needs its capacitance")
+        lines.append(f"      capacitance : {_number(pin.capacitance, where)};")
+        for name in ("rise_capacitance", "fall_capacitance", "max_transition"):
+            if getattr(pin, name) is not None:
+                lines.append(f"      {name} : {_number(getattr(pin, name), where)};")
+    else:
+        if not pin.function:
+            raise LibertyError(f"{where}: an output needs its function")
+        lines.append(f'      function : "{pin.function}";')
+        if pin.max_capacitance is not None:
+            lines.append(f"      max_capacitance : {_number(pin.max_capacitance, where)};")
+    for timing in pin.timing:
+        lines += _timing_lines(timing, templates, where)
+    for power in pin.power:
+        lines += _power_lines(power, templates, where)
+    return lines + ["    }"]
+
+
+def _cell_lines(cell, templates):
+    where = f"cell {cell.name}"
+    lines = [f"  cell ({cell.name}) {{", f"    area : {_number(cell.area, where)};"]
+    if cell.dont_use:
+        lines.append("    dont_use : true;")
+    lines.append(f"    cell_leakage_power : {_number(cell.leakage, where)};")
+    for when, value in cell.states:
+        lines += ["    leakage_power () {", f"      value : {_number(value, where)};",
+                  f'      when : "{when}";', "    }"]
+    if cell.ff:
+        lines += ['    ff (IQ, IQN) {', f'      next_state : "{cell.ff["next_state"]}";',
+                  f'      clocked_on : "{cell.ff["clocked_on"]}";']
+        if cell.ff.get("clocked_on_also"):
+            lines.append(f'      clocked_on_also : "{cell.ff["clocked_on_also"]}";')
+        lines.append("    }")
+    for pin in cell.pins:
+        lines += _pin_lines(pin, templates, where)
+    return lines + ["  }"]
+
+
+def library_text(library):
+    corner = library.corner
+    thresholds = library.thresholds
+    lines = [f"/* Generated by ebhvdetgen.characterise from ngspice runs on the extracted cells. */",
+             f"library ({library.name}) {{",
+             "  delay_model : table_lookup;"]
+    lines += [f"  {key} : {value};" for key, value in UNITS.items()]
+    lines += ["  capacitive_load_unit (1, pf);",
+              "  nom_process : 1;",
+              f"  nom_voltage : {_number(corner.vdd, library.name)};",
+              f"  nom_temperature : {_number(corner.temp, library.name)};",
+              f"  operating_conditions ({corner.name}) {{",
+              "    process : 1;",
+              f"    voltage : {_number(corner.vdd, library.name)};",
+              f"    temperature : {_number(corner.temp, library.name)};",
+              "  }",
+              f"  default_operating_conditions : {corner.name};"]
+    for edge in ("rise", "fall"):
+        lines += [f"  input_threshold_pct_{edge} : {_number(thresholds['delay_pct'], library.name)};",
+                  f"  output_threshold_pct_{edge} : {_number(thresholds['delay_pct'], library.name)};",
+                  f"  slew_lower_threshold_pct_{edge} : {_number(thresholds['slew_low_pct'], library.name)};",
+                  f"  slew_upper_threshold_pct_{edge} : {_number(thresholds['slew_high_pct'], library.name)};"]
+    lines.append("  slew_derate_from_library : 1;")
+    for name, (variable_1, variable_2, index_1, index_2, kind) in library.templates.items():
+        _check_index(index_1, f"template {name}")
+        _check_index(index_2, f"template {name}")
+        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable_1};", f"    variable_2 : {variable_2};",
+                  f'    index_1 ("{_list(index_1, name)}");', f'    index_2 ("{_list(index_2, name)}");', "  }"]
+    if not library.cells:
+        raise LibertyError(f"{library.name}: no cells")
+    for cell in library.cells:
+        lines += _cell_lines(cell, library.templates)
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+def write_library(library, path):
+    return write_atomic(path, library_text(library))
+
+
+def write_corners(libraries, corners, folder, prefix="ebhv"):
+    """One whole library per corner; a corner without its library stops before any file is written."""
+    by_corner = {library.corner.name: library for library in libraries}
+    missing = [corner.name for corner in corners if corner.name not in by_corner]
+    if missing:
+        raise LibertyError(f"no characterisation for corner {', '.join(missing)}")
+    extra = [name for name in by_corner if name not in {corner.name for corner in corners}]
+    if extra:
+        raise LibertyError(f"characterised corner {', '.join(extra)} is not a sign-off corner")
+    texts = {corner.name: library_text(by_corner[corner.name]) for corner in corners}
+    return [write_atomic(Path(folder) / f"{prefix}_{name}.lib", text) for name, text in texts.items()]
+
+
+# READER
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+    line: int = 0
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def child(self, kind, name=None):
+        found = [group for group in self.children(kind) if name is None or (group.args and group.args[0] == name)]
+        if len(found) != 1:
+            what = f"{kind} ({name})" if name else kind
+            raise LibertyError(f"line {self.line}: {self.kind} {' '.join(self.args)} has {len(found)} {what}")
+        return found[0]
+
+
+TOKEN = re.compile(r'\s+|/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def _tokenise(text, where):
+    tokens, line, position = [], 1, 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise LibertyError(f"{where}:{line}: cannot read {text[position:position + 20]!r}")
+        token = match.group()
+        if not (token.isspace() or token.startswith("/*") or token == "\\\n"):
+            tokens.append((token, line))
+        line += token.count("\n")
+        position = match.end()
+    return tokens
+
+
+def _unquote(token):
+    return token[1:-1] if token.startswith('"') else token
+
+
+def parse(text, where="Liberty"):
+    tokens = _tokenise(text, where)
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(tokens):
+            raise LibertyError(f"{where}: ends inside a group")
+        token, line = tokens[position]
+        if expected and token != expected:
+            raise LibertyError(f"{where}:{line}: expected {expected!r}, found {token!r}")
+        position += 1
+        return token, line
+
+    def group_body(group):
+        while True:
+            token, line = take()
+            if token == "}":
+                return group
+            name = token
+            following, _ = take()
+            if following == ":":
+                value, _ = take()
+                if value in "{}();:,":
+                    raise LibertyError(f"{where}:{line}: {name} has no value")
+                take(";")
+                group.attributes[name] = _unquote(value)
+            elif following == "(":
+                args = []
+                while True:
+                    token, _ = take()
+                    if token == ")":
+                        break
+                    if token != ",":
+                        args.append(_unquote(token))
+                token, _ = take()
+                if token == "{":
+                    group.groups.append(group_body(Group(name, args, line=line)))
+                elif token == ";":
+                    group.complex.setdefault(name, []).append(args)
+                else:
+                    raise LibertyError(f"{where}:{line}: {name} (...) is followed by {token!r}")
+            else:
+                raise LibertyError(f"{where}:{line}: {name} is followed by {following!r}")
+
+    token, line = take()
+    if token != "library":
+        raise LibertyError(f"{where}:{line}: a Liberty file starts with library, not {token!r}")
+    take("(")
+    name, _ = take()
+    take(")")
+    take("{")
+    library = group_body(Group("library", [_unquote(name)], line=line))
+    if position != len(tokens):
+        raise LibertyError(f"{where}:{tokens[position][1]}: text after the library")
+    return library
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: Liberty file not found")
+    return parse(path.read_text(), str(path))
+
+
+def numbers(text, where):
+    try:
+        values = [float(part) for part in text.split(",")]
+    except ValueError:
+        raise LibertyError(f"{where}: cannot read numbers {text!r}") from None
+    if not all(math.isfinite(v) for v in values):
+        raise LibertyError(f"{where}: {text!r} holds a value that is not finite")
+    return values
+
+
+def table(library, group):
+    """(index_1, index_2, values) of a table group, with the index taken from its template where absent."""
+    where = f"line {group.line}: {group.kind}"
+    template = None
+    for kind in ("lu_table_template", "power_lut_template"):
+        for candidate in library.children(kind):
+            if group.args and candidate.args[0] == group.args[0]:
+                template = candidate
+    if template is None:
+        raise LibertyError(f"{where}: template {group.args} not found")
+    index = {}
+    for key in ("index_1", "index_2"):
+        source = group.complex.get(key) or template.complex.get(key)
+        if not source:
+            raise LibertyError(f"{where}: no {key}")
+        index[key] = numbers(source[0][0], where)
+    rows = group.complex.get("values")
+    if not rows:
+        raise LibertyError(f"{where}: no values")
+    values = [numbers(row, where) for row in rows[0]]
+    if len(values) != len(index["index_1"]) or any(len(row) != len(index["index_2"]) for row in values):
+        raise LibertyError(f"{where}: values are not {len(index['index_1'])} x {len(index['index_2'])}")
+    return index["index_1"], index["index_2"], values
+
+
+def attribute(group, name, where=""):
+    if name not in group.attributes:
+        raise LibertyError(f"{where or group.kind}: no {name}")
+    return group.attributes[name]
+
+
+def number(group, name, where=""):
+    text = attribute(group, name, where)
+    return numbers(text, f"{where or group.kind} {name}")[0]

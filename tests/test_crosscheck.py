@@ -1,0 +1,65 @@
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from ebhvdetgen import characterise, liberty, spice, verilog
+
+DECK = ROOT / "benches" / "inv_crosscheck.sp"
+MEASURES = ("a_rise", "y_fall", "a_fall", "y_rise", "y_low", "y_high", "q_rise")
+DELAY_SHARE = 0.02
+DELAY_ROUNDING_NS = 0.0005                  # specify delays are written to 1 ps
+ENERGY_SHARE = 0.03
+
+
+@pytest.fixture(scope="module")
+def second_run(tmp_path_factory):
+    """The inverter at the middle table point of the Verilog corner, in a plain deck with .meas lines."""
+    done = subprocess.run(["signoff", "extract", "signoff/ebhv.toml", "ebhv_inv_1"], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    settings = characterise.settings()
+    corner = next(c for c in spice.corners() if c.name == settings.verilog_corner)
+    library = liberty.read(ROOT / "lib" / f"ebhv_{corner.name}.lib")
+    timing = library.child("cell", "ebhv_inv_1").child("pin", "Y")
+    _, slew, load = verilog.middle(library, timing.child("timing").child("cell_rise"))
+    text = DECK.read_text()
+    for key, value in (("@MODEL@", corner.model), ("@NETLIST@", str(ROOT / "build" / "extracted" / "ebhv_inv_1.spice")),
+                       ("@TEMP@", f"{corner.temp:g}"), ("@VDD@", f"{corner.vdd:g}"),
+                       ("@RAMP@", f"{slew / 0.6:g}n"), ("@LOAD@", f"{load:g}p")):
+        text = text.replace(key, value)
+    log = spice.run(text, tmp_path_factory.mktemp("crosscheck"))
+    values = spice.read_measures(log, MEASURES)
+    assert values["y_low"] < 0.01 * corner.vdd and values["y_high"] > 0.99 * corner.vdd
+    return corner, library, timing, load, values
+
+
+def test_verilog_delays_match_a_second_simulation(second_run):
+    corner, _, _, _, values = second_run
+    fall = (values["y_fall"] - values["a_rise"]) * 1e9
+    rise = (values["y_rise"] - values["a_fall"]) * 1e9
+    text = (ROOT / "verilog" / "ebhv_inv_1.v").read_text()
+    written = [float(v) for v in text.split("(A => Y) = (")[1].split(")")[0].split(",")]
+    # The two delays differ by more than the tolerance, so a swapped pair could not pass.
+    assert abs(rise - fall) > 2 * DELAY_SHARE * max(rise, fall) + 2 * DELAY_ROUNDING_NS
+    assert written[0] == pytest.approx(rise, rel=DELAY_SHARE, abs=DELAY_ROUNDING_NS)
+    assert written[1] == pytest.approx(fall, rel=DELAY_SHARE, abs=DELAY_ROUNDING_NS)
+
+
+def test_datasheet_delays_match_a_second_simulation(second_run):
+    corner, _, _, _, values = second_run
+    fall = (values["y_fall"] - values["a_rise"]) * 1e12
+    rise = (values["y_rise"] - values["a_fall"]) * 1e12
+    page = (ROOT / "doc" / "cells" / "ebhv_inv_1.md").read_text()
+    row = next(line for line in page.splitlines() if line.startswith(f"| {corner.name} |"))
+    cells = [part.strip() for part in row.strip("|").split("|")]
+    assert float(cells[1]) == pytest.approx(rise, rel=DELAY_SHARE)
+    assert float(cells[2]) == pytest.approx(fall, rel=DELAY_SHARE)
+
+
+def test_rise_energy_with_the_load_matches_the_supply(second_run):
+    corner, library, pin, load, values = second_run
+    internal = verilog.middle(library, pin.child("internal_power").child("rise_power"))[0]
+    supply = -values["q_rise"] * corner.vdd * 1e12
+    # The window holds the output rise and 10 ns of leakage, which is under 1e-5 of the energy here.
+    assert supply == pytest.approx(internal + load * corner.vdd ** 2, rel=ENERGY_SHARE)

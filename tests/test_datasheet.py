@@ -1,0 +1,138 @@
+import os
+import struct
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ebhvdetgen import datasheet, liberty
+from ebhvdetgen.celltable import Cell
+from ebhvdetgen.spice import Corner
+
+CORNERS = [Corner("typ_3p30V_27C", "tt", 3.3, 27.0), Corner("slow_3p00V_125C", "ss", 3.0, 125.0)]
+SLEWS = [0.01, 0.05, 0.25, 1.0, 3.0]        # ns, middle 250 ps
+LOADS = [0.001, 0.004, 0.03, 0.06, 0.15]    # pF, middle 30 fF
+TEMPLATES = {
+    "delay_5x5": ("input_net_transition", "total_output_net_capacitance", SLEWS, LOADS, "lu_table_template"),
+    "energy_5x5": ("input_transition_time", "total_output_net_capacitance", SLEWS, LOADS, "power_lut_template"),
+}
+INV = Cell("ebhv_inv_1", "logic", ["A"], ["Y"], {"Y": "!A"}, "auto", "", Path("ebhv_inv_1.cdl"))
+TAP = Cell("ebhv_tap_1", "tap", [], [], {}, "fallback", "no transistor", Path("ebhv_tap_1.cdl"))
+
+# BASE VALUES: the middle point is base + 0.022, scaled by the corner
+BASES = {"cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.3, "fall_transition": 0.4,
+         "rise_power": 0.05, "fall_power": 0.001}
+
+
+def table(template, base, scale):
+    values = [[(base + 0.01 * row + 0.001 * column) * scale for column in range(5)] for row in range(5)]
+    return liberty.Table(template, SLEWS, LOADS, values)
+
+
+def library(corner, scale):
+    delays = {name: table("delay_5x5", BASES[name], scale)
+              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    timing = liberty.Timing("A", "combinational", delays, timing_sense="negative_unate")
+    power = liberty.Power("A", {name: table("energy_5x5", BASES[name], scale)
+                                for name in ("rise_power", "fall_power")})
+    inv = liberty.Cell("ebhv_inv_1", 9.6768, 0.547 * scale, states=[("!A", 0.363), ("A", 0.731)], pins=[
+        liberty.Pin("A", "input", capacitance=0.00506 * scale),
+        liberty.Pin("Y", "output", function="!A", timing=[timing], power=[power])])
+    tap = liberty.Cell("ebhv_tap_1", 4.8384, 0.0)
+    thresholds = {"delay_pct": 50, "slew_low_pct": 20, "slew_high_pct": 80}
+    return liberty.Library(f"ebhv_{corner.name}", corner, thresholds, TEMPLATES, [inv, tap])
+
+
+@pytest.fixture
+def views(tmp_path):
+    libs = tmp_path / "lib"
+    liberty.write_corners([library(corner, scale) for corner, scale in zip(CORNERS, (1, 2))], CORNERS, libs)
+    for name, width in (("ebhv_inv_1", 1.92), ("ebhv_tap_1", 0.96)):
+        (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  CLASS CORE ;\n  SIZE {width} BY 5.04 ;\n"
+                                              f"  SITE ebhvSite ;\nEND {name}\n\nEND LIBRARY\n")
+    return tmp_path
+
+
+def page(cell, folder, picture=False):
+    path = datasheet.write(cell, CORNERS, folder / "lib", folder / f"{cell.name}.lef", folder / f"{cell.name}.gds",
+                           "lclayout", "make at 1a2b3c4", folder / "out", picture=picture)
+    return path.read_text()
+
+
+def rows(text):
+    """Cells of the characterisation table by corner and column heading."""
+    table = [line for line in text.split("## Characterisation")[1].splitlines() if line.startswith("|")]
+    header = [word.strip() for word in table[0].strip("|").split("|")]
+    found = {}
+    for line in table[2:]:
+        words = [word.strip() for word in line.strip("|").split("|")]
+        found[words[0]] = dict(zip(header, words))
+    return found
+
+
+def test_figures_are_the_middle_point_in_page_units(views):
+    found = datasheet.figures(INV, CORNERS, views / "lib")
+    typical, slow = (corner.name for corner in CORNERS)
+    assert found[typical, "input_slew_ps", ""] == pytest.approx(250)
+    assert found[typical, "load_ff", ""] == pytest.approx(30)
+    assert found[typical, "delay_rise_ps", "A-Y"] == pytest.approx(122)
+    assert found[typical, "delay_fall_ps", "A-Y"] == pytest.approx(222)
+    assert found[typical, "slew_rise_ps", "A-Y"] == pytest.approx(322)
+    assert found[typical, "energy_rise_fj", "A-Y"] == pytest.approx(72)
+    assert found[typical, "energy_fall_fj", "A-Y"] == pytest.approx(23)
+    assert found[typical, "capacitance_ff", "A"] == pytest.approx(5.06)
+    assert found[slow, "delay_fall_ps", "A-Y"] == pytest.approx(444)
+    assert found[slow, "leakage_pw", ""] == pytest.approx(1.094)
+
+    text = page(INV, views)
+    printed = rows(text)
+    assert printed[typical]["A to Y rise delay (ps)"] == "122"
+    assert printed[typical]["A to Y fall delay (ps)"] == "222"
+    assert printed[slow]["A to Y fall output slew (ps)"] == "844"
+    assert printed[typical]["A to Y rise energy (fJ)"] == "72.0"
+    assert printed[slow]["A capacitance (fF)"] == "10.1"
+    assert printed[typical]["Leakage (pW)"] == "0.547"
+    assert "input slew of 250 ps and an output load of 30 fF" in text
+    assert "make at 1a2b3c4" in text and "ebhv_slow_3p00V_125C.lib" in text
+    assert "| A | input |  | 5.06 |" in text
+
+
+def test_missing_corner_file_fails(views):
+    (views / "lib" / "ebhv_slow_3p00V_125C.lib").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="slow_3p00V_125C"):
+        page(INV, views)
+
+
+def test_missing_table_fails(views):
+    path = views / "lib" / "ebhv_typ_3p30V_27C.lib"
+    path.write_text(path.read_text().replace("cell_fall (delay_5x5)", "cell_gone (delay_5x5)"))
+    with pytest.raises(datasheet.DatasheetError, match="cell_fall"):
+        datasheet.figures(INV, CORNERS, views / "lib")
+
+
+def test_missing_cell_fails(views):
+    other = Cell("ebhv_buf_1", "logic", ["A"], ["Y"], {"Y": "A"}, "auto", "", Path("ebhv_buf_1.cdl"))
+    with pytest.raises(datasheet.DatasheetError, match="ebhv_buf_1"):
+        datasheet.figures(other, CORNERS, views / "lib")
+
+
+def test_tap_page_has_leakage_only(views):
+    text = page(TAP, views)
+    assert "delay" not in text.lower() and "energy" not in text.lower()
+    assert rows(text)["slow_3p00V_125C"] == {"Corner": "slow_3p00V_125C", "Leakage (pW)": "0"}
+    assert "2 sites of 0.48 um" in text and "no signal pins" in text
+
+
+def test_picture_is_small(views):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ebhv_inv_1")
+    top.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, 1.92, 5.04))
+    top.shapes(layout.layer(8, 0)).insert(db.DBox(0, -0.3, 1.92, 0.3))
+    layout.write(str(views / "ebhv_inv_1.gds"))
+
+    text = page(INV, views, picture=True)
+    assert "![ebhv_inv_1 layout](ebhv_inv_1.png)" in text
+    data = (views / "out" / "ebhv_inv_1.png").read_bytes()
+    width, height = struct.unpack(">II", data[16:24])
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and max(width, height) == 600 and len(data) < 100_000

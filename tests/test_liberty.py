@@ -1,0 +1,150 @@
+import dataclasses
+
+import pytest
+
+from ebhvdetgen import liberty, spice
+
+SLEWS = [0.02, 0.08, 0.3, 1.0, 3.0]
+LOADS = [0.001, 0.005, 0.02, 0.06, 0.15]
+TEMPLATES = {
+    "delay_5x5": ("input_net_transition", "total_output_net_capacitance", SLEWS, LOADS, "lu_table_template"),
+    "energy_5x5": ("input_transition_time", "total_output_net_capacitance", SLEWS, LOADS, "power_lut_template"),
+}
+CORNERS = [spice.Corner("typ_3p30V_27C", "tt", 3.3, 27), spice.Corner("slow_3p00V_125C", "ss", 3.0, 125)]
+
+
+def grid(base):
+    """Every entry differs, so a swapped row, column or table shows."""
+    return [[base + 10 * row + column for column in range(5)] for row in range(5)]
+
+
+def inverter(base=1.0):
+    tables = {name: liberty.Table("delay_5x5", SLEWS, LOADS, grid(base + 100 * n))
+              for n, name in enumerate(liberty.TIMING_TABLES)}
+    power = {name: liberty.Table("energy_5x5", SLEWS, LOADS, grid(base + 1000 + 100 * n))
+             for n, name in enumerate(liberty.POWER_TABLES)}
+    return liberty.Cell("ebhv_inv_1", 9.6768, 0.5, states=[("!A", 0.4), ("A", 0.6)], pins=[
+        liberty.Pin("A", "input", capacitance=0.005, rise_capacitance=0.0049, fall_capacitance=0.0051,
+                    max_transition=3.0),
+        liberty.Pin("Y", "output", function="!A", max_capacitance=0.15,
+                    timing=[liberty.Timing("A", "combinational", tables, timing_sense="negative_unate")],
+                    power=[liberty.Power("A", power)])])
+
+
+def library(corner=CORNERS[0], cells=None):
+    return liberty.Library(f"ebhv_{corner.name}", corner,
+                           {"delay_pct": 50, "slew_low_pct": 20, "slew_high_pct": 80}, TEMPLATES,
+                           cells or [inverter()])
+
+
+def test_tables_read_back_in_index_order():
+    parsed = liberty.parse(liberty.library_text(library()))
+    timing = parsed.child("cell", "ebhv_inv_1").child("pin", "Y").child("timing")
+    for n, name in enumerate(liberty.TIMING_TABLES):
+        index_1, index_2, values = liberty.table(parsed, timing.child(name))
+        assert index_1 == SLEWS and index_2 == LOADS
+        assert values == grid(1.0 + 100 * n)
+
+
+def test_header_states_the_corner():
+    parsed = liberty.parse(liberty.library_text(library(CORNERS[1])))
+    assert parsed.args == ["ebhv_slow_3p00V_125C"]
+    assert liberty.number(parsed, "nom_voltage") == 3.0 and liberty.number(parsed, "nom_temperature") == 125
+    assert parsed.child("operating_conditions").args == ["slow_3p00V_125C"]
+    assert parsed.attributes["slew_lower_threshold_pct_rise"] == "20"
+
+
+def test_one_file_per_corner(tmp_path):
+    written = liberty.write_corners([library(corner) for corner in CORNERS], CORNERS, tmp_path)
+    assert sorted(p.name for p in written) == ["ebhv_slow_3p00V_125C.lib", "ebhv_typ_3p30V_27C.lib"]
+
+
+def test_missing_corner_writes_nothing(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no characterisation for corner slow_3p00V_125C"):
+        liberty.write_corners([library(CORNERS[0])], CORNERS, tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("table", liberty.TIMING_TABLES)
+def test_missing_timing_table_fails(table):
+    cell = inverter()
+    del cell.pins[1].timing[0].tables[table]
+    with pytest.raises(liberty.LibertyError, match=f"missing {table}"):
+        liberty.library_text(library(cells=[cell]))
+
+
+def test_missing_power_table_fails():
+    cell = inverter()
+    del cell.pins[1].power[0].tables["fall_power"]
+    with pytest.raises(liberty.LibertyError, match="missing fall_power"):
+        liberty.library_text(library(cells=[cell]))
+
+
+def test_table_off_its_template_fails():
+    cell = inverter()
+    timing = cell.pins[1].timing[0]
+    timing.tables["cell_rise"] = dataclasses.replace(timing.tables["cell_rise"], index_1=list(reversed(SLEWS)))
+    with pytest.raises(liberty.LibertyError, match="index differs"):
+        liberty.library_text(library(cells=[cell]))
+
+
+def test_short_row_fails():
+    cell = inverter()
+    cell.pins[1].timing[0].tables["cell_fall"].values[2].pop()
+    with pytest.raises(liberty.LibertyError, match="not 5 x 5"):
+        liberty.library_text(library(cells=[cell]))
+
+
+def test_falling_index_fails():
+    templates = dict(TEMPLATES, delay_5x5=("a", "b", [0.1, 0.3, 0.2, 1.0, 3.0], LOADS, "lu_table_template"))
+    with pytest.raises(liberty.LibertyError, match="does not rise strictly"):
+        liberty.library_text(dataclasses.replace(library(), templates=templates))
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, True])
+def test_value_that_is_no_number_fails(value):
+    cell = inverter()
+    cell.pins[1].timing[0].tables["cell_rise"].values[0][0] = value
+    with pytest.raises(liberty.LibertyError, match="not a finite number"):
+        liberty.library_text(library(cells=[cell]))
+
+
+def test_input_without_capacitance_fails():
+    cell = inverter()
+    cell.pins[0].capacitance = None
+    with pytest.raises(liberty.LibertyError, match="pin A: an input needs its capacitance"):
+        liberty.library_text(library(cells=[cell]))
+
+
+GOOD = liberty.library_text(library())
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.replace("delay_model : table_lookup;", "delay_model : table_lookup"),
+    lambda t: t.rstrip().rstrip("}"),
+    lambda t: t + "cell (extra) { }\n",
+    lambda t: t.replace("library (", "libary ("),
+    lambda t: t.replace('"0.02, 0.08, 0.3, 1, 3"', '"0.02, 0.08, fast, 1, 3"'),
+    lambda t: t.replace("cell_rise (delay_5x5)", "cell_rise (delay_7x7)"),
+])
+def test_garbled_file_fails(damage):
+    text = damage(GOOD)
+    with pytest.raises(liberty.LibertyError):
+        parsed = liberty.parse(text)
+        timing = parsed.child("cell", "ebhv_inv_1").child("pin", "Y").child("timing")
+        for name in liberty.TIMING_TABLES:
+            liberty.table(parsed, timing.child(name))
+
+
+def test_values_row_garbled_fails():
+    text = GOOD.replace('"1, 2, 3, 4, 5"', '"1, 2, 3, 4"', 1)
+    assert text != GOOD
+    parsed = liberty.parse(text)
+    timing = parsed.child("cell", "ebhv_inv_1").child("pin", "Y").child("timing")
+    with pytest.raises(liberty.LibertyError, match="not 5 x 5"):
+        liberty.table(parsed, timing.child("cell_rise"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        liberty.read(tmp_path / "ebhv_typ_3p30V_27C.lib")

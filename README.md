@@ -15,10 +15,11 @@ make test   # runs the tests and the sign-off
 ```
 
 `make` creates a Python 3.11 virtual environment in .venv with the packages of requirements.txt
-(lclayout 0.0.18 pinned, klayout, pytest), lays out every cell and writes GDS, LEF and Verilog into
-build/. `make views` copies the built LEF, Verilog and the layout-engine report into lef/,
-verilog/ and reports/ for committing. CI runs `.ci/run`, which installs what it uses and calls
-`make test`.
+(lclayout 0.0.18 pinned, klayout, pytest), lays out every cell, writes GDS and LEF, characterises
+every cell with ngspice at the six sign-off corners and writes Liberty, Verilog and datasheets into
+build/. `make views` copies the built LEF, Liberty, Verilog, datasheets and the layout-engine report
+into lef/, lib/, verilog/, doc/cells/ and reports/ for committing. CI runs `.ci/run`, which installs
+what it uses and calls `make test`.
 
 The machine must provide:
 
@@ -27,7 +28,8 @@ The machine must provide:
 | python3.11 | the generator and its tests |
 | setarch (util-linux) | running lclayout with fixed addresses |
 | the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | layer table, DRC, LVS, device models |
-| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and Liberty checks |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and Liberty checks; `signoff extract` writes the netlists that are characterised |
+| ngspice 45 with the kit's OSDI models | characterisation, the tie power-up bench and the cross-check deck |
 | iverilog, yosys | reading the Verilog models in the tests |
 
 `signoff run signoff/ebhv.toml` is the sign-off of the library. Only a run whose last line is
@@ -36,11 +38,11 @@ signoff/pending, which CI prints at its end; nothing may be released while that 
 
 ## Cells
 
-| Cell | Function | Engine | Notes |
-|---|---|---|---|
-| ebhv_inv_1 | Y = !A | lclayout | Wn 0.80 um, Wp 1.80 um, 4 sites |
-| ebhv_tie_1 | HI = 1, LO = 0 | lclayout | no gate on a rail, 6 sites |
-| ebhv_tap_1 | none | klayout.db | substrate and NWell ties, also the row endcap, 2 sites |
+| Cell | Function | Engine | Notes | Datasheet |
+|---|---|---|---|---|
+| ebhv_inv_1 | Y = !A | lclayout | Wn 0.80 um, Wp 1.80 um, 4 sites | doc/cells/ebhv_inv_1.md |
+| ebhv_tie_1 | HI = 1, LO = 0 | lclayout | no gate on a rail, 6 sites | doc/cells/ebhv_tie_1.md |
+| ebhv_tap_1 | none | klayout.db | substrate and NWell ties, also the row endcap, 2 sites | doc/cells/ebhv_tap_1.md |
 
 The engines are those of reports/layout_engines.md, written by the build. In ebhv_tie_1 a
 diode-connected NMOS holds n1 near VSS, so MP0 pulls HI up with the first ramp of VDD and MN1
@@ -79,6 +81,36 @@ cells/CELL.placement.json only after lclayout exits 0 with its own LVS passing, 
 `python -m ebhvdetgen build --write-placement`, which CI never runs. A committed placement that no
 longer routes is retried once without it and reported as stale.
 
+## Characterisation
+
+ebhvdetgen.characterise runs `signoff extract` and simulates the netlists it writes
+(build/extracted/CELL.spice) with the kit's cornerMOShv.lib at the six corners of
+signoff/ebhv.limits.toml. It refuses a netlist older than its GDS. The index values, thresholds,
+the settling time after each edge and the largest time step (5 ps) are in the `[characterise]`
+table of tech/sg13g2_hv.toml.
+
+| Figure | How it is measured |
+|---|---|
+| delay, output slew | 5 x 5 tables, input slew (20 to 80 %) by load, on a straight input ramp; delay at 50 %; an output that has not settled within 1 % of its rail stops the run |
+| input capacitance | charge drawn from the input source over the whole edge, divided by VDD, at the middle table point |
+| internal energy | VDD times the charge from VDD, less the leakage over the window and, for a rising output, the load's C V^2; per output edge |
+| leakage | power of all sources at the DC operating point of every input state, after checking that each output sits where the function puts it; below 1e-4 pW it is written as 0 |
+
+The arcs of a cell come from its function in cells/cells.toml: every input that some state of the
+other inputs makes the output follow, with the slowest such state taken point by point. One ngspice
+process runs the 25 points of one edge at one corner in its .control block, on one thread, in its
+own folder under build/char/CELL/CORNER/. The processes run in a pool sized to the cores. ngspice
+starts two OpenMP threads whatever OMP_NUM_THREADS says, and those threads spin when runs share the
+cores, so every run folder's .spiceinit sets num_threads to 1. The point count and ngspice time of
+each corner go to build/char/corners.tsv and into reports/ci_times.md.
+
+The Liberty files build/lib/ebhv_CORNER.lib are whole libraries (units ns, pF, V, pW, energy in
+pJ). The Verilog specify delays are the typical 27 C tables at their middle point, and each
+datasheet gives delay, slew, energy, capacitance and leakage at the six corners with the run that
+made them. tests/test_crosscheck.py runs benches/inv_crosscheck.sp, a plain deck with .meas
+lines, at that point and compares its delays and rise energy with the Verilog, the datasheet and
+the Liberty.
+
 ## Template
 
 The row is 5.04 um high (12 Metal1 tracks of 0.42 um) on a 0.48 um site, with gates on a
@@ -95,12 +127,14 @@ it. ThickGateOx, NWell and pSD reach past the cell box, so every gap in a row mu
 | File | Contents | Written by |
 |---|---|---|
 | build/report.md | engine, reason, lclayout's error, size and time of every cell | `make` |
+| doc/cells/CELL.md | datasheet with a picture of the layout, from the Liberty of the six corners | `make views`, from ebhvdetgen.datasheet |
 | reports/layout_engines.md | the committed short form of build/report.md | `make views` |
 | reports/ci_times.md | wall time of each CI stage against its budget, with the core count | scripts/ci_times.py in `.ci/run`, copied from build/ci_times.md |
 | doc/design_review.rst | every failing case of the design reviews, its fix and its test | the project |
 
-The budgets are the plan's (installs 5 minutes, layout 5, sign-off 30), with 2 minutes each for
-the tests and the sign-off of the fallback drawings, and 60 minutes for the whole run. A CI stage
+The budgets are the plan's (installs 5 minutes, layout 5, characterisation 15, sign-off 30), with
+2 minutes each for the tests and the sign-off of the fallback drawings, and 60 minutes for the
+whole run. A CI stage
 over its budget fails `.ci/run` unless signoff/pending has a `plan:time:STAGE` row for it.
 
 ## Packages

@@ -1,6 +1,6 @@
 # Layout engines
 
-Written by ebhvdetgen.build from the run: make at f46793e with local changes.
+Written by ebhvdetgen.build from the run: make at 36140f4.
 
 | Cell | Engine | Why | Size (um) |
 |---|---|---|---|
