@@ -33,7 +33,7 @@ def window_ns(row, column):
     return SETTINGS.slews[row] / SETTINGS.ramp_share + SETTINGS.settle + SETTINGS.settle_per_pf * SETTINGS.loads[column]
 
 
-# THRESHOLD CROSSINGS ON RAMPS WORKED BY HAND
+# THRESHOLD CROSSINGS ON RAMPS WITH KNOWN ANSWERS
 
 def test_falling_output_on_a_known_ramp(tmp_path):
     variant, result = edge(stub("ebhv_stub_1", "!A"), tmp_path)
