@@ -1,6 +1,6 @@
 # Layout engines
 
-Written by ebhvdetgen.build from the run: make at 36140f4.
+Written by ebhvdetgen.build from the run: make at 17bb522.
 
 | Cell | Engine | Why | Size (um) |
 |---|---|---|---|
