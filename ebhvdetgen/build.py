@@ -171,21 +171,19 @@ def engines(out_dir):
     return found
 
 
-def characterise_views(out_dir=ROOT / "build", names=None, table=celltable.TABLE):
+def characterise_views(out_dir=ROOT / "build", table=celltable.TABLE):
     """Liberty at every corner from ngspice, then the views that read it: Verilog delays and datasheets."""
     from . import characterise, datasheet, liberty, spice, verilog
 
     out_dir = Path(out_dir)
     settings = characterise.settings()
     corners = spice.corners()
-    characterise.characterise(out_dir, names, table, corners)
+    characterise.characterise(out_dir, table, corners)
     cells = celltable.load(table)
     library = liberty.read(out_dir / "lib" / f"ebhv_{settings.verilog_corner}.lib")
     used = engines(out_dir)
     run = run_name()
     for cell in cells.values():
-        if names and cell.name not in names:
-            continue
         verilog.write_cell(cell, out_dir / "verilog" / f"{cell.name}.v", verilog.specify(library, cell.name),
                            timing_corner=settings.verilog_corner)
         if cell.name not in used:

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import celltable, liberty, spice, verilog
+from .lef import write_atomic
 from .rules import ROOT, TABLE as RULE_TABLE, read_toml
 
 NS = 1e-9
@@ -51,6 +52,10 @@ class Settings:
 
     def middle(self):
         return (len(self.slews) - 1) // 2, (len(self.loads) - 1) // 2
+
+    def stop(self, slew, load):
+        """End of the transient of one point: the lead, the full input ramp and the settling time."""
+        return self.lead + slew / self.ramp_share + self.settle + self.settle_per_pf * load
 
 
 def _index(data, key, length, where):
@@ -253,12 +258,12 @@ def edge_points(cell, arc, variant, corner, settings):
     side = dict(variant.side)
     related, output = arc.related.lower(), arc.output.lower()
     start = settings.lead
+    before, after = (0.0, vdd) if variant.input_edge == "rise" else (vdd, 0.0)
     points = []
     for row, slew in enumerate(settings.slews):
         ramp = slew / settings.ramp_share
         for column, load in enumerate(settings.loads):
-            stop = start + ramp + settings.settle + settings.settle_per_pf * load
-            before, after = (0.0, vdd) if variant.input_edge == "rise" else (vdd, 0.0)
+            stop = settings.stop(slew, load)
             sources = {pin: [(0, level), (start, level), (start + ramp, level), (stop * 10, level)]
                        for pin, level in ((pin, value * vdd) for pin, value in side.items())}
             sources[arc.related] = [(0, before), (start, before), (start + ramp, after), (stop * 10, after)]
@@ -307,9 +312,7 @@ def edge_result(values, variant, corner, settings, leak_before, leak_after, wher
         slew[row][column] = (get["tsecond"] - get["tfirst"]) / NS
         if slew[row][column] <= 0:
             raise CharacteriseError(f"{where}: output slew {slew[row][column]:.4g} ns at point {key}")
-        start = settings.lead * NS
-        stop = start + (settings.slews[row] / settings.ramp_share + settings.settle
-                        + settings.settle_per_pf * settings.loads[column]) * NS
+        start, stop = settings.lead * NS, settings.stop(settings.slews[row], settings.loads[column]) * NS
         leakage = (leak_before * (get["tout"] - start) + leak_after * (stop - get["tout"])) * 1e-12
         load = settings.loads[column] * PF * vdd * vdd if variant.output_edge == "rise" else 0.0
         energy[row][column] = (-get["qdd"] * vdd - leakage - load) / 1e-12
@@ -531,12 +534,11 @@ class CornerTime:
     seconds: float                  # ngspice wall time summed over the corner's jobs
 
 
-def characterise(out_dir=ROOT / "build", names=None, table=celltable.TABLE, corners=None, log=print):
+def characterise(out_dir=ROOT / "build", table=celltable.TABLE, corners=None, log=print):
+    """Every cell of the table at every corner; a library always holds the whole family."""
     rules_settings = settings()
     corners = corners or spice.corners()
     cells = celltable.load(table)
-    if names:
-        cells = {name: cells[name] for name in names}
     out_dir = Path(out_dir)
     netlists = extract(list(cells))
     areas = {name: lef_area(out_dir / "lef" / f"{name}.lef") for name in cells}
@@ -550,7 +552,7 @@ def characterise(out_dir=ROOT / "build", names=None, table=celltable.TABLE, corn
     results = run_jobs(jobs)
     wall = time.monotonic() - started
 
-    libraries, times = [], []
+    libraries, times, lines = [], [], []
     for corner in corners:
         mine = [r for r in results if r.job.corner == corner.name]
         views = [cell_view(cell, corner, areas[name], rules_settings, [r for r in mine if r.job.cell == name])
@@ -561,15 +563,13 @@ def characterise(out_dir=ROOT / "build", names=None, table=celltable.TABLE, corn
                                           "slew_high_pct": rules_settings.slew_high_pct},
                                          templates(rules_settings), views))
         times.append(CornerTime(corner.name, sum(r.job.points for r in mine), sum(r.seconds for r in mine)))
-        log(f"{corner.name}: {times[-1].points} points, {times[-1].seconds:.1f} s of ngspice")
-    log(f"{len(jobs)} ngspice runs on {cores()} cores in {wall:.1f} s")
+        lines.append(f"{corner.name}: {times[-1].points} points, {times[-1].seconds:.1f} s of ngspice")
+    lines.append(f"{len(jobs)} ngspice runs on {cores()} cores in {wall:.1f} s")
+    for line in lines:
+        log(line)
 
     liberty.write_corners(libraries, corners, out_dir / "lib")
-    write_times(times, out_dir / "char" / "corners.tsv")
+    write_atomic(out_dir / "char" / "characterise.log", "\n".join(lines) + "\n")
+    write_atomic(out_dir / "char" / "corners.tsv",
+                 "".join(f"{t.corner}\t{t.points}\t{t.seconds:.1f}\n" for t in times))
     return libraries, times
-
-
-def write_times(times, path):
-    from .lef import write_atomic
-
-    return write_atomic(path, "".join(f"{t.corner}\t{t.points}\t{t.seconds:.1f}\n" for t in times))

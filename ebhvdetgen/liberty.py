@@ -141,11 +141,7 @@ def _timing_lines(timing, templates, where):
         if timing.timing_sense not in SENSES:
             raise LibertyError(f"{where}: unknown timing_sense {timing.timing_sense!r}")
         lines.append(f"        timing_sense : {timing.timing_sense};")
-    if timing.when:
-        lines.append(f'        when : "{timing.when}";')
-    for name in needed:
-        lines += _table_lines(name, timing.tables[name], templates, where, 8)
-    return lines + ["      }"]
+    return lines + _arc_tail(timing.when, needed, timing.tables, templates, where)
 
 
 def _power_lines(power, templates, where):
@@ -154,10 +150,13 @@ def _power_lines(power, templates, where):
     if missing:
         raise LibertyError(f"{where}: missing {', '.join(missing)}")
     lines = ["      internal_power () {", f'        related_pin : "{power.related_pin}";']
-    if power.when:
-        lines.append(f'        when : "{power.when}";')
-    for name in POWER_TABLES:
-        lines += _table_lines(name, power.tables[name], templates, where, 8)
+    return lines + _arc_tail(power.when, POWER_TABLES, power.tables, templates, where)
+
+
+def _arc_tail(when, names, tables, templates, where):
+    lines = [f'        when : "{when}";'] if when else []
+    for name in names:
+        lines += _table_lines(name, tables[name], templates, where, 8)
     return lines + ["      }"]
 
 

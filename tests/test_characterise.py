@@ -30,7 +30,8 @@ def edge(cell, folder, leak_pw=0.0):
 
 
 def window_ns(row, column):
-    return SETTINGS.slews[row] / SETTINGS.ramp_share + SETTINGS.settle + SETTINGS.settle_per_pf * SETTINGS.loads[column]
+    """From the start of the input ramp to the end of the transient."""
+    return SETTINGS.slews[row] / 0.6 + SETTINGS.settle + SETTINGS.settle_per_pf * SETTINGS.loads[column]
 
 
 # THRESHOLD CROSSINGS ON RAMPS WITH KNOWN ANSWERS
