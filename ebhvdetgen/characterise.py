@@ -356,7 +356,7 @@ def cores():
 
 
 def run_jobs(jobs, workers=None):
-    """Every job in a pool sized to the cores; the first failure stops the run after the rest end."""
+    """Every job in a pool sized to the cores; the failures are reported together once all jobs have ended."""
     with ThreadPoolExecutor(max_workers=workers or cores()) as pool:
         futures = [pool.submit(run_job, job) for job in jobs]
         results, errors = [], []
