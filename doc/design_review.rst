@@ -343,3 +343,89 @@ not built yet, so its rule is written here and into its pending row.
        15 % in the row power_prediction. The datasheet will print the 1, 10 and 100 MHz
        energies.
      - Not built yet: the flip-flop characterisation. Row ``plan:case:crowbar_energy_window``.
+
+Review of the characteriser
+---------------------------
+
+A fresh reviewer, given the plan, its first review and the repository, hunted for failing cases in
+ebhvdetgen.characterise and the views that read its Liberty. It ran ``signoff run --only
+liberty,arcs`` on a clone (all items passed), rebuilt the Liberty and Verilog there (equal to the
+committed files), and put pre-layout netlists of its own for ebhv_nand2_1, ebhv_inv_4, ebhv_buf_2,
+ebhv_mux2_1 and ebhv_detff_cfi_1 through the characteriser's own jobs at all six corners. The
+figures for those cells depend on its guessed netlists and estimated wiring. It did not run
+sign-off on any of them, because none has a layout, nor try the sequential parts that do not exist
+yet or a second machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R3-1
+     - Taking rise and fall energy as separate maxima over side states makes the sum for S to X of
+       ebhv_mux2_1 mix two states: 508 to 513 fJ in the tables against 325 to 354 fJ for any one
+       state at 20 ps and 1 fF, a ratio of 1.56, past the 1.35 of ``arcs``.
+     - serious
+     - The characteriser now refuses an arc with more than one side state, before any run. One
+       timing and one internal_power group per side state, each with its ``when``, comes with
+       ebhv_mux2_1, together with the Verilog and datasheet forms of a conditional arc.
+     - tests/test_characterise.py, test_arc_with_several_side_states_is_refused. Row
+       ``plan:case:side_state_arcs``.
+   * - R3-2
+     - Per-point maxima also pair a delay with another state's slew: S to X rise of ebhv_mux2_1 at
+       3 ns and 1 fF takes 629 ps from one S edge and an 82 ps slew from the other state, whose
+       delay is 80 ps.
+     - serious
+     - As R3-1: every table of a timing group will come from one side state.
+     - As R3-1.
+   * - R3-3
+     - A plain operating point cannot hold a stored state. On a probe netlist of ebhv_detff_cfi_1 it
+       landed on either value of Q (leakage 3.2 pW or 4.7e5 pW), and at -40 C the answer depended
+       on the order of the states.
+     - serious
+     - Not built yet: the flip-flop step clocks each state in with a transient and runs the
+       operating point from a .nodeset of that state (DR-2). The cell table has no flip-flop kind
+       yet, so the characteriser cannot be given one.
+     - Not built yet: ``arcs`` leakage items of ebhv_detff_cfi_1 and a test in both state orders.
+       Row ``plan:case:stored_state_leakage``.
+   * - R3-4
+     - ngspice falls back to a pseudo-transient when gmin and source stepping fail, and the run
+       went on. With abstol 1e-17 A the A state of ebhv_inv_1 at the slow corner and -40 C came
+       out 6000 times too high with no error.
+     - moderate
+     - ``spice.converged`` stops every characterisation run and the tie bench when the log shows
+       "source stepping failed" or "Transient op started".
+     - tests/test_tie_powerup.py, the three operating-point log cases.
+   * - R3-5
+     - An input edge that leaves every output still draws energy that no table holds (an S edge of
+       ebhv_mux2_1 with A0 = A1 drew 148 to 184 fJ), and a flip-flop's CLK-edge energy has no
+       settled window (at the slow corner and -40 C, 153 fJ on the present window, 236 fJ at 10 ns
+       and 4.96 pJ at 1 us).
+     - serious
+     - Not built yet: input-pin internal_power with ``when`` for such edges, and for the flip-flops
+       a window that ends when the supply current has settled to the DC current of the new state.
+     - Not built yet: ``arcs`` energy items of each flip-flop, the power bench and the row
+       power_prediction. Rows ``plan:case:input_edge_energy`` and
+       ``plan:case:crowbar_energy_window``.
+   * - R3-6
+     - The Verilog delays are rounded to 1 ps and must equal the committed ones, while ``rebuilt``
+       lets Liberty move by 1 %. The rise delay of ebhv_inv_1 at the typical 27 C middle point is
+       0.2086 ns, and a 0.1 % change writes 0.208 in place of 0.209.
+     - moderate
+     - None yet. The reviewer's rebuilds with pools of 1, 2 and 4 workers and two rebuilds here on
+       eight cores gave the same Liberty to the last digit. Another ngspice build could move a
+       delay across a rounding edge, and ``rebuilt`` would then fail on the Verilog alone.
+     - None yet; ``rebuilt`` on the CI machine.
+   * - R3-7
+     - The plan's 15 minutes and about 4,400 points will not hold once the flip-flops come: the
+       reviewer counted about 550 transients a corner for each flip-flop (constraints with six
+       steps each, clock to Q, pulse widths), about 9,900 in all, near 33 minutes on two cores at
+       0.4 s each. This is a count, not a run.
+     - moderate
+     - None yet; the flip-flop step must measure it, narrow the constraint searches if needed and
+       list a ``plan:time:characterise`` row if the line goes over.
+     - reports/ci_times.md on a two-core run.

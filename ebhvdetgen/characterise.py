@@ -346,7 +346,7 @@ class JobResult:
 
 def run_job(job):
     started = time.monotonic()
-    log = spice.run(job.deck, job.folder)
+    log = spice.converged(spice.run(job.deck, job.folder), f"{job.folder}/ngspice.log")
     values = spice.read_measures(log, job.measures, f"{job.folder}/ngspice.log")
     return JobResult(job, values, time.monotonic() - started)
 
@@ -383,6 +383,11 @@ def cell_jobs(cell, corner, netlist, settings, folder):
     measures += [f"level_{pin.lower()}_{n}" for n in range(len(states)) for pin in cell.outputs]
     jobs.append(Job(cell.name, corner.name, "leakage", deck, measures, folder / "leakage", len(states)))
     for arc in combinational_arcs(cell):
+        sides = {variant.side for variant in arc.variants}
+        if len(sides) > 1:
+            # Per-point maxima over side states would pair a delay with another state's slew and energy.
+            raise CharacteriseError(f"{cell.name}: arc {arc.related} to {arc.output} has {len(sides)} side states; "
+                                    "one timing and power group per state, with its when, is not written yet")
         for variant in arc.variants:
             name = variant_name(arc, variant)
             points = edge_points(cell, arc, variant, corner, settings)
@@ -418,11 +423,6 @@ def _table(template, settings, values):
     return liberty.Table(template, list(settings.slews), list(settings.loads), values)
 
 
-def _worst(tables):
-    return [[max(table[row][column] for table in tables) for column in range(len(tables[0][0]))]
-            for row in range(len(tables[0]))]
-
-
 def cell_view(cell, corner, area, settings, results):
     """The Liberty cell of one corner from the job results of that cell and corner."""
     by_name = {result.job.name: result.values for result in results}
@@ -437,7 +437,7 @@ def cell_view(cell, corner, area, settings, results):
     capacitance = {pin: {} for pin in cell.inputs}
 
     for arc in combinational_arcs(cell):
-        edges = {"rise": [], "fall": []}
+        edges = {}
         for variant in arc.variants:
             name = variant_name(arc, variant)
             if name not in by_name:
@@ -448,22 +448,24 @@ def cell_view(cell, corner, area, settings, results):
             result = edge_result(by_name[name], variant, corner, settings,
                                  power_of[tuple(sorted(before.items()))], power_of[tuple(sorted(after.items()))],
                                  f"{where} {name}")
-            edges[variant.output_edge].append(result)
+            if variant.output_edge in edges:
+                raise CharacteriseError(f"{where}: arc {arc.related} to {arc.output} has two {variant.output_edge}s")
+            edges[variant.output_edge] = result
             capacitance[arc.related].setdefault(variant.input_edge, []).append(result.capacitance)
-        if not edges["rise"] or not edges["fall"]:
+        if set(edges) != {"rise", "fall"}:
             raise CharacteriseError(f"{where}: arc {arc.related} to {arc.output} lacks an output edge")
         tables = {
-            "cell_rise": _worst([r.delay for r in edges["rise"]]),
-            "cell_fall": _worst([r.delay for r in edges["fall"]]),
-            "rise_transition": _worst([r.slew for r in edges["rise"]]),
-            "fall_transition": _worst([r.slew for r in edges["fall"]]),
+            "cell_rise": edges["rise"].delay,
+            "cell_fall": edges["fall"].delay,
+            "rise_transition": edges["rise"].slew,
+            "fall_transition": edges["fall"].slew,
         }
         pins[arc.output].timing.append(liberty.Timing(
             arc.related, "combinational", {k: _table(DELAY_TEMPLATE, settings, v) for k, v in tables.items()},
             timing_sense=arc.sense))
         pins[arc.output].power.append(liberty.Power(arc.related, {
-            "rise_power": _table(ENERGY_TEMPLATE, settings, _worst([r.energy for r in edges["rise"]])),
-            "fall_power": _table(ENERGY_TEMPLATE, settings, _worst([r.energy for r in edges["fall"]]))}))
+            "rise_power": _table(ENERGY_TEMPLATE, settings, edges["rise"].energy),
+            "fall_power": _table(ENERGY_TEMPLATE, settings, edges["fall"].energy)}))
 
     for pin in cell.inputs:
         measured = capacitance[pin]

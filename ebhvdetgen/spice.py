@@ -57,6 +57,18 @@ def read_measures(text, names, where="ngspice log"):
     return values
 
 
+# ngspice's last resorts for an operating point: a bistable or badly conditioned circuit can land anywhere.
+FALLBACK = re.compile(r"source stepping failed|transient op started", re.I)
+
+
+def converged(log, where="ngspice log"):
+    """Refuse a run whose operating point was only reached through a pseudo-transient."""
+    match = FALLBACK.search(log)
+    if match:
+        raise SpiceError(f"{where}: the operating point did not converge ({match.group(0)})")
+    return log
+
+
 def run(deck, run_dir, timeout=600):
     """Run one ngspice deck in its own folder, on one thread, with the kit's .spiceinit beside it."""
     run_dir = Path(run_dir)

@@ -33,5 +33,5 @@ def judge(values):
 
 
 def run(corner, netlist, run_dir):
-    log = spice.run(deck(corner, netlist), run_dir)
+    log = spice.converged(spice.run(deck(corner, netlist), run_dir), f"{run_dir}/ngspice.log")
     return spice.read_measures(log, MEASURES, f"{run_dir}/ngspice.log")

@@ -152,14 +152,18 @@ def test_mux_select_is_not_unate():
     assert found["A0"].sense == "positive_unate"
 
 
+def test_arc_with_several_side_states_is_refused(tmp_path):
+    cell = celltable.Cell("ebhv_x_1", "logic", ["A0", "A1", "S"], ["Y"], {"Y": "(S & A1) | (!S & A0)"}, "auto", "",
+                          CASES / "ebhv_stub_1.spice")
+    with pytest.raises(characterise.CharacteriseError, match="arc A0 to Y has 2 side states"):
+        characterise.cell_jobs(cell, TYPICAL, cell.netlist, SETTINGS, tmp_path)
+    nand = dataclasses.replace(cell, inputs=["A", "B"], function={"Y": "!(A & B)"})
+    assert [job.name for job in characterise.cell_jobs(nand, TYPICAL, cell.netlist, SETTINGS, tmp_path)] == [
+        "leakage", "A-Y-rise_B1", "A-Y-fall_B1", "B-Y-rise_A1", "B-Y-fall_A1"]
+
+
 def test_constant_output_has_no_arc():
     assert arcs("1", []) == {}
-
-
-def test_worst_picks_the_larger_in_both_orders():
-    low, high = [[1.0, 5.0]], [[2.0, 4.0]]
-    assert characterise._worst([low, high]) == [[2.0, 5.0]]
-    assert characterise._worst([high, low]) == [[2.0, 5.0]]
 
 
 # SETTINGS FROM THE RULE TABLE

@@ -43,6 +43,20 @@ def test_missing_failed_or_garbled_measure_fails(text, message):
         spice.read_measures(text, ["hi_ramp", "lo_ramp"])
 
 
+@pytest.mark.parametrize("text", [
+    "Warning: source stepping failed\nNote: Transient op started\n",
+    "Note: Transient op started\nNote: Transient op finished successfully\n",
+])
+def test_operating_point_from_the_last_fallback_fails(text):
+    with pytest.raises(spice.SpiceError, match="did not converge"):
+        spice.converged("Note: Starting dynamic gmin stepping\n" + text)
+
+
+def test_operating_point_after_gmin_stepping_passes():
+    log = "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    assert spice.converged(log) == log
+
+
 @pytest.fixture(scope="module")
 def netlist():
     done = subprocess.run(["signoff", "extract", "signoff/ebhv.toml", "ebhv_tie_1"], cwd=ROOT,

@@ -97,7 +97,10 @@ table of tech/sg13g2_hv.toml.
 | leakage | power of all sources at the DC operating point of every input state, after checking that each output sits where the function puts it; below 1e-4 pW it is written as 0 |
 
 The arcs of a cell come from its function in cells/cells.toml: every input that some state of the
-other inputs makes the output follow, with the slowest such state taken point by point. One ngspice
+other inputs makes the output follow. An arc that more than one such state sensitises (the select
+of a multiplexer) is refused until each state gets its own timing group with its `when`, because
+mixing states would pair one state's delay with another's slew and energy. A run whose operating
+point needed ngspice's pseudo-transient fallback stops the characterisation. One ngspice
 process runs the 25 points of one edge at one corner in its .control block, on one thread, in its
 own folder under build/char/CELL/CORNER/. The processes run in a pool sized to the cores. ngspice
 starts two OpenMP threads whatever OMP_NUM_THREADS says, and those threads spin when runs share the
