@@ -1,6 +1,6 @@
 # Layout engines
 
-Written by ebhvdetgen.build from the run: make at 17bb522.
+Written by ebhvdetgen.build from the run: make at c901d4c.
 
 | Cell | Engine | Why | Size (um) |
 |---|---|---|---|
