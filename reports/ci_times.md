@@ -1,10 +1,22 @@
-Written by scripts/ci_times.py from the stage times of one .ci/run at commit 89d93f4, with 2 cores available to it.
+Written by scripts/ci_times.py from the stage times of one .ci/run at commit ecd5743, with 2 cores available to it.
 
 | Stage | Wall time (s) | Budget (s) | Within | Exit |
 |---|---|---|---|---|
-| install | 33 | 300 | yes | 0 |
+| install | 32 | 300 | yes | 0 |
 | build | 3 | 300 | yes | 0 |
-| pytest | 26 | 120 | yes | 0 |
-| fallback | 14 | 120 | yes | 0 |
-| signoff | 14 | 1800 | yes | 0 |
-| total | 90 | 3600 | yes | |
+| characterise | 9 | 900 | yes | 0 |
+| pytest | 27 | 120 | yes | 0 |
+| fallback | 13 | 120 | yes | 0 |
+| signoff | 19 | 1800 | yes | 0 |
+| total | 103 | 3600 | yes | |
+
+Characterisation by corner (ngspice seconds add up the runs of the corner, which share the cores):
+
+| Corner | Points | ngspice (s) |
+|---|---|---|
+| typ_3p30V_m40C | 54 | 2.9 |
+| typ_3p30V_27C | 54 | 2.6 |
+| typ_3p30V_125C | 54 | 2.1 |
+| slow_3p00V_m40C | 54 | 2.1 |
+| slow_3p00V_27C | 54 | 2.0 |
+| slow_3p00V_125C | 54 | 2.0 |
