@@ -183,11 +183,12 @@ def characterise_views(out_dir=ROOT / "build", table=celltable.TABLE):
     library = liberty.read(out_dir / "lib" / f"ebhv_{settings.verilog_corner}.lib")
     used = engines(out_dir)
     run = run_name()
+    missing = [name for name in cells if name not in used]
+    if missing:
+        raise BuildError(f"no layout engine for {', '.join(missing)} in {out_dir / 'layout_engines.md'}")
     for cell in cells.values():
         verilog.write_cell(cell, out_dir / "verilog" / f"{cell.name}.v", verilog.specify(library, cell.name),
                            timing_corner=settings.verilog_corner)
-        if cell.name not in used:
-            raise BuildError(f"{cell.name}: no layout engine in {out_dir / 'layout_engines.md'}")
         datasheet.write(cell, corners, out_dir / "lib", out_dir / "lef" / f"{cell.name}.lef",
                         out_dir / "gds" / f"{cell.name}.gds", used[cell.name], run, out_dir / "doc" / "cells")
 

@@ -154,3 +154,14 @@ def test_failed_publish_leaves_no_partial_view(tmp_path, monkeypatch):
         build.publish(out_dir=out)
     left = sorted(p.name for p in tmp_path.rglob("*.partial") if p.is_file())
     assert left == [] and not (tmp_path / "lef" / "ebhv_site.lef").exists()
+
+
+def test_engines_read_back_from_the_short_report(tmp_path):
+    results = [build.CellResult("ebhv_a_1", "lclayout", "lclayout exited 0 with its own LVS passing", tmp_path,
+                                1.92, 5.04, 1.0),
+               build.CellResult("ebhv_b_1", "klayout.db", "pinned in the cell table: no transistor", tmp_path,
+                                0.96, 5.04, 1.0)]
+    build.write_report(results, tmp_path / "layout_engines.md", "a test run", short=True)
+    assert build.engines(tmp_path) == {"ebhv_a_1": "lclayout", "ebhv_b_1": "klayout.db"}
+    with pytest.raises(build.BuildError, match="not built"):
+        build.engines(tmp_path / "elsewhere")
