@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import celltable, liberty, spice, verilog
+from . import celltable, lef, liberty, spice, verilog
 from .lef import write_atomic
 from .rules import ROOT, TABLE as RULE_TABLE, read_toml
 
@@ -513,18 +513,18 @@ def extract(names, config=CONFIG, root=ROOT, layouts="gds"):
 
 
 def lef_area(path):
-    """Width times height from the SIZE line of a cell's LEF, in um2."""
+    """Width times height of a cell's LEF macro, in um2."""
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"{path}: LEF not found; the area comes from it")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["SIZE"] and len(words) == 5 and words[2] == "BY":
-            try:
-                return round(float(words[1]) * float(words[3]), 6)
-            except ValueError:
-                break
-    raise CharacteriseError(f"{path}: no readable SIZE line")
+    try:
+        macro = lef.parse_lef(path.read_text(), str(path))
+    except lef.LefError as err:
+        raise CharacteriseError(str(err)) from None
+    if macro.size is None:
+        raise CharacteriseError(f"{path}: MACRO {macro.name} has no SIZE")
+    width, height = (value / lef.DATABASE for value in macro.size)
+    return round(width * height, 6)
 
 
 # THE WHOLE RUN

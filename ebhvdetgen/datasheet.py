@@ -30,14 +30,6 @@ def _format(value):
     return f"{rounded:.{max(decimals, 0)}f}"
 
 
-def _template(library, group):
-    for kind in ("lu_table_template", "power_lut_template"):
-        for candidate in library.children(kind):
-            if group.args and candidate.args and candidate.args[0] == group.args[0]:
-                return candidate
-    raise DatasheetError(f"line {group.line}: template {group.args} of {group.kind} not found")
-
-
 def _point(library, parent, name, where):
     """Value at the middle index of table name in parent, with that index as (slew ns, load pF)."""
     found = parent.children(name)
@@ -46,15 +38,15 @@ def _point(library, parent, name, where):
     group = found[0]
 
     # A template with its variables the other way round would swap slew and load without notice.
-    template = _template(library, group)
+    template = liberty.template(library, group)
     variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
     if variables[0] not in SLEW_VARIABLES or variables[1] not in LOAD_VARIABLES:
         raise DatasheetError(f"{where} {name}: template {template.args[0]} has variables {variables}, "
                              f"expected input slew then output load")
 
-    index_1, index_2, values = liberty.table(library, group)
-    row, column = (len(index_1) - 1) // 2, (len(index_2) - 1) // 2
-    return values[row][column], (index_1[row], index_2[column]), (len(index_1), len(index_2))
+    value, slew, load = liberty.middle(library, group)
+    index_1, index_2, _ = liberty.table(library, group)
+    return value, (slew, load), (len(index_1), len(index_2))
 
 
 def _arcs(pin, where):

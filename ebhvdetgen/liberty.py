@@ -375,19 +375,22 @@ def numbers(text, where):
     return values
 
 
+def template(library, group):
+    """The lu_table_template or power_lut_template that a table group names."""
+    for kind in ("lu_table_template", "power_lut_template"):
+        for candidate in library.children(kind):
+            if group.args and candidate.args and candidate.args[0] == group.args[0]:
+                return candidate
+    raise LibertyError(f"line {group.line}: {group.kind}: template {group.args} not found")
+
+
 def table(library, group):
     """(index_1, index_2, values) of a table group, with the index taken from its template where absent."""
     where = f"line {group.line}: {group.kind}"
-    template = None
-    for kind in ("lu_table_template", "power_lut_template"):
-        for candidate in library.children(kind):
-            if group.args and candidate.args[0] == group.args[0]:
-                template = candidate
-    if template is None:
-        raise LibertyError(f"{where}: template {group.args} not found")
+    template_group = template(library, group)
     index = {}
     for key in ("index_1", "index_2"):
-        source = group.complex.get(key) or template.complex.get(key)
+        source = group.complex.get(key) or template_group.complex.get(key)
         if not source:
             raise LibertyError(f"{where}: no {key}")
         index[key] = numbers(source[0][0], where)
@@ -398,6 +401,13 @@ def table(library, group):
     if len(values) != len(index["index_1"]) or any(len(row) != len(index["index_2"]) for row in values):
         raise LibertyError(f"{where}: values are not {len(index['index_1'])} x {len(index['index_2'])}")
     return index["index_1"], index["index_2"], values
+
+
+def middle(library, group):
+    """Value of a table at the middle of each index, with the index values it was taken at."""
+    index_1, index_2, values = table(library, group)
+    row, column = (len(index_1) - 1) // 2, (len(index_2) - 1) // 2
+    return values[row][column], index_1[row], index_2[column]
 
 
 def attribute(group, name, where=""):

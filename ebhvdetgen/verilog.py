@@ -195,13 +195,6 @@ def write_cell(cell, path, specify=None, timing_corner=None):
 
 # SPECIFY FROM LIBERTY
 
-def middle(library, group):
-    """Value of a table at the middle of each index, with the index values it was taken at."""
-    index_1, index_2, values = liberty.table(library, group)
-    row, column = (len(index_1) - 1) // 2, (len(index_2) - 1) // 2
-    return values[row][column], index_1[row], index_2[column]
-
-
 def specify(library, name):
     """Specify lines of one cell: every combinational arc at the middle of its delay tables, in ns."""
     cell = library.child("cell", name)
@@ -212,7 +205,7 @@ def specify(library, name):
             if kind != "combinational":
                 raise VerilogError(f"{name}: no specify form for timing_type {kind} yet")
             related = liberty.attribute(timing, "related_pin", f"{name} pin {pin.args[0]} timing")
-            rise = middle(library, timing.child("cell_rise"))[0]
-            fall = middle(library, timing.child("cell_fall"))[0]
+            rise = liberty.middle(library, timing.child("cell_rise"))[0]
+            fall = liberty.middle(library, timing.child("cell_fall"))[0]
             lines.append(f"({related} => {pin.args[0]}) = ({rise:.3f}, {fall:.3f});")
     return lines

@@ -265,8 +265,10 @@ def test_extraction_that_writes_nothing_fails(tmp_path, monkeypatch):
 
 def test_lef_area(tmp_path):
     path = tmp_path / "cell.lef"
-    path.write_text("MACRO ebhv_x_1\n  SIZE 1.92 BY 5.04 ;\nEND ebhv_x_1\n")
+    text = "MACRO ebhv_x_1\n  CLASS CORE ;\n  SIZE 1.92 BY 5.04 ;\n  SITE ebhvSite ;\nEND ebhv_x_1\n\nEND LIBRARY\n"
+    path.write_text(text)
     assert characterise.lef_area(path) == pytest.approx(9.6768)
-    path.write_text("MACRO ebhv_x_1\n  SIZE 1.92 5.04 ;\n")
-    with pytest.raises(characterise.CharacteriseError, match="no readable SIZE"):
-        characterise.lef_area(path)
+    for damaged in (text.replace("SIZE 1.92 BY 5.04", "SIZE 1.92 5.04"), text.replace("  SIZE 1.92 BY 5.04 ;\n", "")):
+        path.write_text(damaged)
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.lef_area(path)

@@ -22,7 +22,7 @@ def second_run(tmp_path_factory):
     corner = next(c for c in spice.corners() if c.name == settings.verilog_corner)
     library = liberty.read(ROOT / "lib" / f"ebhv_{corner.name}.lib")
     timing = library.child("cell", "ebhv_inv_1").child("pin", "Y")
-    _, slew, load = verilog.middle(library, timing.child("timing").child("cell_rise"))
+    _, slew, load = liberty.middle(library, timing.child("timing").child("cell_rise"))
     text = DECK.read_text()
     for key, value in (("@MODEL@", corner.model), ("@NETLIST@", str(ROOT / "build" / "extracted" / "ebhv_inv_1.spice")),
                        ("@TEMP@", f"{corner.temp:g}"), ("@VDD@", f"{corner.vdd:g}"),
@@ -59,7 +59,7 @@ def test_datasheet_delays_match_a_second_simulation(second_run):
 
 def test_rise_energy_with_the_load_matches_the_supply(second_run):
     corner, library, pin, load, values = second_run
-    internal = verilog.middle(library, pin.child("internal_power").child("rise_power"))[0]
+    internal = liberty.middle(library, pin.child("internal_power").child("rise_power"))[0]
     supply = -values["q_rise"] * corner.vdd * 1e12
     # The window holds the output rise and 10 ns of leakage, which is under 1e-5 of the energy here.
     assert supply == pytest.approx(internal + load * corner.vdd ** 2, rel=ENERGY_SHARE)

@@ -86,7 +86,7 @@ def test_specify_takes_the_middle_of_the_rise_and_fall_tables():
     # gives 23 and 123; any other point, or the two tables swapped, gives other numbers.
     assert verilog.specify(parsed, "ebhv_inv_1") == ["(A => Y) = (23.000, 123.000);"]
     timing = parsed.child("cell", "ebhv_inv_1").child("pin", "Y").child("timing")
-    assert verilog.middle(parsed, timing.child("cell_rise")) == (23.0, 0.3, 0.02)
+    assert liberty.middle(parsed, timing.child("cell_rise")) == (23.0, 0.3, 0.02)
 
 
 def test_specify_of_an_unknown_arc_kind_fails():
