@@ -512,18 +512,12 @@ def extract(names, config=CONFIG, root=ROOT, layouts="gds"):
     return netlists
 
 
-def lef_area(path):
+def lef_area(path, name):
     """Width times height of a cell's LEF macro, in um2."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: LEF not found; the area comes from it")
     try:
-        macro = lef.parse_lef(path.read_text(), str(path))
+        width, height = lef.macro_size(path, name)
     except lef.LefError as err:
-        raise CharacteriseError(str(err)) from None
-    if macro.size is None:
-        raise CharacteriseError(f"{path}: MACRO {macro.name} has no SIZE")
-    width, height = (value / lef.DATABASE for value in macro.size)
+        raise CharacteriseError(f"{err}; the Liberty area comes from it") from None
     return round(width * height, 6)
 
 
@@ -543,7 +537,7 @@ def characterise(out_dir=ROOT / "build", table=celltable.TABLE, corners=None, lo
     cells = celltable.load(table)
     out_dir = Path(out_dir)
     netlists = extract(list(cells))
-    areas = {name: lef_area(out_dir / "lef" / f"{name}.lef") for name in cells}
+    areas = {name: lef_area(out_dir / "lef" / f"{name}.lef", name) for name in cells}
 
     jobs = []
     for name, cell in cells.items():

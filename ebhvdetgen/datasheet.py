@@ -235,16 +235,10 @@ def _characterisation_section(cell, corners, found, run):
 
 
 def _size(cell, lef_path):
-    path = Path(lef_path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: LEF not found; the cell size comes from it")
     try:
-        macro = lef.parse_lef(path.read_text(), str(path))
+        return lef.macro_size(lef_path, cell.name)
     except lef.LefError as err:
-        raise DatasheetError(str(err)) from err
-    if macro.name != cell.name:
-        raise DatasheetError(f"{path}: MACRO {macro.name}, expected {cell.name}")
-    return macro.size[0] / lef.DATABASE, macro.size[1] / lef.DATABASE
+        raise DatasheetError(f"{err}; the cell size comes from it") from err
 
 
 def render(cell_name, gds_path, png_path):

@@ -350,6 +350,19 @@ def parse_lef(text, source="LEF text"):
     return macros[0]
 
 
+def macro_size(path, name):
+    """Width and height in um of the macro name in a cell's LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path}: LEF not found")
+    macro = parse_lef(path.read_text(), str(path))
+    if macro.name != name:
+        raise LefError(f"{path}: MACRO {macro.name}, expected {name}")
+    if macro.size is None:
+        raise LefError(f"{path}: MACRO {name} has no SIZE")
+    return macro.size[0] / DATABASE, macro.size[1] / DATABASE
+
+
 def _macro(tokens):
     macro = Macro(tokens.next(), "", None, "")
     while (word := tokens.next()) != "END":

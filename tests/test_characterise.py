@@ -267,8 +267,12 @@ def test_lef_area(tmp_path):
     path = tmp_path / "cell.lef"
     text = "MACRO ebhv_x_1\n  CLASS CORE ;\n  SIZE 1.92 BY 5.04 ;\n  SITE ebhvSite ;\nEND ebhv_x_1\n\nEND LIBRARY\n"
     path.write_text(text)
-    assert characterise.lef_area(path) == pytest.approx(9.6768)
+    assert characterise.lef_area(path, "ebhv_x_1") == pytest.approx(9.6768)
+    with pytest.raises(characterise.CharacteriseError, match="MACRO ebhv_x_1, expected ebhv_y_1"):
+        characterise.lef_area(path, "ebhv_y_1")
     for damaged in (text.replace("SIZE 1.92 BY 5.04", "SIZE 1.92 5.04"), text.replace("  SIZE 1.92 BY 5.04 ;\n", "")):
         path.write_text(damaged)
         with pytest.raises(characterise.CharacteriseError):
-            characterise.lef_area(path)
+            characterise.lef_area(path, "ebhv_x_1")
+    with pytest.raises(characterise.CharacteriseError, match="LEF not found"):
+        characterise.lef_area(tmp_path / "none.lef", "ebhv_x_1")
