@@ -5,7 +5,7 @@ from . import cdl
 from .rules import ROOT, read_toml
 
 TABLE = ROOT / "cells" / "cells.toml"
-KINDS = ("logic", "tie", "tap")
+KINDS = ("logic", "tie", "tap", "flipflop")
 ENGINES = ("auto", "fallback")
 SUPPLIES = ["VDD", "VSS"]
 
@@ -24,6 +24,8 @@ class Cell:
     engine: str
     reason: str
     netlist: Path
+    clock: str = ""                 # flip-flops: the pin whose every edge stores next_state
+    next_state: str = ""
 
     @property
     def pins(self):
@@ -73,8 +75,16 @@ def load(path=TABLE, cells_dir=None):
         function = entry.get("function", {})
         if not isinstance(function, dict) or set(function) != set(outputs):
             raise CellTableError(f"{where}: function must give every output and nothing else")
+        clock, next_state = entry.get("clock", ""), entry.get("next_state", "")
+        if kind == "flipflop":
+            if clock not in inputs or next_state not in inputs or clock == next_state:
+                raise CellTableError(f"{where}: a flip-flop names its clock and next_state among its inputs")
+            if any(expression not in ("IQ", "IQN") for expression in function.values()):
+                raise CellTableError(f"{where}: a flip-flop's outputs are IQ or IQN")
+        elif clock or next_state:
+            raise CellTableError(f"{where}: only a flip-flop has a clock or next_state")
         cells[name] = Cell(name, kind, inputs, outputs, dict(function), engine, reason,
-                           cells_dir / f"{name}.cdl")
+                           cells_dir / f"{name}.cdl", clock, next_state)
     if not cells:
         raise CellTableError(f"{path}: no cells")
     return cells
