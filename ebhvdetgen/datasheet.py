@@ -13,6 +13,10 @@ SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 SUPPLY_DIRECTIONS = {"VDD": "power", "VSS": "ground"}
 EDGES = ("rise", "fall")
+CLOCK_EDGES = ("rising", "falling")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+CHECKS = ("setup", "hold")
+STORED = {"IQ": ("the value", "D at the last CLK edge"), "IQN": ("the inverse", "inverse of D at the last CLK edge")}
 
 
 class DatasheetError(Exception):
@@ -30,38 +34,121 @@ def _format(value):
     return f"{rounded:.{max(decimals, 0)}f}"
 
 
-def _point(library, parent, name, where):
-    """Value at the middle index of table name in parent, with that index as (slew ns, load pF)."""
+def _lookup(library, parent, name, where, variables):
+    """The one table name in parent, checked to have the template variables given."""
     found = parent.children(name)
     if len(found) != 1:
         raise DatasheetError(f"{where}: {len(found)} {name} tables, expected one")
     group = found[0]
 
-    # A template with its variables the other way round would swap slew and load without notice.
+    # A template with its variables the other way round would swap the two indices without notice.
     template = liberty.template(library, group)
-    variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
-    if variables[0] not in SLEW_VARIABLES or variables[1] not in LOAD_VARIABLES:
-        raise DatasheetError(f"{where} {name}: template {template.args[0]} has variables {variables}, "
-                             f"expected input slew then output load")
+    found_variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+    if not all(variable in allowed for variable, allowed in zip(found_variables, variables)):
+        raise DatasheetError(f"{where} {name}: template {template.args[0]} has variables {found_variables}, "
+                             f"expected {' then '.join(' or '.join(allowed) for allowed in variables)}")
+    return group
 
+
+def _point(library, parent, name, where):
+    """Value at the middle index of table name in parent, with that index as (slew ns, load pF)."""
+    group = _lookup(library, parent, name, where, (SLEW_VARIABLES, LOAD_VARIABLES))
     value, slew, load = liberty.middle(library, group)
     index_1, index_2, _ = liberty.table(library, group)
     return value, (slew, load), (len(index_1), len(index_2))
 
 
-def _arcs(pin, where):
-    """Timing and internal_power groups of an output pin, by related input."""
-    found = {}
-    for kind in ("timing", "internal_power"):
-        for group in pin.children(kind):
-            related = liberty.attribute(group, "related_pin", where)
-            if (related, kind) in found:
-                raise DatasheetError(f"{where}: two {kind} groups from {related}")
-            found[related, kind] = group
-    return found
+def _constraint_point(library, parent, name, where):
+    """Value at the middle index of a constraint table, with that index as (data slew ns, clock slew ns)."""
+    group = _lookup(library, parent, name, where, tuple((variable,) for variable in CONSTRAINT_VARIABLES))
+    value, data_slew, clock_slew = liberty.middle(library, group)
+    index_1, index_2, _ = liberty.table(library, group)
+    return value, (data_slew, clock_slew), (len(index_1), len(index_2))
 
 
 # FIGURES
+
+def _groups(pin, kind, where):
+    """Groups kind of a pin keyed by related pin, and for timing also by timing_type."""
+    found = {}
+    for group in pin.children(kind):
+        key = liberty.attribute(group, "related_pin", where)
+        if kind == "timing":
+            key = (key, group.attributes.get("timing_type", "combinational"))
+        if key in found:
+            raise DatasheetError(f"{where}: two {kind} groups {key}")
+        found[key] = group
+    return found
+
+
+def _expect_timings(timings, expected, where):
+    for related, kind in sorted(set(expected) - set(timings)):
+        raise DatasheetError(f"{where}: no {kind} timing group from {related}")
+    for related, kind in sorted(set(timings) - set(expected)):
+        raise DatasheetError(f"{where}: the page has no place for the {kind} timing group from {related}")
+
+
+def _output_arcs(cell, name, timings, powers, where):
+    """(subject, timing group) of each delay arc and (subject, power group) of each energy arc of one output."""
+    if cell.kind == "flipflop":
+        _expect_timings(timings, [(cell.clock, f"{edge}_edge") for edge in CLOCK_EDGES], where)
+        if set(powers) != {cell.clock}:
+            raise DatasheetError(f"{where}: internal_power from {sorted(powers)}, a flip-flop has it from "
+                                 f"{cell.clock} only")
+        delays = [(f"{cell.clock} {edge} edge-{name}", timings[cell.clock, f"{edge}_edge"]) for edge in CLOCK_EDGES]
+        return delays, [(f"{cell.clock}-{name}", powers[cell.clock])]
+
+    for related, kind in timings:
+        if kind != "combinational":
+            raise DatasheetError(f"{where}: {kind} timing from {related} in a {cell.kind} cell")
+    related = sorted({input_pin for input_pin, _ in timings} | set(powers))
+    if cell.kind == "logic" and not related:
+        raise DatasheetError(f"{where}: output {name} has no timing")
+    for input_pin in related:
+        if (input_pin, "combinational") not in timings:
+            raise DatasheetError(f"{where} arc {input_pin}-{name}: no timing group")
+        if input_pin not in powers:
+            raise DatasheetError(f"{where} arc {input_pin}-{name}: no internal_power group")
+    arcs = [(f"{input_pin}-{name}", timings[input_pin, "combinational"], powers[input_pin]) for input_pin in related]
+    return [(arc, timing) for arc, timing, _ in arcs], [(arc, power) for arc, _, power in arcs]
+
+
+def _flipflop_figures(library, cell, view, pins, corner, where):
+    """Setup and hold of the data pin at both clock edges, after checking the ff group against the cell table."""
+    groups = view.children("ff")
+    if len(groups) != 1:
+        raise DatasheetError(f"{where}: {len(groups)} ff groups, expected one")
+    ff = {key: liberty.attribute(groups[0], key, f"{where} ff").replace(" ", "")
+          for key in ("next_state", "clocked_on", "clocked_on_also")}
+    expected = {"next_state": cell.next_state, "clocked_on": cell.clock, "clocked_on_also": f"!{cell.clock}"}
+    if ff != expected:
+        raise DatasheetError(f"{where}: ff group {ff}, the cell table gives {expected}")
+    if pins[cell.clock].attributes.get("clock") != "true":
+        raise DatasheetError(f"{where}: pin {cell.clock} is not marked clock : true")
+
+    data = cell.next_state
+    timings = _groups(pins[data], "timing", f"{where} pin {data}")
+    _expect_timings(timings, [(cell.clock, f"{check}_{edge}") for check in CHECKS for edge in CLOCK_EDGES],
+                    f"{where} pin {data}")
+
+    found, points = {}, set()
+    for edge in CLOCK_EDGES:
+        subject = f"{data}-{cell.clock} {edge} edge"
+        for check in CHECKS:
+            group = timings[cell.clock, f"{check}_{edge}"]
+            for data_edge in EDGES:
+                value, point, shape = _constraint_point(library, group, f"{data_edge}_constraint",
+                                                        f"{where} pin {data} {check}_{edge}")
+                found[corner, f"{check}_{data_edge}_ps", subject] = value * 1000
+                points.add((point, shape))
+    if len(points) > 1:
+        raise DatasheetError(f"{where}: the constraint tables disagree on their middle point {sorted(points)}")
+    (data_slew, clock_slew), shape = points.pop()
+    found[corner, "constraint_data_slew_ps", ""] = data_slew * 1000
+    found[corner, "constraint_clock_slew_ps", ""] = clock_slew * 1000
+    found[corner, "constraint_table_size", ""] = shape
+    return found
+
 
 def _corner_figures(cell, corner, lib_dir):
     path = Path(lib_dir) / f"ebhv_{corner.name}.lib"
@@ -75,12 +162,19 @@ def _corner_figures(cell, corner, lib_dir):
 
     figures, points = {}, set()
     figures[corner.name, "leakage_pw", ""] = liberty.number(view, "cell_leakage_power", where)
+    figures[corner.name, "dont_use", ""] = 1 if view.attributes.get("dont_use") == "true" else 0
 
     for name in cell.inputs:
         pin = pins[name]
         if liberty.attribute(pin, "direction", where) != "input":
             raise DatasheetError(f"{where}: pin {name} is not an input")
         figures[corner.name, "capacitance_ff", name] = liberty.number(pin, "capacitance", where) * 1000
+        if pin.children("internal_power"):
+            raise DatasheetError(f"{where}: the page has no place for internal_power on input pin {name}")
+        if pin.children("timing") and not (cell.kind == "flipflop" and name == cell.next_state):
+            raise DatasheetError(f"{where}: the page has no place for timing on input pin {name}")
+    if cell.kind == "flipflop":
+        figures.update(_flipflop_figures(library, cell, view, pins, corner.name, where))
 
     for name in cell.outputs:
         pin = pins[name]
@@ -90,26 +184,17 @@ def _corner_figures(cell, corner, lib_dir):
         if function.replace(" ", "") != cell.function[name].replace(" ", ""):
             raise DatasheetError(f"{where}: {name} is {function} in the Liberty and "
                                  f"{cell.function[name]} in the cell table")
-        groups = _arcs(pin, f"{where} pin {name}")
-        related = sorted({input_pin for input_pin, _ in groups})
-        if cell.kind == "logic" and not related:
-            raise DatasheetError(f"{where}: output {name} has no timing")
-        for input_pin in related:
-            arc = f"{input_pin}-{name}"
-            arc_where = f"{where} arc {arc}"
-            for kind in ("timing", "internal_power"):
-                if (input_pin, kind) not in groups:
-                    raise DatasheetError(f"{arc_where}: no {kind} group")
-            tables = {
-                ("delay", "ps"): ("cell_rise", "cell_fall", groups[input_pin, "timing"]),
-                ("slew", "ps"): ("rise_transition", "fall_transition", groups[input_pin, "timing"]),
-                ("energy", "fj"): ("rise_power", "fall_power", groups[input_pin, "internal_power"]),
-            }
-            for (quantity, unit), (rise, fall, group) in tables.items():
-                for edge, table_name in zip(EDGES, (rise, fall)):
-                    value, point, shape = _point(library, group, table_name, arc_where)
-                    figures[corner.name, f"{quantity}_{edge}_{unit}", arc] = value * 1000   # ns to ps, pJ to fJ
-                    points.add((point, shape))
+        pin_where = f"{where} pin {name}"
+        delays, energies = _output_arcs(cell, name, _groups(pin, "timing", pin_where),
+                                        _groups(pin, "internal_power", pin_where), pin_where)
+        tables = [(arc, group, "delay", "ps", ("cell_rise", "cell_fall")) for arc, group in delays]
+        tables += [(arc, group, "slew", "ps", ("rise_transition", "fall_transition")) for arc, group in delays]
+        tables += [(arc, group, "energy", "fj", ("rise_power", "fall_power")) for arc, group in energies]
+        for arc, group, quantity, unit, names in tables:
+            for edge, table_name in zip(EDGES, names):
+                value, point, shape = _point(library, group, table_name, f"{where} arc {arc}")
+                figures[corner.name, f"{quantity}_{edge}_{unit}", arc] = value * 1000   # ns to ps, pJ to fJ
+                points.add((point, shape))
 
     if len(points) > 1:
         raise DatasheetError(f"{where}: the tables disagree on their middle point {sorted(points)}")
@@ -138,7 +223,8 @@ def figures(cell, corners, lib_dir):
         if keys[corner.name] != keys[first]:
             raise DatasheetError(f"{cell.name}: {corner.name} and {first} give different figures "
                                  f"{sorted(keys[corner.name] ^ keys[first])}")
-    for quantity in ("input_slew_ps", "load_ff", "table_size"):
+    for quantity in ("input_slew_ps", "load_ff", "table_size", "constraint_data_slew_ps", "constraint_clock_slew_ps",
+                     "constraint_table_size", "dont_use"):
         values = {found[corner.name, quantity, ""] for corner in corners if (corner.name, quantity, "") in found}
         if len(values) > 1:
             raise DatasheetError(f"{cell.name}: the corners differ in {quantity} {sorted(values)}")
@@ -147,8 +233,9 @@ def figures(cell, corners, lib_dir):
 
 # PAGE
 
-def _arc_names(found, corner):
-    return sorted({key[2] for key in found if key[0] == corner and key[1] == "delay_rise_ps"})
+def _subjects(found, corner, quantities):
+    """Pins or arcs that have any of the quantities, in the order they were read."""
+    return list(dict.fromkeys(key[2] for key in found if key[0] == corner and key[1] in quantities))
 
 
 def _reference_corner(corners):
@@ -166,6 +253,10 @@ def _summary(cell, width, height, sites, site_width, engine):
     elif cell.kind == "tap":
         what = (f"{cell.name} ties the substrate to VSS and the NWell to VDD. "
                 f"It has no signal pins.")
+    elif cell.kind == "flipflop":
+        stores = [f"{pin} takes {STORED[cell.function[pin]][0]} of {cell.next_state}" for pin in cell.outputs]
+        what = (f"{cell.name} is a double-edge flip-flop. {' and '.join(stores)} on every rising and every "
+                f"falling edge of {cell.clock}.")
     else:
         functions = [f"{pin} = {cell.function[pin]}" for pin in cell.outputs]
         what = f"{cell.name} is a logic cell with {' and '.join(functions)} (Liberty syntax)."
@@ -174,22 +265,71 @@ def _summary(cell, width, height, sites, site_width, engine):
     return f"{what} {size}"
 
 
+def _use(cell, found, corners):
+    """How a double-edge flip-flop is used, and what the Liberty files do to keep synthesis off it."""
+    marked = {found[corner.name, "dont_use", ""] for corner in corners}
+    lines = [f"The cell is meant to be instantiated by hand. Yosys's dfflibmap reads clocked_on and ignores "
+             f"clocked_on_also, so a posedge register mapped to {cell.name} would also store on the falling edge."]
+    if marked == {1}:
+        lines[0] += " Every Liberty file marks it dont_use."
+    else:
+        lines[0] += (" The Liberty files do not set dont_use on it yet (pending row plan:case:synthesis_dont_use), "
+                     "so a synthesis script must leave it out by name.")
+    return lines
+
+
 def _table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
 
 
+def _pin_function(cell, pin):
+    if cell.kind != "flipflop":
+        return cell.function.get(pin, "")
+    if pin == cell.clock:
+        return "clock, both edges"
+    if pin == cell.next_state:
+        return "data"
+    return f"{cell.function[pin]} ({STORED[cell.function[pin]][1]})"
+
+
 def _pins_section(cell, found, reference):
     header = ["Pin", "Direction", "Function", f"Capacitance at {reference.name} (fF)"]
-    rows = [[pin, "input", "", _format(found[reference.name, "capacitance_ff", pin])] for pin in cell.inputs]
-    rows += [[pin, "output", cell.function[pin], ""] for pin in cell.outputs]
+    rows = [[pin, "input", _pin_function(cell, pin),
+             _format(found[reference.name, "capacitance_ff", pin])] for pin in cell.inputs]
+    rows += [[pin, "output", _pin_function(cell, pin), ""] for pin in cell.outputs]
     rows += [[pin, SUPPLY_DIRECTIONS[pin], "", ""] for pin in SUPPLY_DIRECTIONS]
     return ["## Pins", ""] + _table(header, rows)
 
 
+def _columns(found, corner):
+    """Headings and figure keys of the arc, constraint and pin columns, as three groups."""
+    arcs = []
+    for subject in _subjects(found, corner, {"delay_rise_ps", "energy_rise_fj"}):
+        label = subject.replace("-", " to ")
+        for quantity, text, unit in (("delay", "delay", "ps"), ("slew", "output slew", "ps"),
+                                     ("energy", "energy", "fJ")):
+            for edge in EDGES:
+                key = (f"{quantity}_{edge}_{unit.lower()}", subject)
+                if (corner, *key) in found:
+                    arcs.append((f"{label} {edge} {text} ({unit})", key))
+
+    constraints = []
+    for subject in _subjects(found, corner, {"setup_rise_ps"}):
+        data, clock_edge = subject.split("-", 1)
+        for check in CHECKS:
+            for edge in EDGES:
+                constraints.append((f"{data} {edge} {check} at {clock_edge} (ps)", (f"{check}_{edge}_ps", subject)))
+
+    pins = [(f"{pin} capacitance (fF)", ("capacitance_ff", pin))
+            for pin in _subjects(found, corner, {"capacitance_ff"})]
+    pins.append(("Leakage (pW)", ("leakage_pw", "")))
+    return arcs, constraints, pins
+
+
 def _characterisation_section(cell, corners, found, run):
     first = corners[0].name
-    arcs = _arc_names(found, first)
+    arcs, constraints, pins = _columns(found, first)
     files = ", ".join(f"ebhv_{corner.name}.lib" for corner in corners)
     lines = ["## Characterisation", "",
              f"The figures below come from the characterisation run {run} and are read from the "
@@ -201,37 +341,39 @@ def _characterisation_section(cell, corners, found, run):
         lines[-1] += (f" Delay, output slew and internal energy are taken at the middle point of the "
                       f"{rows} x {columns} tables, an input slew of {slew:g} ps and an output load of "
                       f"{load:g} fF.")
+    if constraints:
+        rows, columns = found[first, "constraint_table_size", ""]
+        lines[-1] += (f" Setup and hold are taken at the middle point of the {rows} x {columns} tables, a "
+                      f"{cell.next_state} slew of {found[first, 'constraint_data_slew_ps', '']:g} ps and a "
+                      f"{cell.clock} slew of {found[first, 'constraint_clock_slew_ps', '']:g} ps.")
+        lines.append(f"Rise and fall name the edge of the output, and in setup and hold the edge of "
+                     f"{cell.next_state}.")
+    elif arcs:
         lines.append("Rise and fall name the edge of the output.")
+    if arcs:
         lines.append("Internal energy is per output edge and leaves out the C V^2 drawn from VDD to charge "
                      "the load. An input edge also moves charge into or out of VDD through the gate "
                      "capacitance, so one edge can show a negative energy, and the sum of the two is the "
                      "energy of a whole cycle.")
-    states = "of every input state" if cell.inputs else "(one state, as the cell has no inputs)"
+    if cell.kind == "flipflop":
+        lines.append(f"A {cell.clock} edge that leaves the output unchanged also draws energy, which these "
+                     f"Liberty files do not hold.")
+        states = "of every state of the inputs and the stored bit"
+    else:
+        states = "of every input state" if cell.inputs else "(one state, as the cell has no inputs)"
     lines.append(f"Leakage is the cell_leakage_power, the mean of the power of all sources at the DC "
                  f"operating point {states}.")
     if any(found[corner.name, "leakage_pw", ""] == 0 for corner in corners):
         lines.append(f"A leakage of 0 means less than {characterise.LEAKAGE_RESOLUTION:g} pW, below the "
                      f"resolution of the DC solution.")
-    lines.append("")
 
-    header = ["Corner"]
-    quantities = []
-    for arc in arcs:
-        label = arc.replace("-", " to ")
-        for quantity, text, unit in (("delay", "delay", "ps"), ("slew", "output slew", "ps"),
-                                     ("energy", "energy", "fJ")):
-            for edge in EDGES:
-                header.append(f"{label} {edge} {text} ({unit})")
-                quantities.append((f"{quantity}_{edge}_{unit.lower()}", arc))
-    for pin in cell.inputs:
-        header.append(f"{pin} capacitance (fF)")
-        quantities.append(("capacitance_ff", pin))
-    header.append("Leakage (pW)")
-    quantities.append(("leakage_pw", ""))
-
-    rows = [[corner.name] + [_format(found[corner.name, quantity, subject]) for quantity, subject in quantities]
-            for corner in corners]
-    return lines + _table(header, rows)
+    # A flip-flop has too many columns for one table, so its arcs, checks and pins get one table each.
+    groups = [arcs, constraints, pins] if cell.kind == "flipflop" else [arcs + pins]
+    for columns in groups:
+        header = ["Corner"] + [heading for heading, _ in columns]
+        rows = [[corner.name] + [_format(found[(corner.name, *key)]) for _, key in columns] for corner in corners]
+        lines += [""] + _table(header, rows)
+    return lines
 
 
 def _size(cell, lef_path):
@@ -294,6 +436,8 @@ def write(cell, corners, lib_dir, lef_path, gds_path, engine, run, out_dir, pict
         raise DatasheetError(f"{lef_path}: width {width:g} um is not a whole number of {site_width:g} um sites")
 
     lines = [f"# {cell.name}", "", _summary(cell, width, height, round(sites), site_width, engine), ""]
+    if cell.kind == "flipflop":
+        lines += _use(cell, found, corners) + [""]
     if picture:
         render(cell.name, gds_path, out_dir / f"{cell.name}.png")
         lines += [f"![{cell.name} layout]({cell.name}.png)", ""]

@@ -147,6 +147,52 @@ def evaluate(tree, values):
 
 # MODULE
 
+STATE = "IQ"                        # the stored bit of a flip-flop, as Liberty's ff group names it
+POLARITIES = {"IQ": "+", "IQN": "-"}
+EDGES = (("posedge", "rising"), ("negedge", "falling"))
+
+
+def _flipflop_heads(cell):
+    """Start of every specify line that a flip-flop's model must hold, in the order specify writes them."""
+    heads = []
+    for output in cell.outputs:
+        polarity = POLARITIES[cell.function[output]]
+        heads += [f"({edge} {cell.clock} => ({output} {polarity}: {cell.next_state}))" for edge, _ in EDGES]
+    for edge, _ in EDGES:
+        heads += [f"$setup({cell.next_state}, {edge} {cell.clock}, ", f"$hold({edge} {cell.clock}, {cell.next_state}, "]
+    return heads
+
+
+def _check_flipflop_specify(cell, specify):
+    heads = _flipflop_heads(cell)
+    matched = [next((head for head in heads if line.startswith(head)), None) for line in specify]
+    missing = [head for head in heads if head not in matched]
+    unexpected = [line for line, head in zip(specify, matched) if head is None]
+    repeated = sorted({head for head in matched if head and matched.count(head) > 1})
+    if missing or unexpected or repeated:
+        found = [f"{what} {', '.join(items)}" for what, items in
+                 (("missing", missing), ("unexpected", unexpected), ("repeated", repeated)) if items]
+        raise VerilogError(f"{cell.name}: the specify block does not fit the cell table's flip-flop: "
+                           f"{'; '.join(found)}")
+
+
+def _flipflop_body(cell):
+    if STATE in cell.inputs + cell.outputs:
+        raise VerilogError(f"{cell.name}: a pin may not be called {STATE}, the name of the stored bit")
+    if cell.clock not in cell.inputs or cell.next_state not in cell.inputs or cell.clock == cell.next_state:
+        raise VerilogError(f"{cell.name}: clock {cell.clock!r} and next_state {cell.next_state!r} "
+                           f"must be two of the inputs")
+    lines = [f"  reg {STATE};", "",
+             f"  always @(posedge {cell.clock} or negedge {cell.clock})",
+             f"    {STATE} <= {cell.next_state};", ""]
+    for output in cell.outputs:
+        function = cell.function.get(output)
+        if function not in POLARITIES:
+            raise VerilogError(f"{cell.name}: function of {output} {function!r}: a flip-flop drives IQ or IQN")
+        lines.append(f"  assign {output} = {'~' if function == 'IQN' else ''}{STATE};")
+    return lines
+
+
 def module_text(cell, specify=None, timing_corner=None):
     for name in [cell.name, *cell.inputs, *cell.outputs]:
         if not IDENTIFIER.fullmatch(name):
@@ -154,15 +200,20 @@ def module_text(cell, specify=None, timing_corner=None):
     if cell.kind == "tap" and (cell.inputs or cell.outputs):
         raise VerilogError(f"{cell.name}: a tap cell has no signal pins")
 
-    assigns = []
-    for output in cell.outputs:
-        where = f"{cell.name}: function of {output} {cell.function.get(output)!r}"
-        if output not in cell.function:
-            raise VerilogError(f"{where}: missing")
-        value = expression(cell.function[output], cell.inputs, where)
-        if cell.kind == "tie" and value not in CONSTANTS.values():
-            raise VerilogError(f"{where}: a tie cell drives a constant")
-        assigns.append(f"  assign {output} = {value};")
+    if cell.kind == "flipflop":
+        body = _flipflop_body(cell)
+        if specify is not None:
+            _check_flipflop_specify(cell, specify)
+    else:
+        body = []
+        for output in cell.outputs:
+            where = f"{cell.name}: function of {output} {cell.function.get(output)!r}"
+            if output not in cell.function:
+                raise VerilogError(f"{where}: missing")
+            value = expression(cell.function[output], cell.inputs, where)
+            if cell.kind == "tie" and value not in CONSTANTS.values():
+                raise VerilogError(f"{where}: a tie cell drives a constant")
+            body.append(f"  assign {output} = {value};")
 
     source = TABLE.relative_to(ROOT).as_posix()
     if specify:
@@ -180,7 +231,7 @@ def module_text(cell, specify=None, timing_corner=None):
         lines.append(f"module {cell.name} ({', '.join(ports)});")
         lines += [f"  input {name};" for name in cell.inputs]
         lines += [f"  output {name};" for name in cell.outputs]
-        lines += ["", *assigns]
+        lines += ["", *body]
     else:
         lines.append(f"module {cell.name};")
     if specify:
@@ -195,17 +246,126 @@ def write_cell(cell, path, specify=None, timing_corner=None):
 
 # SPECIFY FROM LIBERTY
 
-def specify(library, name):
-    """Specify lines of one cell: every combinational arc at the middle of its delay tables, in ns."""
-    cell = library.child("cell", name)
-    lines = []
+def _middle(library, group, table, where):
+    """Middle value of one table of group, with every value of that table."""
+    found = group.children(table)
+    if len(found) != 1:
+        raise VerilogError(f"{where}: {len(found)} {table} tables, expected one")
+    try:
+        value = liberty.middle(library, found[0])[0]
+        values = [item for row in liberty.table(library, found[0])[2] for item in row]
+    except liberty.LibertyError as err:
+        raise VerilogError(f"{where} {table}: {err}") from err
+    return value, values
+
+
+def _ns(value, values):
+    # Sign-off wants each value inside its table's range, and 1 ps rounding can leave a flat table, so such a
+    # value is written in full instead.
+    text = f"{value:.3f}"
+    if not min(values) <= float(text) <= max(values):
+        return repr(value)
+    return "0.000" if float(text) == 0 else text
+
+
+def _attribute(group, name, where):
+    try:
+        return liberty.attribute(group, name, where)
+    except liberty.LibertyError as err:
+        raise VerilogError(str(err)) from None
+
+
+def _timings(cell, name):
+    """Every timing group of the cell, keyed (pin, related pin, timing_type)."""
+    found = {}
     for pin in cell.children("pin"):
         for timing in pin.children("timing"):
-            kind = timing.attributes.get("timing_type", "combinational")
-            if kind != "combinational":
-                raise VerilogError(f"{name}: no specify form for timing_type {kind} yet")
-            related = liberty.attribute(timing, "related_pin", f"{name} pin {pin.args[0]} timing")
-            rise = liberty.middle(library, timing.child("cell_rise"))[0]
-            fall = liberty.middle(library, timing.child("cell_fall"))[0]
-            lines.append(f"({related} => {pin.args[0]}) = ({rise:.3f}, {fall:.3f});")
+            where = f"{name} pin {pin.args[0]} timing"
+            key = (pin.args[0], _attribute(timing, "related_pin", where),
+                   timing.attributes.get("timing_type", "combinational"))
+            if key in found:
+                raise VerilogError(f"{name} pin {key[0]}: two {key[2]} timing groups from {key[1]}")
+            found[key] = timing
+    return found
+
+
+def _flipflop_specify(library, cell, name):
+    groups = cell.children("ff")
+    if len(groups) != 1:
+        raise VerilogError(f"{name}: {len(groups)} ff groups, expected one")
+    where = f"{name} ff"
+    if groups[0].args != [STATE, f"{STATE}N"]:
+        raise VerilogError(f"{where}: ff ({', '.join(groups[0].args)}), expected ff ({STATE}, {STATE}N)")
+    clock = _attribute(groups[0], "clocked_on", where).strip()
+    also = _attribute(groups[0], "clocked_on_also", where).replace(" ", "")
+    data = _attribute(groups[0], "next_state", where).strip()
+    if not IDENTIFIER.fullmatch(clock) or also != f"!{clock}":
+        raise VerilogError(f"{where}: clocked_on {clock!r} and clocked_on_also {also!r} are not the two edges "
+                           f"of one pin")
+    if not IDENTIFIER.fullmatch(data):
+        raise VerilogError(f"{where}: next_state {data!r} is not a single pin")
+
+    pins = {pin.args[0]: pin for pin in cell.children("pin")}
+    for pin in (clock, data):
+        if pin not in pins:
+            raise VerilogError(f"{name}: no pin {pin}, which the ff group names")
+    timings = _timings(cell, name)
+    used = set()
+
+    def timing(pin, kind):
+        key = (pin, clock, kind)
+        if key not in timings:
+            raise VerilogError(f"{name} pin {pin}: no {kind} timing group from {clock}")
+        used.add(key)
+        return timings[key], f"{name} pin {pin} {kind} from {clock}"
+
+    # CLOCK TO OUTPUT
+    lines = []
+    outputs = [pin for pin in pins.values() if _attribute(pin, "direction", f"{name} pin {pin.args[0]}") == "output"]
+    for pin in outputs:
+        function = _attribute(pin, "function", f"{name} pin {pin.args[0]}").replace(" ", "")
+        if function not in POLARITIES:
+            raise VerilogError(f"{name} pin {pin.args[0]}: function {function!r}, expected IQ or IQN")
+        for edge, kind in EDGES:
+            group, arc = timing(pin.args[0], f"{kind}_edge")
+            rise = _ns(*_middle(library, group, "cell_rise", arc))
+            fall = _ns(*_middle(library, group, "cell_fall", arc))
+            lines.append(f"({edge} {clock} => ({pin.args[0]} {POLARITIES[function]}: {data})) = ({rise}, {fall});")
+
+    # SETUP AND HOLD
+    # The larger of rise_constraint and fall_constraint is written. A negative hold stays negative, because
+    # Icarus and Yosys accept it and a clamped 0 could lie outside the table's range.
+    for edge, kind in EDGES:
+        limits = {}
+        for check in ("setup", "hold"):
+            group, arc = timing(data, f"{check}_{kind}")
+            limits[check] = _ns(*max(_middle(library, group, table, arc)
+                                     for table in ("rise_constraint", "fall_constraint")))
+        lines.append(f"$setup({data}, {edge} {clock}, {limits['setup']});")
+        lines.append(f"$hold({edge} {clock}, {data}, {limits['hold']});")
+
+    left = [f"{kind} timing group of pin {pin} from {related}" for pin, related, kind in timings
+            if (pin, related, kind) not in used]
+    if left:
+        raise VerilogError(f"{name}: no specify form for the {', '.join(left)}")
+    return lines
+
+
+def specify(library, name):
+    """Specify lines of one cell from the middle of its tables, in ns."""
+    cells = [group for group in library.children("cell") if group.args and group.args[0] == name]
+    if len(cells) != 1:
+        raise VerilogError(f"{name}: {len(cells)} cell groups in the {library.args[0]} Liberty, expected one")
+    cell = cells[0]
+    if cell.children("ff"):
+        return _flipflop_specify(library, cell, name)
+
+    lines = []
+    for (pin, related, kind), timing in _timings(cell, name).items():
+        if kind != "combinational":
+            raise VerilogError(f"{name}: pin {pin} has a {kind} timing group but the cell has no ff group")
+        arc = f"{name} arc {related} to {pin}"
+        rise = _ns(*_middle(library, timing, "cell_rise", arc))
+        fall = _ns(*_middle(library, timing, "cell_fall", arc))
+        lines.append(f"({related} => {pin}) = ({rise}, {fall});")
     return lines

@@ -4,9 +4,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import ROOT
 from ebhvdetgen import datasheet, liberty
 from ebhvdetgen.celltable import Cell
 from ebhvdetgen.spice import Corner
+from test_verilog import drop_group
 
 CORNERS = [Corner("typ_3p30V_27C", "tt", 3.3, 27.0), Corner("slow_3p00V_125C", "ss", 3.0, 125.0)]
 SLEWS = [0.01, 0.05, 0.25, 1.0, 3.0]        # ns, middle 250 ps
@@ -17,6 +19,10 @@ TEMPLATES = {
 }
 INV = Cell("ebhv_inv_1", "logic", ["A"], ["Y"], {"Y": "!A"}, "auto", "", Path("ebhv_inv_1.cdl"))
 TAP = Cell("ebhv_tap_1", "tap", [], [], {}, "fallback", "no transistor", Path("ebhv_tap_1.cdl"))
+FLIPFLOP = Cell("ebhv_detff_cfi_1", "flipflop", ["CLK", "D"], ["Q"], {"Q": "IQ"}, "auto", "",
+                Path("ebhv_detff_cfi_1.cdl"), clock="CLK", next_state="D")
+FIXTURES = [ROOT / "tests" / "cases" / "verilog" / "ebhv_typ_3p30V_27C.lib",
+            ROOT / "tests" / "cases" / "datasheet" / "ebhv_slow_3p00V_125C.lib"]
 
 # BASE VALUES: the middle point is base + 0.022, scaled by the corner
 BASES = {"cell_rise": 0.1, "cell_fall": 0.2, "rise_transition": 0.3, "fall_transition": 0.4,
@@ -135,3 +141,115 @@ def test_picture_is_small(views):
     data = (views / "out" / "ebhv_inv_1.png").read_bytes()
     width, height = struct.unpack(">II", data[16:24])
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and max(width, height) == 600 and len(data) < 100_000
+
+
+# FLIP-FLOP
+
+@pytest.fixture
+def flipflop_views(tmp_path):
+    (tmp_path / "lib").mkdir()
+    for fixture in FIXTURES:
+        (tmp_path / "lib" / fixture.name).write_text(fixture.read_text())
+    (tmp_path / "ebhv_detff_cfi_1.lef").write_text("MACRO ebhv_detff_cfi_1\n  CLASS CORE ;\n  SIZE 12.48 BY 5.04 ;\n"
+                                                  "  SITE ebhvSite ;\nEND ebhv_detff_cfi_1\n\nEND LIBRARY\n")
+    return tmp_path
+
+
+def edit(folder, corner, change):
+    path = folder / "lib" / f"ebhv_{corner}.lib"
+    path.write_text(change(path.read_text()))
+
+
+def tables(text):
+    """Every table of the characterisation section as {corner: {heading: cell}}."""
+    found, current = [], None
+    for line in text.split("## Characterisation")[1].splitlines():
+        if not line.startswith("|"):
+            current = None
+            continue
+        words = [word.strip() for word in line.strip("|").split("|")]
+        if current is None:
+            current = {"header": words}
+            found.append(current)
+        elif not set(line) <= set("|-"):
+            current[words[0]] = dict(zip(current["header"], words))
+    return found
+
+
+def test_flipflop_page_gives_both_clock_edges(flipflop_views):
+    found = datasheet.figures(FLIPFLOP, CORNERS, flipflop_views / "lib")
+    typical, slow = (corner.name for corner in CORNERS)
+    assert found[typical, "delay_rise_ps", "CLK rising edge-Q"] == pytest.approx(421.5)
+    assert found[typical, "delay_fall_ps", "CLK falling edge-Q"] == pytest.approx(351)
+    assert found[typical, "energy_rise_fj", "CLK-Q"] == pytest.approx(73.4)
+    assert found[typical, "setup_fall_ps", "D-CLK rising edge"] == pytest.approx(167)
+    assert found[typical, "hold_rise_ps", "D-CLK falling edge"] == pytest.approx(-28)
+    assert found[slow, "setup_rise_ps", "D-CLK falling edge"] == pytest.approx(191 * 1.46)
+    assert found[typical, "constraint_data_slew_ps", ""] == pytest.approx(300)
+
+    text = page(FLIPFLOP, flipflop_views)
+    arcs, checks, pins = tables(text)
+    assert arcs[typical]["CLK rising edge to Q rise delay (ps)"] == "422"
+    assert arcs[typical]["CLK falling edge to Q fall delay (ps)"] == "351"
+    assert arcs[slow]["CLK falling edge to Q rise output slew (ps)"] == "255"
+    assert arcs[typical]["CLK to Q fall energy (fJ)"] == "55.6"
+    assert checks[typical]["D fall setup at CLK rising edge (ps)"] == "167"
+    assert checks[typical]["D fall hold at CLK falling edge (ps)"] == "-6.00"
+    assert checks[slow]["D rise hold at CLK rising edge (ps)"] == "26.3"
+    assert pins[typical] == {"Corner": typical, "CLK capacitance (fF)": "7.42", "D capacitance (fF)": "3.18",
+                             "Leakage (pW)": "21.5"}
+    assert "Q takes the value of D on every rising and every falling edge of CLK" in text
+    assert "instantiated by hand" in text and "do not set dont_use on it yet" in text
+    assert "a D slew of 300 ps and a CLK slew of 300 ps" in text and "26 sites of 0.48 um" in text
+    assert "| CLK | input | clock, both edges | 7.42 |" in text
+    assert "| Q | output | IQ (D at the last CLK edge) |  |" in text
+
+
+def test_flipflop_marked_dont_use_says_so(flipflop_views):
+    for corner in CORNERS:
+        edit(flipflop_views, corner.name, lambda text: text.replace("    area : 62.8992;\n",
+                                                                     "    area : 62.8992;\n    dont_use : true;\n"))
+    text = page(FLIPFLOP, flipflop_views)
+    assert "Every Liberty file marks it dont_use." in text and "not set dont_use" not in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("    area : 62.8992;\n", "    area : 62.8992;\n    dont_use : true;\n"),
+     "differ in dont_use"),
+    (lambda text: drop_group(text, "    ff (IQ, IQN) {"), "0 ff groups"),
+    (lambda text: text.replace('clocked_on_also : "!CLK"', 'clocked_on_also : "CLK"'), "ff group"),
+    (lambda text: text.replace("      clock : true;\n", ""), "pin CLK is not marked clock"),
+    (lambda text: drop_group(text, "      timing () {", "timing_type : hold_falling;"),
+     "pin D: no hold_falling timing group from CLK"),
+    (lambda text: drop_group(text, "      timing () {", "timing_type : falling_edge;"),
+     "pin Q: no falling_edge timing group from CLK"),
+    (lambda text: text.replace("timing_type : falling_edge;", "timing_type : combinational;"),
+     "pin Q: no falling_edge timing group from CLK"),
+    (lambda text: text.replace("      clock : true;\n", "      clock : true;\n      timing () {\n"
+                               '        related_pin : "CLK";\n        timing_type : min_pulse_width;\n      }\n'),
+     "no place for timing on input pin CLK"),
+    (lambda text: drop_group(text, "        fall_constraint (constraint_3x3) {", after="setup_falling;"),
+     "setup_falling: 0 fall_constraint tables"),
+    (lambda text: drop_group(text, "        rise_transition (delay_5x5) {", after="falling_edge;"),
+     "arc CLK falling edge-Q: 0 rise_transition tables"),
+    (lambda text: drop_group(text, "      internal_power () {"), "internal_power from \\[\\]"),
+    (lambda text: text.replace("variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+                               "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;"),
+     "template constraint_3x3 has variables"),
+    (lambda text: text.replace('"0.20586, 0.19856, 0.16352"', '"0.20586, 0.1x856, 0.16352"'), "cannot read numbers"),
+    (lambda text: text.replace("      clock : true;\n", "      clock : true;\n      internal_power () {\n"
+                               '        related_pin : "CLK";\n      }\n'), "internal_power on input pin CLK"),
+])
+def test_broken_flipflop_liberty_fails(flipflop_views, change, message):
+    edit(flipflop_views, "slow_3p00V_125C", change)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        page(FLIPFLOP, flipflop_views)
+    assert not (flipflop_views / "out").exists()
+
+
+def test_flipflop_constraints_at_another_point_fail(flipflop_views):
+    edit(flipflop_views, "typ_3p30V_27C", lambda text: text.replace(
+        '        rise_constraint (constraint_3x3) {\n          index_1 ("0.05, 0.3, 1.5");',
+        '        rise_constraint (constraint_3x3) {\n          index_1 ("0.05, 0.4, 1.5");', 1))
+    with pytest.raises(datasheet.DatasheetError, match="constraint tables disagree on their middle point"):
+        datasheet.figures(FLIPFLOP, CORNERS, flipflop_views / "lib")

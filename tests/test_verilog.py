@@ -1,13 +1,18 @@
 import dataclasses
 import itertools
+import re
 import shutil
 import subprocess
 
 import pytest
 
+from conftest import ROOT
 from ebhvdetgen import celltable, liberty, verilog
 
 CELLS = celltable.load()
+CASES = ROOT / "tests" / "cases" / "verilog"
+FLIPFLOP = CELLS["ebhv_detff_cfi_1"]
+CORNER = "typ_3p30V_27C"
 
 
 def run(*command, cwd=None):
@@ -89,14 +94,186 @@ def test_specify_takes_the_middle_of_the_rise_and_fall_tables():
     assert liberty.middle(parsed, timing.child("cell_rise")) == (23.0, 0.3, 0.02)
 
 
-def test_specify_of_an_unknown_arc_kind_fails():
+def test_clocked_arc_without_ff_group_fails():
     from test_liberty import library
 
     text = liberty.library_text(library()).replace("timing_type : combinational;", "timing_type : rising_edge;")
-    with pytest.raises(verilog.VerilogError, match="no specify form for timing_type rising_edge"):
+    with pytest.raises(verilog.VerilogError, match="rising_edge timing group but the cell has no ff group"):
         verilog.specify(liberty.parse(text), "ebhv_inv_1")
 
 
 def test_specify_without_its_corner_fails(tmp_path):
     with pytest.raises(verilog.VerilogError, match="need the corner"):
         verilog.write_cell(CELLS["ebhv_inv_1"], tmp_path / "ebhv_inv_1.v", specify=["(A => Y) = (0.1, 0.1);"])
+
+
+# FLIP-FLOP
+
+def drop_group(text, header, containing="", after=""):
+    """Liberty text without the first group below the line holding after that opens with the line header and
+    holds containing."""
+    lines = text.splitlines(keepends=True)
+    start = next(number for number, line in enumerate(lines) if after in line)
+    for first, line in enumerate(lines):
+        if first < start or line.rstrip() != header:
+            continue
+        depth, last = 0, first
+        for last in range(first, len(lines)):
+            depth += lines[last].count("{") - lines[last].count("}")
+            if depth == 0:
+                break
+        if containing in "".join(lines[first:last + 1]):
+            return "".join(lines[:first] + lines[last + 1:])
+    raise AssertionError(f"no group {header.strip()} holding {containing!r}")
+
+
+def fixture_text():
+    return (CASES / f"ebhv_{CORNER}.lib").read_text()
+
+
+def flipflop_specify(text):
+    return verilog.specify(liberty.parse(text, "fixture"), FLIPFLOP.name)
+
+
+def test_flipflop_model_is_the_expected_text():
+    lines = flipflop_specify(fixture_text())
+    assert verilog.module_text(FLIPFLOP, lines, CORNER) == (CASES / "ebhv_detff_cfi_1.v").read_text()
+
+
+def middles(text, timing_type):
+    library = liberty.parse(text)
+    pin = library.child("cell", FLIPFLOP.name).child("pin", "D")
+    timing = next(group for group in pin.children("timing") if group.attributes["timing_type"] == timing_type)
+    return [liberty.middle(library, timing.child(name))[0] for name in ("rise_constraint", "fall_constraint")]
+
+
+# The fixture has the larger middle in fall_constraint for setup_rising and hold_falling and in rise_constraint
+# for the other two; swapping the table names turns every one round, and the model must not change.
+def test_constraint_takes_the_larger_table_in_either_order():
+    text = fixture_text()
+    swapped = (text.replace("rise_constraint", "first_constraint").replace("fall_constraint", "rise_constraint")
+               .replace("first_constraint", "fall_constraint"))
+    assert middles(text, "setup_rising") == pytest.approx([0.136, 0.167])
+    assert middles(text, "hold_rising") == pytest.approx([0.018, -0.018])
+    assert middles(swapped, "setup_rising") == pytest.approx([0.167, 0.136])
+    assert middles(swapped, "hold_rising") == pytest.approx([-0.018, 0.018])
+    assert flipflop_specify(swapped) == flipflop_specify(text)
+    assert flipflop_specify(text)[2:] == ["$setup(D, posedge CLK, 0.167);", "$hold(posedge CLK, D, 0.018);",
+                                          "$setup(D, negedge CLK, 0.191);", "$hold(negedge CLK, D, -0.006);"]
+
+
+# A flat table at 0.2736 ns rounds to 0.274, above every value in it, and one at 0.2734 to 0.273, below them,
+# so both keep their digits; at 0.274 the rounding is exact and 1 ps steps stay.
+@pytest.mark.parametrize("flat, written", [("0.2736", "0.2736"), ("0.2734", "0.2734"), ("0.274", "0.274")])
+def test_rounding_never_leaves_the_table_range(flat, written):
+    text = fixture_text()
+    rows = ", \\\n".join(f'            "{flat}, {flat}, {flat}"' for _ in range(3))
+    setup = text.index("timing_type : setup_falling;")
+    start = text.index("values ( \\\n", setup) + len("values ( \\\n")
+    end = text.index(" \\\n          );", start)
+    text = text[:start] + rows + text[end:]
+    assert middles(text, "setup_falling") == pytest.approx([float(flat), 0.156])
+    assert f"$setup(D, negedge CLK, {written});" in flipflop_specify(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("cell (ebhv_detff_cfi_1)", "cell (ebhv_other_1)"),
+     "ebhv_detff_cfi_1: 0 cell groups in the ebhv_typ_3p30V_27C Liberty"),
+    (lambda text: drop_group(text, "    ff (IQ, IQN) {"), "timing group but the cell has no ff group"),
+    (lambda text: text.replace('      clocked_on_also : "!CLK";\n', ""), "ff: no clocked_on_also"),
+    (lambda text: text.replace('clocked_on_also : "!CLK"', 'clocked_on_also : "CLK"'),
+     "are not the two edges of one pin"),
+    (lambda text: text.replace('next_state : "D"', 'next_state : "!D"'), "next_state '!D' is not a single pin"),
+    (lambda text: text.replace('function : "IQ"', 'function : "D"'), "function 'D', expected IQ or IQN"),
+    (lambda text: drop_group(text, "      timing () {", "timing_type : falling_edge;"),
+     "pin Q: no falling_edge timing group from CLK"),
+    (lambda text: drop_group(text, "      timing () {", "timing_type : hold_falling;"),
+     "pin D: no hold_falling timing group from CLK"),
+    (lambda text: drop_group(text, "        cell_fall (delay_5x5) {"),
+     "pin Q rising_edge from CLK: 0 cell_fall tables"),
+    (lambda text: drop_group(text, "        fall_constraint (constraint_3x3) {", after="hold_rising;"),
+     "pin D hold_rising from CLK: 0 fall_constraint tables"),
+    (lambda text: text.replace('"0.141, 0.136, 0.112"', '"0.141, 0.1x6, 0.112"'),
+     "setup_rising from CLK rise_constraint: .*cannot read numbers"),
+    (lambda text: text.replace('"0.141, 0.136, 0.112"', '"0.141, 0.136"'),
+     "setup_rising from CLK rise_constraint: .*values are not 3 x 3"),
+    (lambda text: text.replace("      clock : true;\n", "      clock : true;\n      timing () {\n"
+                               '        related_pin : "CLK";\n        timing_type : min_pulse_width;\n      }\n'),
+     "no specify form for the min_pulse_width timing group of pin CLK from CLK"),
+])
+def test_broken_flipflop_liberty_fails_and_writes_nothing(change, message, tmp_path):
+    text = change(fixture_text())
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.write_cell(FLIPFLOP, tmp_path / "ebhv_detff_cfi_1.v", flipflop_specify(text), timing_corner=CORNER)
+    assert list(tmp_path.iterdir()) == []
+
+
+LINES = ["(posedge CLK => (Q +: D)) = (0.4, 0.4);", "(negedge CLK => (Q +: D)) = (0.4, 0.4);",
+         "$setup(D, posedge CLK, 0.1);", "$hold(posedge CLK, D, 0.1);",
+         "$setup(D, negedge CLK, 0.1);", "$hold(negedge CLK, D, 0.1);"]
+
+
+@pytest.mark.parametrize("cell, specify, message", [
+    (FLIPFLOP, [line.replace("CLK", "CK") for line in LINES], r"missing \(posedge CLK => \(Q \+: D\)\)"),
+    (FLIPFLOP, LINES[:5], r"missing \$hold\(negedge CLK, D, "),
+    (FLIPFLOP, LINES + LINES[:1], r"repeated \(posedge CLK"),
+    (FLIPFLOP, [line.replace("+:", "-:") for line in LINES], r"unexpected \(posedge CLK => \(Q -: D\)\)"),
+    (FLIPFLOP, [], "missing"),
+    (dataclasses.replace(FLIPFLOP, function={"Q": "D"}), LINES, "a flip-flop drives IQ or IQN"),
+    (dataclasses.replace(FLIPFLOP, inputs=["CLK", "IQ"], next_state="IQ"), LINES, "may not be called IQ"),
+    (dataclasses.replace(FLIPFLOP, clock="D"), LINES, "must be two of the inputs"),
+])
+def test_flipflop_model_must_fit_the_cell_table(cell, specify, message):
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.module_text(cell, specify, CORNER)
+
+
+def flipflop_model(folder):
+    return verilog.write_cell(FLIPFLOP, folder / "ebhv_detff_cfi_1.v", flipflop_specify(fixture_text()), CORNER)
+
+
+def test_flipflop_model_is_read_by_yosys_with_its_specify_block(tmp_path):
+    path = flipflop_model(tmp_path)
+    log = run("yosys", "-p", f"read_verilog -specify {path}; select -count t:$specify3; select -count t:$specrule")
+    assert re.findall(r"^(\d+) objects\.$", log, re.M) == ["2", "4"]
+
+
+# D moves halfway between edges and CLK toggles every 9 ns. Q is read 0.1 ns after each edge, before the
+# clock-to-Q delay of the specify block, and again 3 ns after it.
+PATTERN = [1, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1, 1, 0, 0]
+BENCH = """`timescale 1ns/1ps
+module bench;
+  reg CLK = 1'b0, D = 1'b0;
+  reg [0:15] pattern = 16'b{bits};
+  wire Q;
+  integer n;
+
+  ebhv_detff_cfi_1 dut (.CLK(CLK), .D(D), .Q(Q));
+
+  initial begin
+    #1 $display("start %b", Q);
+    for (n = 0; n < 16; n = n + 1) begin
+      #3.5 D = pattern[n];
+      #4.5 CLK = ~CLK;
+      #0.1 $display("%b before %b", CLK, Q);
+      #2.9 $display("%b after %b", CLK, Q);
+    end
+  end
+endmodule
+"""
+
+
+def test_flipflop_stores_on_both_clock_edges_in_icarus(tmp_path):
+    (tmp_path / "bench.v").write_text(BENCH.format(bits="".join(map(str, PATTERN))))
+    run("iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", str(flipflop_model(tmp_path)), "bench.v", cwd=tmp_path)
+    lines = run("vvp", "-n", "bench.vvp", cwd=tmp_path).splitlines()
+    assert lines[0] == "start x" and len(lines) == 1 + 2 * len(PATTERN)
+
+    stored, seen = "x", set()
+    for n, value in enumerate(PATTERN):
+        clock = "1" if n % 2 == 0 else "0"
+        assert lines[1 + 2 * n] == f"{clock} before {stored}", f"edge {n}: Q moved before its delay"
+        assert lines[2 + 2 * n] == f"{clock} after {value}", f"edge {n}: Q did not take D"
+        seen.add((clock, stored, str(value)))
+        stored = str(value)
+    assert {("1", "0", "1"), ("1", "1", "0"), ("0", "0", "1"), ("0", "1", "0")} <= seen
