@@ -25,6 +25,14 @@ Va1 xv1.a1 0 pwl(0 0 {2.5 * half} {vdd} {2 * 2.5 * half} 0)
 Va2 xv2.a2 0 pwl(0 0 {2.5 * half} {vdd} {2 * 2.5 * half} 0)
 Vx3 xv3.x 0 pwl(0 0 {2.5 * half} {vdd} {2 * 2.5 * half} 0)
 
+* STARTING STATE
+* Q = 0 in every flip-flop, held by .ic while the operating point is solved, so that it does not have to pick
+* a side of the loop.
+.ic v(xw0.x)={vdd} v(xw0.fb)=0 v(xw0.a2)=0 v(xw0.b2)={vdd} v(xw0.a1)=0 v(xw0.b1)={vdd}
+.ic v(xw1.x)={vdd} v(xw1.fb)=0 v(xw1.a2)=0 v(xw1.b2)={vdd} v(xw1.a1)={vdd} v(xw1.b1)=0
+.ic v(xv1.x)={vdd} v(xv1.fb)=0 v(xv1.a2)=0 v(xv1.b2)={vdd} v(xv1.a1)=0 v(xv1.b1)={vdd}
+.ic v(xv2.x)={vdd} v(xv2.fb)=0 v(xv2.a2)=0 v(xv2.b2)={vdd} v(xv2.a1)=0 v(xv2.b1)={vdd}
+
 .options method=gear reltol=1e-4
 .control
 tran 50p 200n 0 50p

@@ -41,6 +41,18 @@ Xv2 vss vss qv2 vdd vss ebhv_detff_cfi_1
 Va1 xv1.a1 0 pwl(0 0 {5 * half} {vdd} {2 * 5 * half} 0)
 Va2 xv2.a2 0 pwl(0 0 {5 * half} {vdd} {2 * 5 * half} 0)
 
+* STARTING STATE
+* Q = 0 in every flip-flop, held by .ic while the operating point is solved, so that it does not have to pick
+* a side of the loop.
+.ic v(xw0.x)={vdd} v(xw0.fb)=0 v(xw0.a2)=0 v(xw0.b2)={vdd} v(xw0.a1)=0 v(xw0.b1)={vdd}
+.ic v(xw1.x)={vdd} v(xw1.fb)=0 v(xw1.a2)=0 v(xw1.b2)={vdd} v(xw1.a1)={vdd} v(xw1.b1)=0
+.ic v(xw2.x)={vdd} v(xw2.fb)=0 v(xw2.a2)=0 v(xw2.b2)={vdd} v(xw2.a1)=0 v(xw2.b1)={vdd}
+.ic v(xw3.x)={vdd} v(xw3.fb)=0 v(xw3.a2)=0 v(xw3.b2)={vdd} v(xw3.a1)={vdd} v(xw3.b1)=0
+.ic v(xw4.x)={vdd} v(xw4.fb)=0 v(xw4.a2)=0 v(xw4.b2)={vdd} v(xw4.a1)=0 v(xw4.b1)={vdd}
+.ic v(xw5.x)={vdd} v(xw5.fb)=0 v(xw5.a2)=0 v(xw5.b2)={vdd} v(xw5.a1)={vdd} v(xw5.b1)=0
+.ic v(xv1.x)={vdd} v(xv1.fb)=0 v(xv1.a2)=0 v(xv1.b2)={vdd} v(xv1.a1)=0 v(xv1.b1)={vdd}
+.ic v(xv2.x)={vdd} v(xv2.fb)=0 v(xv2.a2)=0 v(xv2.b2)={vdd} v(xv2.a1)=0 v(xv2.b1)={vdd}
+
 .options method=gear reltol=1e-4
 .control
 tran 10p 100n 0 10p
