@@ -55,16 +55,23 @@ class Drawer:
         template.draw_template(self.cell, self.layout, self.rules, self.width, psd=psd, nwell_side=nwell_side)
 
     # DEVICES
-    def band(self, kind, width):
+    def band(self, kind, width, align="rail"):
+        """Height of a device: against its rail, or with align="gap" against the gap between the bands."""
         r = self.rules
+        if align not in ("rail", "gap"):
+            raise DrawError(f"{self.name}: align must be rail or gap, not {align!r}")
         if kind == "n":
+            if align == "gap":
+                return round(r["band.nmos_y1"] - width, 6), r["band.nmos_y1"]
             return r["band.nmos_y0"], round(r["band.nmos_y0"] + width, 6)
+        if align == "gap":
+            return r["band.pmos_y0"], round(r["band.pmos_y0"] + width, 6)
         return round(r["band.pmos_y1"] - width, 6), r["band.pmos_y1"]
 
-    def diffusion(self, kind, first, last, width):
+    def diffusion(self, kind, first, last, width, align="rail"):
         """Active from diffusion column first to column last, with contact room at both ends."""
         r = self.rules
-        lo, hi = self.band(kind, width)
+        lo, hi = self.band(kind, width, align)
         band = (r["band.nmos_y0"], r["band.nmos_y1"]) if kind == "n" else (r["band.pmos_y0"], r["band.pmos_y1"])
         if width < r["device.min_width"] - 1e-9 or lo < band[0] - 1e-9 or hi > band[1] + 1e-9:
             raise DrawError(f"{self.name}: {kind}-diffusion width {width} does not fit its band")
@@ -77,8 +84,8 @@ class Drawer:
         x = self.gate_x(k)
         self.rect("GatPoly.drawing", x - half, y0, x + half, y1)
 
-    def gate_span(self, kind, width):
-        lo, hi = self.band(kind, width)
+    def gate_span(self, kind, width, align="rail"):
+        lo, hi = self.band(kind, width, align)
         cap = self.rules.rule("Gat_c")
         return lo - cap, hi + cap
 
@@ -98,10 +105,10 @@ class Drawer:
         half = self.rules.rule("Cnt_a") / 2
         self.rect("Cont.drawing", x - half, y - half, x + half, y + half)
 
-    def diffusion_contacts(self, kind, j, width):
+    def diffusion_contacts(self, kind, j, width, align="rail"):
         """A contact column on diffusion column j, clear of the rails' M1.e spacing. Returns the Metal1 span."""
         r = self.rules
-        lo, hi = self.band(kind, width)
+        lo, hi = self.band(kind, width, align)
         clear = r["rail.width"] / 2 + r.rule("M1_e") + r.rule("M1_c1")
         y0 = max(lo + r.rule("Cnt_c"), clear)
         y1 = min(hi - r.rule("Cnt_c"), r["row.height"] - clear)
@@ -121,6 +128,34 @@ class Drawer:
         self.rect("GatPoly.drawing", x - half, y - pad, x + half, y + pad)
         self.contact(x, y)
 
+    def column_contact(self, kind, j, y, span):
+        """One contact at height y on diffusion column j, with Activ along the column to the device span.
+
+        A lone contact leaves the rest of the column free for wires, so the device keeps its height and
+        only the column reaches out to the contact. Returns the Metal1 pad span."""
+        r = self.rules
+        band = (r["band.nmos_y0"], r["band.nmos_y1"]) if kind == "n" else (r["band.pmos_y0"], r["band.pmos_y1"])
+        half = r.rule("Cnt_a") / 2
+        reach = half + r.rule("Cnt_c")
+        if y - reach < band[0] - 1e-9 or y + reach > band[1] + 1e-9:
+            raise DrawError(f"{self.name}: contact at y {y} on column {j} leaves the {kind}-band")
+        x = self.column_x(j)
+        self.rect("Activ.drawing", x - reach, min(y - reach, span[0]), x + reach, max(y + reach, span[1]))
+        self.contact(x, y)
+        pad = half + r.rule("M1_c1")
+        self.pad(x, y)
+        return round(y - pad, 6), round(y + pad, 6)
+
+    # POLY
+    def poly(self, x0, y0, x1, y1):
+        self.rect("GatPoly.drawing", x0, y0, x1, y1)
+
+    def bridge(self, first, last, y):
+        """Poly from gate first to gate last outside the bands, as tall as a contact pad."""
+        pad = self.rules.rule("Cnt_a") / 2 + self.rules.rule("Cnt_d")
+        half = self.rules["device.gate_length"] / 2
+        self.poly(self.gate_x(first) - half, y - pad, self.gate_x(last) + half, y + pad)
+
     # METAL1
     def metal(self, x0, y0, x1, y1):
         self.rect("Metal1.drawing", x0, y0, x1, y1)
@@ -138,6 +173,12 @@ class Drawer:
         half = self.rules.rule("Cnt_a") / 2 + self.rules.rule("M1_c1")
         self.metal(x - half, y - half, x + half, y + half)
 
+    def side_pad(self, x, y):
+        """Metal1 over a lone contact with the endcaps left and right, no taller than the contact."""
+        half = self.rules.rule("Cnt_a") / 2
+        end = half + self.rules.rule("M1_c1")
+        self.metal(x - end, y - half, x + end, y + half)
+
     def to_rail(self, x, y, net, width=None):
         rail = 0.0 if net == "VSS" else self.rules["row.height"]
         self.vertical(x, rail, y, width)
@@ -149,6 +190,32 @@ class Drawer:
     def pin_vertical(self, net, x, y0, y1):
         half = self.wire / 2
         self.pin(net, x - half, y0, x + half, y1)
+
+    # METAL2
+    def via1(self, x, y, along="x"):
+        """Via1 with its Metal1 and Metal2 landings, the endcap enclosures lying along x or along y."""
+        r = self.rules
+        if along not in ("x", "y"):
+            raise DrawError(f"{self.name}: a Via1 landing lies along x or y, not {along!r}")
+        half = r.rule("V1_a") / 2
+        self.rect("Via1.drawing", x - half, y - half, x + half, y + half)
+        end, side = half + r.rule("V1_c1"), half + r.rule("V1_c")
+        end2, side2 = half + r.rule("M2_c1"), max(half, r.rule("M2_a") / 2)
+        if along == "y":
+            end, side, end2, side2 = side, end, side2, end2
+        self.metal(x - end, y - side, x + end, y + side)
+        self.metal2(x - end2, y - side2, x + end2, y + side2)
+
+    def metal2(self, x0, y0, x1, y1):
+        self.rect("Metal2.drawing", x0, y0, x1, y1)
+
+    def horizontal2(self, y, x0, x1):
+        """Metal2 from the via at x0 to the via at x1, covering both with the endcap enclosure."""
+        r = self.rules
+        end = r.rule("V1_a") / 2 + r.rule("M2_c1")
+        half = r.rule("M2_a") / 2
+        x0, x1 = sorted((x0, x1))
+        self.metal2(x0 - end, y - half, x1 + end, y + half)
 
     # OUTPUT
     def finish(self, path):

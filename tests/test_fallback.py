@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from ebhvdetgen import celltable, fallback, rules
+from ebhvdetgen import celltable, fallback, rules, template
 
 
 @pytest.fixture(scope="module")
@@ -79,3 +79,114 @@ def test_device_wider_than_its_band_fails(tmp_path):
         drawer.diffusion("n", 0, 1, round(band + table["db_unit"], 6))
     with pytest.raises(fallback.DrawError, match="does not fit"):
         drawer.diffusion("p", 0, 1, round(table["device.min_width"] - table["db_unit"], 6))
+
+
+# DRAWER ADDITIONS
+
+def region(drawer, name):
+    return db.Region(drawer.cell.shapes(template.layer(drawer.layout, drawer.rules, name)))
+
+
+def um(units):
+    return round(units * template.LAYOUT_DBU, 6)
+
+
+def test_gap_aligned_devices_face_the_gap():
+    table = rules.load()
+    drawer = fallback.Drawer(table, "ebhv_probe", gates=1)
+    assert drawer.band("n", 0.5, align="gap") == (round(table["band.nmos_y1"] - 0.5, 6), table["band.nmos_y1"])
+    assert drawer.band("p", 0.5, align="gap") == (table["band.pmos_y0"], round(table["band.pmos_y0"] + 0.5, 6))
+    assert drawer.band("n", 0.5) == (table["band.nmos_y0"], round(table["band.nmos_y0"] + 0.5, 6))
+    with pytest.raises(fallback.DrawError, match="align must be rail or gap"):
+        drawer.band("n", 0.5, align="middle")
+
+
+def test_column_contact_stays_in_its_band_and_reaches_the_device():
+    table = rules.load()
+    drawer = fallback.Drawer(table, "ebhv_probe", gates=1)
+    reach = table.rule("Cnt_a") / 2 + table.rule("Cnt_c")
+    grid = table["db_unit"]
+    for kind, lo, hi in (("n", table["band.nmos_y0"], table["band.nmos_y1"]),
+                         ("p", table["band.pmos_y0"], table["band.pmos_y1"])):
+        drawer.column_contact(kind, 0, round(lo + reach, 6), (hi - 0.3, hi))
+        drawer.column_contact(kind, 1, round(hi - reach, 6), (lo, lo + 0.3))
+        with pytest.raises(fallback.DrawError, match="leaves the"):
+            drawer.column_contact(kind, 0, round(lo + reach - grid, 6), (hi - 0.3, hi))
+        with pytest.raises(fallback.DrawError, match="leaves the"):
+            drawer.column_contact(kind, 1, round(hi - reach + grid, 6), (lo, lo + 0.3))
+    heights = sorted(um(polygon.bbox().height()) for polygon in region(drawer, "Activ.drawing").merged().each())
+    n_band = round(table["band.nmos_y1"] - table["band.nmos_y0"], 6)
+    p_band = round(table["band.pmos_y1"] - table["band.pmos_y0"], 6)
+    assert heights == [n_band, n_band, p_band, p_band]
+
+
+def test_bridge_spans_both_gates_as_tall_as_a_contact_pad():
+    table = rules.load()
+    drawer = fallback.Drawer(table, "ebhv_probe", gates=3)
+    drawer.bridge(0, 2, 2.5)
+    box = region(drawer, "GatPoly.drawing").bbox()
+    half = table["device.gate_length"] / 2
+    assert (um(box.left), um(box.right)) == (drawer.gate_x(0) - half, drawer.gate_x(2) + half)
+    assert um(box.height()) == round(table.rule("Cnt_a") + 2 * table.rule("Cnt_d"), 6)
+
+
+@pytest.mark.parametrize("along", ["x", "y"])
+def test_via1_landings_keep_the_enclosures(along):
+    table = rules.load()
+    drawer = fallback.Drawer(table, "ebhv_probe", gates=1)
+    drawer.via1(0.96, 2.5, along)
+    via = region(drawer, "Via1.drawing").bbox()
+    metal1 = region(drawer, "Metal1.drawing").bbox()
+    metal2 = region(drawer, "Metal2.drawing").bbox()
+    assert um(via.width()) == um(via.height()) == table.rule("V1_a")
+    ends = {"x": (metal1.left, via.left), "y": (metal1.bottom, via.bottom)}[along]
+    sides = {"x": (metal1.bottom, via.bottom), "y": (metal1.left, via.left)}[along]
+    assert um(ends[1] - ends[0]) == table.rule("V1_c1")
+    assert um(sides[1] - sides[0]) == table.rule("V1_c")
+    across = metal2.height() if along == "x" else metal2.width()
+    assert um(across) == table.rule("M2_a")
+
+
+def test_via1_with_an_unknown_direction_fails():
+    drawer = fallback.Drawer(rules.load(), "ebhv_probe", gates=1)
+    with pytest.raises(fallback.DrawError, match="lies along x or y"):
+        drawer.via1(0.96, 2.5, "z")
+
+
+def test_metal2_covers_both_vias_in_either_order():
+    table = rules.load()
+    boxes = []
+    for x0, x1 in ((0.96, 2.88), (2.88, 0.96)):
+        drawer = fallback.Drawer(table, "ebhv_probe", gates=3)
+        drawer.horizontal2(2.5, x0, x1)
+        boxes.append(region(drawer, "Metal2.drawing").bbox())
+    assert boxes[0] == boxes[1]
+    end = table.rule("V1_a") / 2 + table.rule("M2_c1")
+    assert (um(boxes[0].left), um(boxes[0].right)) == (round(0.96 - end, 6), round(2.88 + end, 6))
+
+
+# EBHV_DETFF_CFI_1
+
+def test_flip_flop_has_every_device_on_the_gate_pitch(built):
+    table, paths = built
+    layout, cell, index = shapes(paths["ebhv_detff_cfi_1"], "ebhv_detff_cfi_1", table, "GatPoly.drawing")
+    gates = db.Region(cell.shapes(index)) & db.Region(cell.shapes(layout.find_layer(*table.layer("Activ.drawing"))))
+    assert gates.count() == len(celltable.load()["ebhv_detff_cfi_1"].subckt(table).devices)
+    for polygon in gates.each():
+        centre = polygon.bbox().center().x * layout.dbu / table["device.gate_pitch"]
+        assert abs(centre - round(centre)) < 1e-9
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('("MP2", None)', '("MP4", None)', "differs from the netlist"),
+    ('("MI3N", "MI3P")', '("MI3N", "MI4P")', "differs from the netlist"),
+    ('"a1", "D", "a2"', '"a2", "D", "a1"', "does not join columns"),
+])
+def test_flip_flop_placement_that_misses_the_netlist_fails(tmp_path, old, new, message):
+    cell = celltable.load()["ebhv_detff_cfi_1"]
+    source = fallback.script_path(cell.name).read_text()
+    assert old in source
+    (tmp_path / f"{cell.name}_layout.py").write_text(source.replace(old, new, 1))
+    with pytest.raises(fallback.DrawError, match=message):
+        fallback.draw(cell, rules.load(), tmp_path / "x.gds", cells_dir=tmp_path)
+    assert not (tmp_path / "x.gds").exists()
