@@ -1,14 +1,17 @@
 import itertools
 import math
 import os
+import queue
+import re
 import shutil
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import celltable, lef, liberty, spice, verilog
+from . import celltable, kit, lef, liberty, spice, verilog
 from .lef import write_atomic
 from .rules import ROOT, TABLE as RULE_TABLE, read_toml
 
@@ -16,6 +19,7 @@ NS = 1e-9
 PF = 1e-12
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
 CONFIG = ROOT / "signoff" / "ebhv.toml"
 # The default gmin of 1e-12 S put 110 pW into the tie cell at 27 C, where the devices leak nothing.
 # An abstol of 1e-18 A made the operating point of ebhv_inv_1 wrong by 7 times at the slow corner.
@@ -44,6 +48,14 @@ class Settings:
     settle_per_pf: float
     settled_share: float
     verilog_corner: str
+    constraint_seed: float
+    constraint_step: float
+    constraint_step_share: float
+    constraint_check: float
+    constraint_margin: float
+    constraint_load: float
+    data_lead: float
+    leakage_hold: float             # seconds
 
     @property
     def ramp_share(self):
@@ -79,6 +91,13 @@ def _positive(data, key, where, kind=float):
     return kind(value)
 
 
+def _finite(data, key, where):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CharacteriseError(f"{where}: {key} must be a number")
+    return float(value)
+
+
 def settings(path=RULE_TABLE):
     data = read_toml(path, CharacteriseError, "rule table").get("characterise")
     where = f"{path} [characterise]"
@@ -98,11 +117,21 @@ def settings(path=RULE_TABLE):
         settle_per_pf=_positive(data, "settle_per_pf", where),
         settled_share=_positive(data, "settled_share", where),
         verilog_corner=data.get("verilog_corner"),
+        constraint_seed=_finite(data, "constraint_seed", where),
+        constraint_step=_positive(data, "constraint_step", where),
+        constraint_step_share=_positive(data, "constraint_step_share", where),
+        constraint_check=_positive(data, "constraint_check", where),
+        constraint_margin=_positive(data, "constraint_margin", where),
+        constraint_load=_positive(data, "constraint_load", where),
+        data_lead=_positive(data, "data_lead", where),
+        leakage_hold=_positive(data, "leakage_hold", where),
     )
     if not found.slew_low_pct < found.delay_pct < found.slew_high_pct < 100:
         raise CharacteriseError(f"{where}: thresholds must lie 0 < slew_low_pct < delay_pct < slew_high_pct < 100")
     if not found.settled_share < found.slew_low_pct / 100:
         raise CharacteriseError(f"{where}: settled_share must lie below the lower slew threshold")
+    if not found.constraint_margin < 0.5:
+        raise CharacteriseError(f"{where}: constraint_margin must lie below half the swing")
     if not isinstance(found.verilog_corner, str) or not found.verilog_corner:
         raise CharacteriseError(f"{where}: verilog_corner must name a corner")
     unknown = set(data) - set(Settings.__dataclass_fields__)
@@ -197,7 +226,7 @@ def _pwl(pairs):
     return " ".join(f"{t * NS:.9g} {v:.6g}" for t, v in pairs)
 
 
-def transient_deck(title, cell, corner, netlist, points, settings):
+def transient_deck(title, cell, corner, netlist, points, settings, nodeset=()):
     """One ngspice process for many points: the sources and loads are altered between transients."""
     if not points:
         raise CharacteriseError(f"{title}: no points")
@@ -214,7 +243,7 @@ def transient_deck(title, cell, corner, netlist, points, settings):
         "vvss vss 0 0"]
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl({_pwl(first.sources[pin])})" for pin in cell.inputs]
     lines += [f"c{pin.lower()} {pin.lower()} 0 {first.loads[pin] * PF:.6g}" for pin in cell.outputs]
-    lines += [".control"]
+    lines += list(nodeset) + [".control"]
     for point in points:
         for pin in cell.inputs:
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(point.sources[pin])} ]")
@@ -296,8 +325,12 @@ class EdgeResult:
     capacitance: float              # of the related input, at the middle point
 
 
-def edge_result(values, variant, corner, settings, leak_before, leak_after, where):
+def edge_result(values, variant, corner, settings, leak_before, leak_after, where, offset=0.0, settled=None):
+    """The tables of one transition; offset (ns) is how much later than the lead the measured edge starts.
+
+    settled (V) is how far from its rail the output may end; the default is settled_share of VDD."""
     vdd = corner.vdd
+    settled = settings.settled_share * vdd if settled is None else settled
     rows, columns = len(settings.slews), len(settings.loads)
     delay = [[0.0] * columns for _ in range(rows)]
     slew = [[0.0] * columns for _ in range(rows)]
@@ -306,13 +339,14 @@ def edge_result(values, variant, corner, settings, leak_before, leak_after, wher
         key = f"{row}_{column}"
         get = {name: values[f"{name}_{key}"] for name in EDGE_MEASURES}
         rail = vdd if variant.output_edge == "rise" else 0.0
-        if abs(get["vend"] - rail) > settings.settled_share * vdd:
+        if abs(get["vend"] - rail) > settled:
             raise CharacteriseError(f"{where}: output at {get['vend']:.4g} V, not settled at its rail, at point {key}")
         delay[row][column] = (get["tout"] - get["tin"]) / NS
         slew[row][column] = (get["tsecond"] - get["tfirst"]) / NS
         if slew[row][column] <= 0:
             raise CharacteriseError(f"{where}: output slew {slew[row][column]:.4g} ns at point {key}")
-        start, stop = settings.lead * NS, settings.stop(settings.slews[row], settings.loads[column]) * NS
+        start = (settings.lead + offset) * NS
+        stop = (settings.stop(settings.slews[row], settings.loads[column]) + offset) * NS
         leakage = (leak_before * (get["tout"] - start) + leak_after * (stop - get["tout"])) * 1e-12
         load = settings.loads[column] * PF * vdd * vdd if variant.output_edge == "rise" else 0.0
         energy[row][column] = (-get["qdd"] * vdd - leakage - load) / 1e-12
@@ -342,9 +376,16 @@ class JobResult:
     job: Job
     values: dict
     seconds: float
+    points: int = None              # transients run, where the job could not know them in advance
+
+    def __post_init__(self):
+        if self.points is None:
+            self.points = self.job.points
 
 
 def run_job(job):
+    if not isinstance(job, Job):
+        return job.run()
     started = time.monotonic()
     log = spice.converged(spice.run(job.deck, job.folder), f"{job.folder}/ngspice.log")
     values = spice.read_measures(log, job.measures, f"{job.folder}/ngspice.log")
@@ -376,6 +417,8 @@ def variant_name(arc, variant):
 
 
 def cell_jobs(cell, corner, netlist, settings, folder):
+    if cell.kind == "flipflop":
+        return flipflop_jobs(cell, corner, netlist, settings, folder)
     jobs = []
     states = input_states(cell)
     deck = leakage_deck(f"{cell.name} leakage", cell, corner, netlist, states)
@@ -394,6 +437,480 @@ def cell_jobs(cell, corner, netlist, settings, folder):
             deck = transient_deck(f"{cell.name} {name}", cell, corner, netlist, points, settings)
             measures = [f"{measure}_{point.key}" for point in points for measure in EDGE_MEASURES]
             jobs.append(Job(cell.name, corner.name, name, deck, measures, folder / name, len(points)))
+    return jobs
+
+
+# FLIP-FLOPS
+
+# Inner nodes of each flip-flop as functions of its inputs and the stored value IQ. They seed the
+# operating point of each stored state, which a plain .op would put on either value of Q.
+INNER_NODES = {
+    "ebhv_detff_cfi_1": {
+        "clkb": "!CLK",
+        "a1": "!CLK & D | CLK & IQ",
+        "b1": "!CLK & !D | CLK & !IQ",
+        "a2": "CLK & D | !CLK & IQ",
+        "b2": "CLK & !D | !CLK & !IQ",
+        "x": "!IQ",
+        "fb": "IQ",
+    },
+}
+STORED = "IQ"
+MARGIN_SHARE = 0.1              # an output within this share of the swing from a rail holds that level
+
+
+def stored_output(cell):
+    """The output that shows the stored value; only the IQ form is characterised."""
+    if cell.kind != "flipflop":
+        raise CharacteriseError(f"{cell.name}: not a flip-flop")
+    if sorted(cell.inputs) != sorted([cell.clock, cell.next_state]):
+        raise CharacteriseError(f"{cell.name}: a flip-flop with inputs besides {cell.clock} and {cell.next_state} "
+                                "is not characterised yet")
+    found = [pin for pin in cell.outputs if cell.function[pin] == STORED]
+    if len(found) != 1 or len(cell.outputs) != 1:
+        raise CharacteriseError(f"{cell.name}: a flip-flop needs exactly one output, with function {STORED}")
+    return found[0]
+
+
+def stored_states(cell):
+    """Every input vector with each stored value, in counting order with IQ as the lowest bit."""
+    names = cell.inputs + [STORED]
+    return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
+
+
+def stored_when(cell, state):
+    output = stored_output(cell)
+    return when({(output if pin == STORED else pin): value for pin, value in state.items()})
+
+
+def netlist_nodes(netlist, name):
+    """Lower-case names of every token in the subcircuit, which covers its nodes."""
+    text = Path(netlist).read_text() if Path(netlist).is_file() else None
+    if text is None:
+        raise CharacteriseError(f"{netlist}: netlist not found")
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b(.*?)^\s*\.ends", text, re.I | re.M | re.S)
+    if not match:
+        raise CharacteriseError(f"{netlist}: no .subckt {name}")
+    return {token.lower() for line in match.group(1).splitlines() if not line.lstrip().startswith("*")
+            for token in line.split()}
+
+
+def inner_levels(cell, netlist, nodes=None):
+    """For each state, the level (0 or 1) of every inner node and of the output."""
+    nodes = INNER_NODES.get(cell.name) if nodes is None else nodes
+    if not nodes:
+        raise CharacteriseError(f"{cell.name}: no inner nodes are known for its stored states")
+    present = netlist_nodes(netlist, cell.name)
+    missing = [node for node in nodes if node.lower() not in present]
+    if missing:
+        raise CharacteriseError(f"{netlist}: no node {', '.join(missing)} in {cell.name}, "
+                                "which the stored states are solved from")
+    trees = {node: verilog.parse(text, cell.inputs + [STORED], f"{cell.name}: node {node}")
+             for node, text in nodes.items()}
+    output = stored_output(cell)
+    return [{**{node: verilog.evaluate(tree, state) for node, tree in trees.items()}, output: state[STORED]}
+            for state in stored_states(cell)]
+
+
+def nodeset(prefix, levels, outputs, vdd, suffix="", card=".nodeset"):
+    parts = [f"v({pin.lower()}{suffix})={level * vdd:g}" if pin in outputs
+             else f"v({prefix}.{pin.lower()})={level * vdd:g}" for pin, level in levels.items()]
+    return [f"{card} " + " ".join(parts)]
+
+
+# The first operating point of a transient holds the stored state by .ic, which pins those nodes while it is
+# solved. From a .nodeset alone it failed at -40 C and fell back to a pseudo-transient. A degraded high
+# therefore starts at the rail and stays near it, because its pass device is off above VDD less a threshold.
+TRANSIENT_START = ".ic"
+
+
+def stored_leakage_deck(title, cell, corner, netlist, nodes=None, settings=None, numbers=None):
+    """A copy of the cell for each stored state, held with its inputs still until the supply current settles.
+
+    Each copy starts from .ic at the logic levels of its state, as if just clocked in. A plain .op of
+    this loop lands on either value of Q, and in 8 of 48 states even a release of clamps by a DC sweep
+    either lost the starting point or the state. A degraded node creeps by subthreshold conduction
+    over seconds (a2 of ebhv_detff_cfi_1 with Q = 1 and D = 0 fell from 3.0 V at 1 ms to 2.33 V at
+    1 s and 2.32 V at 10 s at typ 27 C), so the hold lasts leakage_hold seconds and the power is read
+    at its end.
+    """
+    settings = settings or globals()["settings"]()
+    states = stored_states(cell)
+    levels = inner_levels(cell, netlist, nodes)
+    numbers = list(range(len(states))) if numbers is None else list(numbers)
+    lines = header(title, corner, netlist, LEAKAGE_OPTIONS)
+    for number in numbers:
+        state, level = states[number], levels[number]
+        ports = " ".join(f"{pin.lower()}_{number}" for pin in cell.pins)
+        lines += [f"x{number} {ports} {cell.name}",
+                  f"vvdd_{number} vdd_{number} 0 {corner.vdd:g}",
+                  f"vvss_{number} vss_{number} 0 0"]
+        lines += [f"v{pin.lower()}_{number} {pin.lower()}_{number} 0 {state[pin] * corner.vdd:g}"
+                  for pin in cell.inputs]
+        lines += nodeset(f"x{number}", level, cell.outputs, corner.vdd, f"_{number}", card=".ic")
+    hold = settings.leakage_hold
+    lines += [".control", f"tran {hold / 1e9:g} {hold:g} 0 {hold / 100:g}", "let end = length(time) - 1"]
+    for number in numbers:
+        power = f"-v(vdd_{number})*i(vvdd_{number}) - v(vss_{number})*i(vvss_{number})" + "".join(
+            f" - v({pin.lower()}_{number})*i(v{pin.lower()}_{number})" for pin in cell.inputs)
+        lines += [f"let power_{number} = {power}", f"let leak_{number} = power_{number}[end]",
+                  f"print leak_{number}"]
+        for pin in cell.outputs:
+            lines += [f"let level_{pin.lower()}_{number} = v({pin.lower()}_{number})[end]",
+                      f"print level_{pin.lower()}_{number}"]
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def stored_leakage_of(cell, corner, values, where):
+    """Power of each stored state in pW, after checking that Q solved to the stored value."""
+    output = stored_output(cell)
+    found = []
+    for number, state in enumerate(stored_states(cell)):
+        level = values[f"level_{output.lower()}_{number}"]
+        expected = state[STORED] * corner.vdd
+        if abs(level - expected) > MARGIN_SHARE * corner.vdd:
+            raise CharacteriseError(f"{where}: {output} solved to {level:.4g} V in state {stored_when(cell, state)}, "
+                                    f"which stores {expected:g} V")
+        power = values[f"leak_{number}"] / 1e-12
+        if power < -LEAKAGE_RESOLUTION:
+            raise CharacteriseError(f"{where}: negative leakage {power:.4g} pW in state {stored_when(cell, state)}")
+        found.append((state, power if power >= LEAKAGE_RESOLUTION else 0.0))
+    return found
+
+
+# CLOCK TO Q
+
+@dataclass(frozen=True)
+class ClockArc:
+    clock_edge: str                 # rise or fall
+    output_edge: str
+
+    def start(self):
+        """Clock, data and stored value before anything moves; D takes the new value before the edge."""
+        clock = 0 if self.clock_edge == "rise" else 1
+        new = 1 if self.output_edge == "rise" else 0
+        return clock, 1 - new, 1 - new
+
+    def name(self, cell):
+        return f"{cell.clock}-{stored_output(cell)}-{self.clock_edge}_{stored_output(cell)}{self.output_edge}"
+
+
+CLOCK_ARCS = [ClockArc(clock_edge, output_edge) for clock_edge in ("rise", "fall") for output_edge in ("rise", "fall")]
+CLOCK_MEASURES = EDGE_MEASURES + ("qdata", "vfrom")
+
+
+def write_ramp(settings):
+    """Ramp of the clock edge that writes the old value, and of every D move: the middle slew."""
+    return settings.slews[settings.middle()[0]] / settings.ramp_share
+
+
+def data_offset(settings):
+    """Time from the lead to the measured clock ramp: the edge that writes the old value, write_gap, the D
+    ramp, then data_lead."""
+    return 2 * write_ramp(settings) + settings.write_gap + settings.data_lead
+
+
+def clock_points(cell, arc, corner, settings):
+    """The 5 x 5 points of one clock arc: clock slew by Q load, D moved to its new value well before."""
+    vdd = corner.vdd
+    output = stored_output(cell)
+    low, high = settings.slew_low_pct / 100 * vdd, settings.slew_high_pct / 100 * vdd
+    threshold = settings.delay_pct / 100 * vdd
+    clock, data, _ = arc.start()
+    offset = data_offset(settings)
+    edge = settings.lead + offset
+    data_ramp = offset - settings.data_lead
+    points = []
+    for row, slew in enumerate(settings.slews):
+        ramp = slew / settings.ramp_share
+        for column, load in enumerate(settings.loads):
+            stop = settings.stop(slew, load) + offset
+            sources = {
+                cell.clock: [(0, clock * vdd), (edge, clock * vdd), (edge + ramp, (1 - clock) * vdd),
+                             (stop * 10, (1 - clock) * vdd)],
+                cell.next_state: [(0, data * vdd), (settings.lead, data * vdd),
+                                  (settings.lead + data_ramp, (1 - data) * vdd), (stop * 10, (1 - data) * vdd)],
+            }
+            key = f"{row}_{column}"
+            out_first, out_second = (low, high) if arc.output_edge == "rise" else (high, low)
+            pin, related, data_pin = output.lower(), cell.clock.lower(), cell.next_state.lower()
+            measures = [
+                f"meas tran tin_{key} when v({related})={threshold:.6g} {arc.clock_edge}=1",
+                f"meas tran tout_{key} when v({pin})={threshold:.6g} {arc.output_edge}=1",
+                f"meas tran tfirst_{key} when v({pin})={out_first:.6g} {arc.output_edge}=1",
+                f"meas tran tsecond_{key} when v({pin})={out_second:.6g} {arc.output_edge}=1",
+                f"meas tran vend_{key} find v({pin}) at={(stop - settings.max_step) * NS:.9g}",
+                f"meas tran qdd_{key} integ i(vvdd) from={edge * NS:.9g} to={stop * NS:.9g}",
+                f"meas tran qin_{key} integ i(v{related}) from={edge * NS:.9g} to={stop * NS:.9g}",
+                f"meas tran qdata_{key} integ i(v{data_pin}) from={settings.lead * NS:.9g} to={edge * NS:.9g}",
+                f"meas tran vfrom_{key} find v({pin}) at={edge * NS:.9g}",
+            ]
+            points.append(Point(key, sources, {output: load}, stop, measures))
+    return points
+
+
+# SETUP AND HOLD
+
+@dataclass(frozen=True)
+class Constraint:
+    kind: str                       # setup or hold
+    clock_edge: str                 # rise or fall
+    data_edge: str                  # the D transition that the table is for
+
+    @property
+    def timing_type(self):
+        return f"{self.kind}_{'rising' if self.clock_edge == 'rise' else 'falling'}"
+
+    @property
+    def table(self):
+        return f"{self.data_edge}_constraint"
+
+    @property
+    def name(self):
+        return f"{self.timing_type}_D{self.data_edge}"
+
+    def start(self):
+        """Clock, data and stored value before anything moves, and the value Q must end on to pass.
+
+        Setup passes when Q takes the new D; hold passes when Q takes the D from before the late move.
+        Q starts on the other value, so that passing always takes a write."""
+        clock = 0 if self.clock_edge == "rise" else 1
+        data = 0 if self.data_edge == "rise" else 1
+        target = 1 - data if self.kind == "setup" else data
+        return clock, data, 1 - target, target
+
+
+CONSTRAINTS = [Constraint(kind, clock_edge, data_edge)
+               for kind in ("setup", "hold") for clock_edge in ("rise", "fall") for data_edge in ("rise", "fall")]
+
+
+def constraint_times(constraint, value, data_slew, clock_slew, settings):
+    """Clock 50 %, data 50 % and judging time (ns) of one run; value is the setup or hold time."""
+    data_ramp, clock_ramp = data_slew / settings.ramp_share, clock_slew / settings.ramp_share
+    shift = -value if constraint.kind == "setup" else value
+    clock_half = settings.lead + max(clock_ramp / 2, data_ramp / 2 - shift)
+    data_half = clock_half + shift
+    judged = max(clock_half, data_half + data_ramp / 2) + settings.constraint_check
+    return clock_half, data_half, judged
+
+
+def search(passes, seed, step, steps, where):
+    """Least passing value of a pass/fail test that passes above some boundary.
+
+    Runs go out from the seed, doubling the step, until one passes and one fails, and then halve that
+    bracket; steps counts every run. Returns the least passing and the greatest failing value."""
+    passing = failing = None
+    value = seed
+    for _ in range(steps):
+        if passing is not None and failing is not None:
+            value = (passing + failing) / 2
+        if passes(value):
+            passing = value
+        else:
+            failing = value
+        if passing is None or failing is None:
+            value += -step if failing is None else step
+            step *= 2
+    if passing is None or failing is None:
+        outcome = "passed" if failing is None else "failed"
+        raise CharacteriseError(f"{where}: undecided, every one of {steps} runs from {seed:.4g} ns {outcome}")
+    return passing, failing
+
+
+def seeds(found, row, column, slews, settings):
+    """Seed and first step of a point from the points before it in row order."""
+    def middle(key):
+        return sum(found[key]) / 2
+
+    if row == 0 and column == 0:
+        return settings.constraint_seed, settings.constraint_step
+    if row and column:
+        seed = middle((row - 1, column)) + middle((row, column - 1)) - middle((row - 1, column - 1))
+        change = max(slews[row] - slews[row - 1], slews[column] - slews[column - 1])
+    elif column:
+        seed, change = middle((row, column - 1)), slews[column] - slews[column - 1]
+    else:
+        seed, change = middle((row - 1, column)), slews[row] - slews[row - 1]
+    return seed, max(settings.constraint_step, settings.constraint_step_share * change)
+
+
+def search_table(passes, settings, where):
+    """Every point of one 3 x 3 table in row order, each seeded from the points before it.
+
+    passes(value, data_slew, clock_slew) runs one trial. Returns {(row, column): (passing, failing)}."""
+    slews = settings.constraint_slews
+    found = {}
+    for row, column in itertools.product(range(len(slews)), repeat=2):
+        seed, step = seeds(found, row, column, slews, settings)
+        found[row, column] = search(lambda value: passes(value, slews[row], slews[column]), seed, step,
+                                    settings.constraint_steps, f"{where} at point {row}_{column}")
+    return found
+
+
+# NGSPICE SESSIONS
+
+class Session:
+    """One ngspice process in pipe mode, so that a search can pick each run from the ones before it."""
+
+    MARK = "@@ebhvdetgen-step-done"
+
+    def __init__(self, deck, run_dir, timeout=600):
+        self.folder = Path(run_dir)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        init = kit.file("ihp-sg13g2", "libs.tech/ngspice/.spiceinit").read_text()
+        (self.folder / ".spiceinit").write_text("set num_threads=1\n" + init)
+        (self.folder / "deck.sp").write_text(deck)
+        if shutil.which("ngspice") is None:
+            raise spice.SpiceError("ngspice not found on PATH")
+        self.timeout = timeout
+        self.log = []
+        self.lines = queue.Queue()
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=env, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def ask(self, commands):
+        """Output of the commands; an ngspice error or an operating point by pseudo-transient fails."""
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise spice.SpiceError(f"{self.folder}: ngspice has stopped; see ngspice.log") from None
+        reply = []
+        while True:
+            try:
+                line = self.lines.get(timeout=self.timeout)
+            except queue.Empty:
+                raise spice.SpiceError(f"{self.folder}: ngspice did not answer in {self.timeout} s") from None
+            if line is None:
+                self.log += reply
+                raise spice.SpiceError(f"{self.folder}: ngspice has stopped; see ngspice.log")
+            if line.strip() == self.MARK:
+                break
+            reply.append(line)
+        self.log += reply
+        text = "".join(reply)
+        if re.search(r"^\s*(ngspice \d+ -> )?Error", text, re.M):
+            raise spice.SpiceError(f"{self.folder}: ngspice failed; see ngspice.log")
+        return spice.converged(text, f"{self.folder}/ngspice.log")
+
+    def close(self):
+        try:
+            if self.process.poll() is None:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            self.process.wait(timeout=self.timeout)
+        except (BrokenPipeError, subprocess.TimeoutExpired):
+            self.process.kill()
+            self.process.wait()
+        while True:
+            try:
+                line = self.lines.get(timeout=1)
+            except queue.Empty:
+                break
+            if line is None:
+                break
+            self.log.append(line)
+        (self.folder / "ngspice.log").write_text("".join(self.log))
+
+
+def constraint_deck(title, cell, corner, netlist, constraint, settings, nodes=None):
+    """The cell, its supplies, the Q load and the .nodeset of the state before the run."""
+    clock, data, stored, _ = constraint.start()
+    state = {cell.clock: clock, cell.next_state: data, STORED: stored}
+    levels = inner_levels(cell, netlist, nodes)[stored_states(cell).index(state)]
+    output = stored_output(cell)
+    lines = header(title, corner, netlist) + [
+        f"xdut {' '.join(pin.lower() for pin in cell.pins)} {cell.name}",
+        f"vvdd vdd 0 {corner.vdd:g}",
+        "vvss vss 0 0",
+        f"v{cell.clock.lower()} {cell.clock.lower()} 0 {clock * corner.vdd:g}",
+        f"v{cell.next_state.lower()} {cell.next_state.lower()} 0 {data * corner.vdd:g}",
+        f"c{output.lower()} {output.lower()} 0 {settings.constraint_load * PF:.6g}"]
+    lines += nodeset("xdut", levels, cell.outputs, corner.vdd, card=TRANSIENT_START)
+    return "\n".join(lines + [".end"]) + "\n"
+
+
+@dataclass
+class SearchJob:
+    """The searches of one setup or hold table, in one ngspice session."""
+    cell: object
+    corner: object
+    name: str
+    deck: str
+    folder: Path
+    constraint: Constraint
+    settings: Settings
+    points: int = 0
+
+    def trial(self, session, value, data_slew, clock_slew):
+        settings, vdd = self.settings, self.corner.vdd
+        clock, data, stored, target = self.constraint.start()
+        clock_half, data_half, judged = constraint_times(self.constraint, value, data_slew, clock_slew, settings)
+        data_ramp, clock_ramp = data_slew / settings.ramp_share, clock_slew / settings.ramp_share
+        stop = judged + 2 * settings.max_step
+
+        def ramp(half, length, level):
+            return _pwl([(0, level * vdd), (half - length / 2, level * vdd), (half + length / 2, (1 - level) * vdd),
+                         (stop * 10, (1 - level) * vdd)])
+
+        output = stored_output(self.cell).lower()
+        reply = session.ask([
+            f"alter @v{self.cell.clock.lower()}[pwl] = [ {ramp(clock_half, clock_ramp, clock)} ]",
+            f"alter @v{self.cell.next_state.lower()}[pwl] = [ {ramp(data_half, data_ramp, data)} ]",
+            f"tran {settings.max_step * NS:.6g} {stop * NS:.9g} 0 {settings.max_step * NS:.6g}",
+            f"meas tran vfrom find v({output}) at={settings.lead / 2 * NS:.9g}",
+            f"meas tran vjudged find v({output}) at={judged * NS:.9g}",
+            "destroy all"])
+        self.points += 1
+        values = spice.read_measures(reply, ["vfrom", "vjudged"], f"{self.folder}/ngspice.log")
+        if abs(values["vfrom"] - stored * vdd) > MARGIN_SHARE * vdd:
+            raise CharacteriseError(f"{self.cell.name} {self.name} at {self.corner.name}: Q starts at "
+                                    f"{values['vfrom']:.4g} V, not at the stored {stored * vdd:g} V")
+        return abs(values["vjudged"] - target * vdd) <= self.settings.constraint_margin * vdd
+
+    def run(self):
+        started = time.monotonic()
+        session = Session(self.deck, self.folder)
+        try:
+            found = search_table(lambda value, data_slew, clock_slew: self.trial(session, value, data_slew, clock_slew),
+                                 self.settings, f"{self.cell.name} {self.name} at {self.corner.name}")
+        finally:
+            session.close()
+        values = {}
+        for (row, column), (passing, failing) in found.items():
+            values[f"passing_{row}_{column}"] = passing
+            values[f"failing_{row}_{column}"] = failing
+        return JobResult(self, values, time.monotonic() - started, self.points)
+
+
+def flipflop_jobs(cell, corner, netlist, settings, folder, nodes=None):
+    states = stored_states(cell)
+    jobs = []
+    for number in range(len(states)):
+        deck = stored_leakage_deck(f"{cell.name} stored-state leakage", cell, corner, netlist, nodes, settings,
+                                   [number])
+        measures = [f"leak_{number}"] + [f"level_{pin.lower()}_{number}" for pin in cell.outputs]
+        jobs.append(Job(cell.name, corner.name, f"leakage_{number}", deck, measures,
+                        folder / f"leakage_{number}", 1))
+    for arc in CLOCK_ARCS:
+        clock, data, stored = arc.start()
+        state = {cell.clock: clock, cell.next_state: data, STORED: stored}
+        levels = inner_levels(cell, netlist, nodes)[states.index(state)]
+        points = clock_points(cell, arc, corner, settings)
+        deck = transient_deck(f"{cell.name} {arc.name(cell)}", cell, corner, netlist, points, settings,
+                              nodeset("xdut", levels, cell.outputs, corner.vdd, card=TRANSIENT_START))
+        measures = [f"{measure}_{point.key}" for point in points for measure in CLOCK_MEASURES]
+        jobs.append(Job(cell.name, corner.name, arc.name(cell), deck, measures, folder / arc.name(cell), len(points)))
+    for constraint in CONSTRAINTS:
+        deck = constraint_deck(f"{cell.name} {constraint.name}", cell, corner, netlist, constraint, settings, nodes)
+        jobs.append(SearchJob(cell, corner, constraint.name, deck, folder / constraint.name, constraint, settings))
     return jobs
 
 
@@ -423,10 +940,112 @@ def _table(template, settings, values):
     return liberty.Table(template, list(settings.slews), list(settings.loads), values)
 
 
+def _constraint_table(settings, values):
+    return liberty.Table(CONSTRAINT_TEMPLATE, list(settings.constraint_slews), list(settings.constraint_slews), values)
+
+
+def restored_limit(path=ROOT / "signoff" / "ebhv.limits.toml"):
+    """The specification's bound (V) on an inverter output behind a degraded high (row weak_high_restored)."""
+    rows = [row for row in read_toml(path, CharacteriseError, "limits").get("spec", [])
+            if row.get("name") == "weak_high_restored"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)) or rows[0]["max"] <= 0:
+        raise CharacteriseError(f"{path}: no single row weak_high_restored with a positive max")
+    return float(rows[0]["max"])
+
+
+def flipflop_view(cell, corner, area, settings, by_name, where):
+    """The Liberty cell of a double-edge flip-flop.
+
+    Liberty keeps one internal_power group from CLK to Q for both clock edges, so each entry is the larger
+    of the two edges' energies, which keeps a power estimate on the safe side whichever edge stores."""
+    output = stored_output(cell)
+    leakage = {}
+    for number in range(len(stored_states(cell))):
+        if f"leakage_{number}" not in by_name:
+            raise CharacteriseError(f"{where}: no leakage run of state {number}")
+        leakage.update(by_name[f"leakage_{number}"])
+    states = stored_leakage_of(cell, corner, leakage, where)
+    power_of = {tuple(sorted(state.items())): power for state, power in states}
+    middle = "_".join(str(n) for n in settings.middle())
+
+    edges, clock_charge, data_charge = {}, {}, {}
+    for arc in CLOCK_ARCS:
+        name = arc.name(cell)
+        if name not in by_name:
+            raise CharacteriseError(f"{where}: no run of {name}")
+        values = by_name[name]
+        clock, data, stored = arc.start()
+        for key in (f"{row}_{column}" for row in range(len(settings.slews)) for column in range(len(settings.loads))):
+            if abs(values[f"vfrom_{key}"] - stored * corner.vdd) > MARGIN_SHARE * corner.vdd:
+                raise CharacteriseError(f"{where} {name}: {output} at {values[f'vfrom_{key}']:.4g} V before the "
+                                        f"clock edge, not at the stored {stored * corner.vdd:g} V, at point {key}")
+        before = {cell.clock: clock, cell.next_state: 1 - data, STORED: stored}
+        after = {cell.clock: 1 - clock, cell.next_state: 1 - data, STORED: 1 - stored}
+        edges[arc] = edge_result(values, Variant(arc.clock_edge, arc.output_edge, ()), corner, settings,
+                                 power_of[tuple(sorted(before.items()))], power_of[tuple(sorted(after.items()))],
+                                 f"{where} {name}", data_offset(settings),
+                                 max(settings.settled_share * corner.vdd, restored_limit()))
+        clock_charge.setdefault(arc.clock_edge, []).append(edges[arc].capacitance)
+        charge = values[f"qdata_{middle}"]
+        capacitance = (-charge if arc.output_edge == "rise" else charge) / corner.vdd / PF
+        if capacitance <= 0:
+            raise CharacteriseError(f"{where} {name}: {cell.next_state} charge {charge:.4g} C has the wrong sign")
+        data_charge.setdefault(arc.output_edge, []).append(capacitance)
+
+    pins = {
+        cell.clock: liberty.Pin(cell.clock, "input", clock=True, max_transition=settings.slews[-1],
+                                rise_capacitance=max(clock_charge["rise"]), fall_capacitance=max(clock_charge["fall"])),
+        cell.next_state: liberty.Pin(cell.next_state, "input", max_transition=settings.constraint_slews[-1],
+                                     rise_capacitance=max(data_charge["rise"]),
+                                     fall_capacitance=max(data_charge["fall"])),
+        output: liberty.Pin(output, "output", function=cell.function[output], max_capacitance=settings.loads[-1]),
+    }
+    for pin in (cell.clock, cell.next_state):
+        pins[pin].capacitance = (pins[pin].rise_capacitance + pins[pin].fall_capacitance) / 2
+
+    for clock_edge, timing_type in (("rise", "rising_edge"), ("fall", "falling_edge")):
+        rise, fall = edges[ClockArc(clock_edge, "rise")], edges[ClockArc(clock_edge, "fall")]
+        tables = {"cell_rise": rise.delay, "cell_fall": fall.delay,
+                  "rise_transition": rise.slew, "fall_transition": fall.slew}
+        pins[output].timing.append(liberty.Timing(
+            cell.clock, timing_type, {k: _table(DELAY_TEMPLATE, settings, v) for k, v in tables.items()}))
+
+    def larger(output_edge):
+        first, second = (edges[ClockArc(clock_edge, output_edge)].energy for clock_edge in ("rise", "fall"))
+        return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
+
+    pins[output].power.append(liberty.Power(cell.clock, {
+        "rise_power": _table(ENERGY_TEMPLATE, settings, larger("rise")),
+        "fall_power": _table(ENERGY_TEMPLATE, settings, larger("fall"))}))
+
+    size = len(settings.constraint_slews)
+    for kind in ("setup", "hold"):
+        for clock_edge in ("rise", "fall"):
+            tables = {}
+            for data_edge in ("rise", "fall"):
+                constraint = Constraint(kind, clock_edge, data_edge)
+                if constraint.name not in by_name:
+                    raise CharacteriseError(f"{where}: no search of {constraint.name}")
+                values = by_name[constraint.name]
+                tables[constraint.table] = _constraint_table(
+                    settings, [[values[f"passing_{row}_{column}"] for column in range(size)] for row in range(size)])
+            pins[cell.next_state].timing.append(liberty.Timing(cell.clock, constraint.timing_type, tables))
+
+    values = [power for _, power in states]
+    return liberty.Cell(
+        cell.name, area, sum(values) / len(values),
+        states=[(stored_when(cell, state), power) for state, power in states],
+        pins=[pins[pin] for pin in cell.inputs + cell.outputs],
+        ff={"next_state": cell.next_state, "clocked_on": cell.clock, "clocked_on_also": f"!{cell.clock}"},
+        dont_use=True)
+
+
 def cell_view(cell, corner, area, settings, results):
     """The Liberty cell of one corner from the job results of that cell and corner."""
     by_name = {result.job.name: result.values for result in results}
     where = f"{cell.name} at {corner.name}"
+    if cell.kind == "flipflop":
+        return flipflop_view(cell, corner, area, settings, by_name, where)
     if "leakage" not in by_name:
         raise CharacteriseError(f"{where}: no leakage run")
     states = leakage_of(cell, corner, by_name["leakage"], where)
@@ -488,6 +1107,8 @@ def templates(settings):
                          list(settings.slews), list(settings.loads), "lu_table_template"),
         ENERGY_TEMPLATE: ("input_transition_time", "total_output_net_capacitance",
                           list(settings.slews), list(settings.loads), "power_lut_template"),
+        CONSTRAINT_TEMPLATE: ("constrained_pin_transition", "related_pin_transition",
+                              list(settings.constraint_slews), list(settings.constraint_slews), "lu_table_template"),
     }
 
 
@@ -530,13 +1151,25 @@ class CornerTime:
     seconds: float                  # ngspice wall time summed over the corner's jobs
 
 
-def characterise(out_dir=ROOT / "build", table=celltable.TABLE, corners=None, log=print):
-    """Every cell of the table at every corner; a library always holds the whole family."""
+def _name(item):
+    """A job names its cell and corner by string, a search job by the objects themselves."""
+    return getattr(item, "name", item)
+
+
+def characterise(out_dir=ROOT / "build", table=celltable.TABLE, corners=None, log=print, netlists=None, workers=None):
+    """Every cell of the table at every corner; a library always holds the whole family.
+
+    netlists names a stand-in netlist for a cell that has no layout yet; every other cell is extracted."""
     rules_settings = settings()
     corners = corners or spice.corners()
     cells = celltable.load(table)
     out_dir = Path(out_dir)
-    netlists = extract(list(cells))
+    stand_ins = {name: Path(path) for name, path in (netlists or {}).items()}
+    unknown = [name for name in stand_ins if name not in cells]
+    if unknown:
+        raise CharacteriseError(f"stand-in netlist for {', '.join(unknown)}, which the cell table does not hold")
+    netlists = extract([name for name in cells if name not in stand_ins]) if len(stand_ins) < len(cells) else {}
+    netlists.update(stand_ins)
     areas = {name: lef_area(out_dir / "lef" / f"{name}.lef", name) for name in cells}
 
     jobs = []
@@ -545,20 +1178,20 @@ def characterise(out_dir=ROOT / "build", table=celltable.TABLE, corners=None, lo
         for corner in corners:
             jobs += cell_jobs(cell, corner, netlists[name], rules_settings, out_dir / "char" / name / corner.name)
     started = time.monotonic()
-    results = run_jobs(jobs)
+    results = run_jobs(jobs, workers)
     wall = time.monotonic() - started
 
     libraries, times, lines = [], [], []
     for corner in corners:
-        mine = [r for r in results if r.job.corner == corner.name]
-        views = [cell_view(cell, corner, areas[name], rules_settings, [r for r in mine if r.job.cell == name])
+        mine = [r for r in results if _name(r.job.corner) == corner.name]
+        views = [cell_view(cell, corner, areas[name], rules_settings, [r for r in mine if _name(r.job.cell) == name])
                  for name, cell in cells.items()]
         libraries.append(liberty.Library(f"ebhv_{corner.name}", corner,
                                          {"delay_pct": rules_settings.delay_pct,
                                           "slew_low_pct": rules_settings.slew_low_pct,
                                           "slew_high_pct": rules_settings.slew_high_pct},
                                          templates(rules_settings), views))
-        times.append(CornerTime(corner.name, sum(r.job.points for r in mine), sum(r.seconds for r in mine)))
+        times.append(CornerTime(corner.name, sum(r.points for r in mine), sum(r.seconds for r in mine)))
         lines.append(f"{corner.name}: {times[-1].points} points, {times[-1].seconds:.1f} s of ngspice")
     lines.append(f"{len(jobs)} ngspice runs on {cores()} cores in {wall:.1f} s")
     for line in lines:

@@ -55,6 +55,7 @@ class Pin:
     name: str
     direction: str
     function: str = ""
+    clock: bool = False
     capacitance: float = None       # pF
     rise_capacitance: float = None
     fall_capacitance: float = None
@@ -137,9 +138,9 @@ def _timing_lines(timing, templates, where):
         raise LibertyError(f"{where}: {', '.join(extra)} do not belong to {timing.timing_type}")
     lines = ["      timing () {", f'        related_pin : "{timing.related_pin}";',
              f"        timing_type : {timing.timing_type};"]
-    if not constraint:
-        if timing.timing_sense not in SENSES:
-            raise LibertyError(f"{where}: unknown timing_sense {timing.timing_sense!r}")
+    if timing.timing_type == "combinational" or timing.timing_sense:
+        if constraint or timing.timing_sense not in SENSES:
+            raise LibertyError(f"{where}: timing_sense {timing.timing_sense!r} does not fit {timing.timing_type}")
         lines.append(f"        timing_sense : {timing.timing_sense};")
     return lines + _arc_tail(timing.when, needed, timing.tables, templates, where)
 
@@ -165,6 +166,10 @@ def _pin_lines(pin, templates, where):
     if pin.direction not in ("input", "output"):
         raise LibertyError(f"{where}: direction must be input or output")
     lines = [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
+    if pin.clock:
+        if pin.direction != "input":
+            raise LibertyError(f"{where}: only an input can be a clock")
+        lines.append("      clock : true;")
     if pin.direction == "input":
         if pin.capacitance is None:
             raise LibertyError(f"{where}: an input needs its capacitance")

@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import os
 import stat
 
@@ -198,6 +199,10 @@ def test_rule_table_settings_read():
     ({"max_step": 0}, "positive"),
     ({"max_step": "'fast'"}, "positive"),
     ({"verilog_corner": None}, "verilog_corner"),
+    ({"constraint_margin": 0.5}, "below half the swing"),
+    ({"constraint_seed": "'early'"}, "constraint_seed must be a number"),
+    ({"constraint_step": 0}, "positive"),
+    ({"constraint_load": None}, "constraint_load must be a positive number"),
 ])
 def test_settings_just_past_a_limit_fail(tmp_path, changes, message):
     with pytest.raises(characterise.CharacteriseError, match=message):
@@ -276,3 +281,214 @@ def test_lef_area(tmp_path):
             characterise.lef_area(path, "ebhv_x_1")
     with pytest.raises(characterise.CharacteriseError, match="LEF not found"):
         characterise.lef_area(tmp_path / "none.lef", "ebhv_x_1")
+
+
+# SETUP AND HOLD SEARCH
+
+def boundary(at, calls=None):
+    """A pass/fail test that passes at and above at, recording each value it is asked about."""
+    def passes(value):
+        if calls is not None:
+            calls.append(value)
+        return value >= at
+    return passes
+
+
+@pytest.mark.parametrize("at", [0.123, -0.123, 0.0101, -0.0101])
+def test_search_brackets_a_known_boundary_on_either_side_of_its_seed(at):
+    calls = []
+    passing, failing = characterise.search(boundary(at, calls), 0.0, 0.04, 6, "stub")
+    assert failing < at <= passing
+    assert len(calls) == 6
+    assert calls[0] == 0.0
+
+
+def test_search_reach_from_its_seed():
+    # Five doublings from a 0.04 ns step reach 31 steps out.
+    reach = 0.04 * 31
+    passing, failing = characterise.search(boundary(reach - 1e-6), 0.0, 0.04, 6, "stub")
+    assert failing < reach <= passing + 1e-6
+    with pytest.raises(characterise.CharacteriseError, match="undecided, every one of 6 runs from 0 ns failed"):
+        characterise.search(boundary(reach + 1e-6), 0.0, 0.04, 6, "stub")
+
+
+def test_search_that_never_fails_raises():
+    with pytest.raises(characterise.CharacteriseError, match="every one of 6 runs from 0.2 ns passed"):
+        characterise.search(lambda value: True, 0.2, 0.04, 6, "stub")
+
+
+def test_search_that_never_passes_raises():
+    with pytest.raises(characterise.CharacteriseError, match="failed"):
+        characterise.search(lambda value: False, 0.2, 0.04, 6, "stub")
+
+
+def plane(data_slew, clock_slew):
+    return 0.1 + 0.3 * data_slew - 0.2 * clock_slew
+
+
+def test_table_search_seeds_each_point_from_those_before_it():
+    first = {}
+
+    def passes(value, data_slew, clock_slew):
+        first.setdefault((data_slew, clock_slew), value)
+        return value >= plane(data_slew, clock_slew)
+
+    found = characterise.search_table(passes, SETTINGS, "stub")
+    slews = SETTINGS.constraint_slews
+    middle = {key: sum(bracket) / 2 for key, bracket in found.items()}
+    for (row, column), (passing, failing) in found.items():
+        assert failing < plane(slews[row], slews[column]) <= passing
+    assert first[slews[0], slews[0]] == SETTINGS.constraint_seed
+    assert first[slews[0], slews[1]] == pytest.approx(middle[0, 0])
+    assert first[slews[1], slews[0]] == pytest.approx(middle[0, 0])
+    assert first[slews[1], slews[1]] == pytest.approx(middle[0, 1] + middle[1, 0] - middle[0, 0])
+    assert first[slews[2], slews[2]] == pytest.approx(middle[1, 2] + middle[2, 1] - middle[1, 1])
+
+
+def test_table_search_stops_at_an_undecided_point():
+    def passes(value, data_slew, clock_slew):
+        return value >= (50.0 if data_slew == SETTINGS.constraint_slews[2] else 0.1)
+
+    with pytest.raises(characterise.CharacteriseError, match="stub at point 2_0: undecided"):
+        characterise.search_table(passes, SETTINGS, "stub")
+
+
+@pytest.mark.parametrize("kind, shift", [("setup", -0.2), ("hold", 0.2)])
+def test_constraint_times_place_d_on_the_right_side_of_the_clock(kind, shift):
+    constraint = characterise.Constraint(kind, "rise", "rise")
+    clock_half, data_half, judged = characterise.constraint_times(constraint, 0.2, 0.3, 1.5, SETTINGS)
+    assert data_half - clock_half == pytest.approx(shift)
+    assert min(clock_half - 1.5 / 0.6 / 2, data_half - 0.3 / 0.6 / 2) == pytest.approx(SETTINGS.lead)
+    assert judged == pytest.approx(max(clock_half, data_half + 0.25) + SETTINGS.constraint_check)
+
+
+@pytest.mark.parametrize("constraint, start", [
+    (characterise.Constraint("setup", "rise", "rise"), (0, 0, 0, 1)),
+    (characterise.Constraint("setup", "fall", "fall"), (1, 1, 1, 0)),
+    (characterise.Constraint("hold", "rise", "rise"), (0, 0, 1, 0)),
+    (characterise.Constraint("hold", "fall", "fall"), (1, 1, 0, 1)),
+])
+def test_constraint_start_makes_passing_take_a_write(constraint, start):
+    assert constraint.start() == start
+
+
+# STORED STATES OF A FLIP-FLOP
+
+FLIPFLOP = celltable.Cell("ebhv_detff_cfi_1", "flipflop", ["CLK", "D"], ["Q"], {"Q": "IQ"}, "auto", "",
+                          CASES / "ebhv_detff_cfi_1.spice", "CLK", "D")
+OTHER_VALUE = {node: text.replace("IQ", "!IQ") for node, text in characterise.INNER_NODES["ebhv_detff_cfi_1"].items()}
+
+
+def stored_leakage(folder, nodes=None):
+    deck = characterise.stored_leakage_deck("stand-in", FLIPFLOP, TYPICAL, FLIPFLOP.netlist, nodes)
+    measures = [f"leak_{n}" for n in range(8)] + [f"level_q_{n}" for n in range(8)]
+    job = characterise.Job(FLIPFLOP.name, TYPICAL.name, "leakage", deck, measures, folder, 8)
+    return characterise.stored_leakage_of(FLIPFLOP, TYPICAL, characterise.run_job(job).values, "stand-in")
+
+
+def test_every_stored_state_holds_its_q(tmp_path):
+    found = stored_leakage(tmp_path)
+    assert [characterise.stored_when(FLIPFLOP, state) for state, _ in found][:3] == [
+        "!CLK&!D&!Q", "!CLK&!D&Q", "!CLK&D&!Q"]
+    assert all(power > 0 for _, power in found)
+
+
+def test_nodeset_that_lands_on_the_other_q_fails(tmp_path):
+    # Inner nodes set for the other stored value: ngspice either lands on the other Q or finds no operating
+    # point without a pseudo-transient (it did the latter here), and both stop the characterisation.
+    with pytest.raises((characterise.CharacteriseError, spice.SpiceError), match="solved to|did not converge"):
+        stored_leakage(tmp_path, OTHER_VALUE)
+
+
+def test_stored_q_just_past_the_margin_fails():
+    values = {f"leak_{n}": 1e-12 for n in range(8)}
+    values.update({f"level_q_{n}": (n % 2) * 3.3 for n in range(8)})
+    values["level_q_1"] = 0.9 * 3.3 - 0.001
+    with pytest.raises(characterise.CharacteriseError, match="in state !CLK&!D&Q"):
+        characterise.stored_leakage_of(FLIPFLOP, TYPICAL, values, "stub")
+    values["level_q_1"] = 0.9 * 3.3 + 0.001
+    assert len(characterise.stored_leakage_of(FLIPFLOP, TYPICAL, values, "stub")) == 8
+
+
+def test_inner_node_missing_from_the_netlist_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(FLIPFLOP.netlist.read_text().replace(" fb ", " fbx ").replace("Cw6 fb", "Cw6 fbx"))
+    with pytest.raises(characterise.CharacteriseError, match="no node fb in ebhv_detff_cfi_1"):
+        characterise.inner_levels(FLIPFLOP, netlist)
+    with pytest.raises(characterise.CharacteriseError, match="netlist not found"):
+        characterise.inner_levels(FLIPFLOP, tmp_path / "none.spice")
+
+
+def test_flipflop_without_known_inner_nodes_fails():
+    other = dataclasses.replace(FLIPFLOP, name="ebhv_detff_x_1")
+    with pytest.raises(characterise.CharacteriseError, match="no inner nodes are known"):
+        characterise.inner_levels(other, FLIPFLOP.netlist)
+
+
+# THE FLIP-FLOP'S LIBERTY CELL FROM RUN RESULTS
+
+def clock_values(arc, energy_pj):
+    """Measures of one clock arc as a run would give them, with its supply charge set for energy_pj."""
+    vdd, values = 3.3, {}
+    clock, data, stored = arc.start()
+    for row, column in itertools.product(range(5), range(5)):
+        key = f"{row}_{column}"
+        load = SETTINGS.loads[column] * 1e-12 * vdd * vdd if arc.output_edge == "rise" else 0.0
+        values.update({
+            f"tin_{key}": 3e-9, f"tout_{key}": 3.2e-9, f"tfirst_{key}": 3.1e-9, f"tsecond_{key}": 3.3e-9,
+            f"vend_{key}": (1 - stored) * vdd, f"vfrom_{key}": stored * vdd,
+            f"qdd_{key}": -(energy_pj[row][column] * 1e-12 + load) / vdd,
+            f"qin_{key}": (-1e-14 if arc.clock_edge == "rise" else 1e-14) * (2 if arc.output_edge == "fall" else 1),
+            f"qdata_{key}": -2e-14 if arc.output_edge == "rise" else 2e-14})
+    return values
+
+
+def flipflop_results(energy):
+    results = [characterise.JobResult(characterise.Job(FLIPFLOP.name, TYPICAL.name, "leakage", "", [], CASES, 8), {
+        **{f"leak_{n}": (n + 1) * 1e-12 for n in range(8)}, **{f"level_q_{n}": (n % 2) * 3.3 for n in range(8)}}, 0)]
+    for arc in characterise.CLOCK_ARCS:
+        job = characterise.Job(FLIPFLOP.name, TYPICAL.name, arc.name(FLIPFLOP), "", [], CASES, 25)
+        results.append(characterise.JobResult(job, clock_values(arc, energy[arc]), 0))
+    for number, constraint in enumerate(characterise.CONSTRAINTS):
+        job = characterise.Job(FLIPFLOP.name, TYPICAL.name, constraint.name, "", [], CASES, 0)
+        values = {f"passing_{row}_{column}": number + 0.1 * row + 0.01 * column for row in range(3) for column in range(3)}
+        results.append(characterise.JobResult(job, values, 0, 54))
+    return results
+
+
+def test_flipflop_cell_takes_the_larger_energy_of_the_two_clock_edges():
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    rising, falling = characterise.ClockArc("rise", "rise"), characterise.ClockArc("fall", "rise")
+    energy[rising][0][0], energy[falling][0][0] = 0.3, 0.2
+    energy[rising][4][4], energy[falling][4][4] = 0.2, 0.4
+    view = characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, flipflop_results(energy))
+    power = view.pins[2].power[0]
+    assert power.tables["rise_power"].values[0][0] == pytest.approx(0.3, rel=1e-6)
+    assert power.tables["rise_power"].values[4][4] == pytest.approx(0.4, rel=1e-6)
+    assert view.ff == {"next_state": "D", "clocked_on": "CLK", "clocked_on_also": "!CLK"} and view.dont_use
+    assert [pin.name for pin in view.pins] == ["CLK", "D", "Q"] and view.pins[0].clock
+    assert view.pins[0].rise_capacitance == pytest.approx(2e-14 / 3.3 / 1e-12)
+    assert view.pins[1].rise_capacitance == pytest.approx(2e-14 / 3.3 / 1e-12)
+    assert [timing.timing_type for timing in view.pins[2].timing] == ["rising_edge", "falling_edge"]
+    assert [timing.timing_type for timing in view.pins[1].timing] == [
+        "setup_rising", "setup_falling", "hold_rising", "hold_falling"]
+    setup = view.pins[1].timing[0]
+    assert setup.tables["rise_constraint"].values[2][1] == pytest.approx(0.21)
+    assert setup.tables["fall_constraint"].values[0][0] == pytest.approx(1.0)
+    assert view.leakage == pytest.approx(4.5)
+    assert [when for when, _ in view.states][-1] == "CLK&D&Q"
+
+
+def test_flipflop_cell_without_a_constraint_search_fails():
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    results = [r for r in flipflop_results(energy) if r.job.name != "hold_falling_Drise"]
+    with pytest.raises(characterise.CharacteriseError, match="no search of hold_falling_Drise"):
+        characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
+
+
+def test_flipflop_q_off_its_stored_value_before_the_edge_fails():
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    results = flipflop_results(energy)
+    results[1].values["vfrom_3_1"] = 1.8
+    with pytest.raises(characterise.CharacteriseError, match="before the clock edge, not at the stored 0 V, at point 3_1"):
+        characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)

@@ -148,3 +148,97 @@ def test_values_row_garbled_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="not found"):
         liberty.read(tmp_path / "ebhv_typ_3p30V_27C.lib")
+
+
+# FLIP-FLOPS
+
+CONSTRAINT_SLEWS = [0.05, 0.3, 1.5]
+FF_TEMPLATES = dict(TEMPLATES, constraint_3x3=("constrained_pin_transition", "related_pin_transition",
+                                              CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, "lu_table_template"))
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+
+
+def small(base):
+    return [[base + 0.1 * row + 0.01 * column for column in range(3)] for row in range(3)]
+
+
+def flipflop():
+    constraints = [liberty.Timing("CLK", kind, {name: liberty.Table("constraint_3x3", CONSTRAINT_SLEWS, CONSTRAINT_SLEWS,
+                                                                    small(-n - 0.5 * m))
+                                                for m, name in enumerate(liberty.CONSTRAINT_TABLES)})
+                   for n, kind in enumerate(CONSTRAINT_TYPES)]
+    edges = [liberty.Timing("CLK", kind, {name: liberty.Table("delay_5x5", SLEWS, LOADS, grid(10 * n + m))
+                                          for m, name in enumerate(liberty.TIMING_TABLES)})
+             for n, kind in enumerate(("rising_edge", "falling_edge"))]
+    power = {name: liberty.Table("energy_5x5", SLEWS, LOADS, grid(500 + 100 * n))
+             for n, name in enumerate(liberty.POWER_TABLES)}
+    states = [(f"{'' if c else '!'}CLK&{'' if d else '!'}D&{'' if q else '!'}Q", 1.0 + 4 * c + 2 * d + q)
+              for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+    return liberty.Cell("ebhv_detff_cfi_1", 55.0, 4.5, states=states, dont_use=True,
+                        ff={"next_state": "D", "clocked_on": "CLK", "clocked_on_also": "!CLK"}, pins=[
+                            liberty.Pin("CLK", "input", clock=True, capacitance=0.008),
+                            liberty.Pin("D", "input", capacitance=0.01, timing=constraints),
+                            liberty.Pin("Q", "output", function="IQ", timing=edges,
+                                        power=[liberty.Power("CLK", power)])])
+
+
+def ff_library(cell=None):
+    return dataclasses.replace(library(cells=[cell or flipflop()]), templates=FF_TEMPLATES)
+
+
+def test_flipflop_reads_back():
+    parsed = liberty.parse(liberty.library_text(ff_library()))
+    cell = parsed.child("cell", "ebhv_detff_cfi_1")
+    assert cell.child("ff").args == ["IQ", "IQN"]
+    assert cell.child("ff").attributes == {"next_state": "D", "clocked_on": "CLK", "clocked_on_also": "!CLK"}
+    assert cell.attributes["dont_use"] == "true"
+    assert cell.child("pin", "CLK").attributes["clock"] == "true"
+    assert len(cell.children("leakage_power")) == 8
+    timings = cell.child("pin", "D").children("timing")
+    assert [group.attributes["timing_type"] for group in timings] == list(CONSTRAINT_TYPES)
+    for n, group in enumerate(timings):
+        assert "timing_sense" not in group.attributes and group.attributes["related_pin"] == "CLK"
+        for m, name in enumerate(liberty.CONSTRAINT_TABLES):
+            index_1, index_2, values = liberty.table(parsed, group.child(name))
+            assert index_1 == CONSTRAINT_SLEWS and index_2 == CONSTRAINT_SLEWS
+            assert [value for row in values for value in row] == pytest.approx(
+                [value for row in small(-n - 0.5 * m) for value in row])
+    edges = cell.child("pin", "Q").children("timing")
+    assert [group.attributes["timing_type"] for group in edges] == ["rising_edge", "falling_edge"]
+    assert liberty.table(parsed, edges[1].child("fall_transition"))[2] == grid(13)
+
+
+@pytest.mark.parametrize("table", liberty.CONSTRAINT_TABLES)
+def test_missing_constraint_table_fails(table):
+    cell = flipflop()
+    del cell.pins[1].timing[2].tables[table]
+    with pytest.raises(liberty.LibertyError, match=f"pin D timing from CLK: missing {table}"):
+        liberty.library_text(ff_library(cell))
+
+
+def test_delay_table_in_a_constraint_fails():
+    cell = flipflop()
+    cell.pins[1].timing[0].tables["cell_rise"] = cell.pins[2].timing[0].tables["cell_rise"]
+    with pytest.raises(liberty.LibertyError, match="cell_rise do not belong to setup_rising"):
+        liberty.library_text(ff_library(cell))
+
+
+def test_constraint_with_a_timing_sense_fails():
+    cell = flipflop()
+    cell.pins[1].timing[1].timing_sense = "positive_unate"
+    with pytest.raises(liberty.LibertyError, match="does not fit hold_rising"):
+        liberty.library_text(ff_library(cell))
+
+
+def test_output_clock_fails():
+    cell = flipflop()
+    cell.pins[2].clock = True
+    with pytest.raises(liberty.LibertyError, match="only an input can be a clock"):
+        liberty.library_text(ff_library(cell))
+
+
+def test_constraint_off_its_template_fails():
+    cell = flipflop()
+    cell.pins[1].timing[0].tables["rise_constraint"].index_2 = [0.05, 0.3, 1.0]
+    with pytest.raises(liberty.LibertyError, match="index differs from template constraint_3x3"):
+        liberty.library_text(ff_library(cell))
