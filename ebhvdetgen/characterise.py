@@ -20,6 +20,8 @@ PF = 1e-12
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
 CONSTRAINT_TEMPLATE = "constraint_3x3"
+CLOCK_DELAY_TEMPLATE = "clock_delay_5x5"
+CLOCK_ENERGY_TEMPLATE = "clock_energy_5x5"
 CONFIG = ROOT / "signoff" / "ebhv.toml"
 # The default gmin of 1e-12 S put 110 pW into the tie cell at 27 C, where the devices leak nothing.
 # An abstol of 1e-18 A made the operating point of ebhv_inv_1 wrong by 7 times at the slow corner.
@@ -38,6 +40,7 @@ class Settings:
     slews: tuple
     loads: tuple
     constraint_slews: tuple
+    clock_slews: tuple              # CLK transition, index_1 of a flip-flop's clock-to-Q tables
     constraint_steps: int
     delay_pct: float
     slew_low_pct: float
@@ -55,6 +58,7 @@ class Settings:
     constraint_margin: float
     constraint_load: float
     data_lead: float
+    write_gap: float
     leakage_hold: float             # seconds
 
     @property
@@ -107,6 +111,7 @@ def settings(path=RULE_TABLE):
         slews=_index(data, "slews", 5, where),
         loads=_index(data, "loads", 5, where),
         constraint_slews=_index(data, "constraint_slews", 3, where),
+        clock_slews=_index(data, "clock_slews", 5, where),
         constraint_steps=_positive(data, "constraint_steps", where, int),
         delay_pct=_positive(data, "delay_pct", where),
         slew_low_pct=_positive(data, "slew_low_pct", where),
@@ -124,6 +129,7 @@ def settings(path=RULE_TABLE):
         constraint_margin=_positive(data, "constraint_margin", where),
         constraint_load=_positive(data, "constraint_load", where),
         data_lead=_positive(data, "data_lead", where),
+        write_gap=_positive(data, "write_gap", where),
         leakage_hold=_positive(data, "leakage_hold", where),
     )
     if not found.slew_low_pct < found.delay_pct < found.slew_high_pct < 100:
@@ -325,12 +331,15 @@ class EdgeResult:
     capacitance: float              # of the related input, at the middle point
 
 
-def edge_result(values, variant, corner, settings, leak_before, leak_after, where, offset=0.0, settled=None):
+def edge_result(values, variant, corner, settings, leak_before, leak_after, where, offset=0.0, settled=None,
+                slews=None):
     """The tables of one transition; offset (ns) is how much later than the lead the measured edge starts.
 
-    settled (V) is how far from its rail the output may end; the default is settled_share of VDD."""
+    offset may also be a function of the load. settled (V) is how far from its rail the output may end;
+    the default is settled_share of VDD."""
     vdd = corner.vdd
     settled = settings.settled_share * vdd if settled is None else settled
+    slews = slews or settings.slews
     rows, columns = len(settings.slews), len(settings.loads)
     delay = [[0.0] * columns for _ in range(rows)]
     slew = [[0.0] * columns for _ in range(rows)]
@@ -345,8 +354,9 @@ def edge_result(values, variant, corner, settings, leak_before, leak_after, wher
         slew[row][column] = (get["tsecond"] - get["tfirst"]) / NS
         if slew[row][column] <= 0:
             raise CharacteriseError(f"{where}: output slew {slew[row][column]:.4g} ns at point {key}")
-        start = (settings.lead + offset) * NS
-        stop = (settings.stop(settings.slews[row], settings.loads[column]) + offset) * NS
+        shift = offset(settings.loads[column]) if callable(offset) else offset
+        start = (settings.lead + shift) * NS
+        stop = (settings.stop(slews[row], settings.loads[column]) + shift) * NS
         leakage = (leak_before * (get["tout"] - start) + leak_after * (stop - get["tout"])) * 1e-12
         load = settings.loads[column] * PF * vdd * vdd if variant.output_edge == "rise" else 0.0
         energy[row][column] = (-get["qdd"] * vdd - leakage - load) / 1e-12
@@ -604,10 +614,15 @@ def write_ramp(settings):
     return settings.slews[settings.middle()[0]] / settings.ramp_share
 
 
-def data_offset(settings):
-    """Time from the lead to the measured clock ramp: the edge that writes the old value, write_gap, the D
+def write_gap(settings, load):
+    """From the edge that writes the old value to the D move: long enough for Q to settle on its load."""
+    return settings.write_gap + settings.settle_per_pf * load
+
+
+def data_offset(settings, load):
+    """Time from the lead to the measured clock ramp: the edge that writes the old value, its gap, the D
     ramp, then data_lead."""
-    return 2 * write_ramp(settings) + settings.write_gap + settings.data_lead
+    return 2 * write_ramp(settings) + write_gap(settings, load) + settings.data_lead
 
 
 def clock_points(cell, arc, corner, settings):
@@ -617,19 +632,24 @@ def clock_points(cell, arc, corner, settings):
     low, high = settings.slew_low_pct / 100 * vdd, settings.slew_high_pct / 100 * vdd
     threshold = settings.delay_pct / 100 * vdd
     clock, data, _ = arc.start()
-    offset = data_offset(settings)
-    edge = settings.lead + offset
-    data_ramp = offset - settings.data_lead
+    ramp_in = write_ramp(settings)
     points = []
-    for row, slew in enumerate(settings.slews):
+    for row, slew in enumerate(settings.clock_slews):
         ramp = slew / settings.ramp_share
         for column, load in enumerate(settings.loads):
+            offset = data_offset(settings, load)
+            edge = settings.lead + offset
+            data_start = settings.lead + ramp_in + write_gap(settings, load)
             stop = settings.stop(slew, load) + offset
+            # The run starts with the new value stored and the clock at its other level, and a first edge
+            # writes the old value, so that the node behind the pass device starts from the degraded level
+            # that a write leaves rather than from the rail of the .ic.
             sources = {
-                cell.clock: [(0, clock * vdd), (edge, clock * vdd), (edge + ramp, (1 - clock) * vdd),
-                             (stop * 10, (1 - clock) * vdd)],
-                cell.next_state: [(0, data * vdd), (settings.lead, data * vdd),
-                                  (settings.lead + data_ramp, (1 - data) * vdd), (stop * 10, (1 - data) * vdd)],
+                cell.clock: [(0, (1 - clock) * vdd), (settings.lead, (1 - clock) * vdd),
+                             (settings.lead + ramp_in, clock * vdd), (edge, clock * vdd),
+                             (edge + ramp, (1 - clock) * vdd), (stop * 10, (1 - clock) * vdd)],
+                cell.next_state: [(0, data * vdd), (data_start, data * vdd),
+                                  (data_start + ramp_in, (1 - data) * vdd), (stop * 10, (1 - data) * vdd)],
             }
             key = f"{row}_{column}"
             out_first, out_second = (low, high) if arc.output_edge == "rise" else (high, low)
@@ -642,7 +662,7 @@ def clock_points(cell, arc, corner, settings):
                 f"meas tran vend_{key} find v({pin}) at={(stop - settings.max_step) * NS:.9g}",
                 f"meas tran qdd_{key} integ i(vvdd) from={edge * NS:.9g} to={stop * NS:.9g}",
                 f"meas tran qin_{key} integ i(v{related}) from={edge * NS:.9g} to={stop * NS:.9g}",
-                f"meas tran qdata_{key} integ i(v{data_pin}) from={settings.lead * NS:.9g} to={edge * NS:.9g}",
+                f"meas tran qdata_{key} integ i(v{data_pin}) from={data_start * NS:.9g} to={edge * NS:.9g}",
                 f"meas tran vfrom_{key} find v({pin}) at={edge * NS:.9g}",
             ]
             points.append(Point(key, sources, {output: load}, stop, measures))
@@ -901,7 +921,7 @@ def flipflop_jobs(cell, corner, netlist, settings, folder, nodes=None):
                         folder / f"leakage_{number}", 1))
     for arc in CLOCK_ARCS:
         clock, data, stored = arc.start()
-        state = {cell.clock: clock, cell.next_state: data, STORED: stored}
+        state = {cell.clock: 1 - clock, cell.next_state: data, STORED: 1 - stored}
         levels = inner_levels(cell, netlist, nodes)[states.index(state)]
         points = clock_points(cell, arc, corner, settings)
         deck = transient_deck(f"{cell.name} {arc.name(cell)}", cell, corner, netlist, points, settings,
@@ -936,8 +956,8 @@ def leakage_of(cell, corner, values, where):
     return found
 
 
-def _table(template, settings, values):
-    return liberty.Table(template, list(settings.slews), list(settings.loads), values)
+def _table(template, settings, values, slews=None):
+    return liberty.Table(template, list(slews or settings.slews), list(settings.loads), values)
 
 
 def _constraint_table(settings, values):
@@ -983,8 +1003,8 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
         after = {cell.clock: 1 - clock, cell.next_state: 1 - data, STORED: 1 - stored}
         edges[arc] = edge_result(values, Variant(arc.clock_edge, arc.output_edge, ()), corner, settings,
                                  power_of[tuple(sorted(before.items()))], power_of[tuple(sorted(after.items()))],
-                                 f"{where} {name}", data_offset(settings),
-                                 max(settings.settled_share * corner.vdd, restored_limit()))
+                                 f"{where} {name}", lambda load: data_offset(settings, load),
+                                 max(settings.settled_share * corner.vdd, restored_limit()), settings.clock_slews)
         clock_charge.setdefault(arc.clock_edge, []).append(edges[arc].capacitance)
         charge = values[f"qdata_{middle}"]
         capacitance = (-charge if arc.output_edge == "rise" else charge) / corner.vdd / PF
@@ -993,7 +1013,7 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
         data_charge.setdefault(arc.output_edge, []).append(capacitance)
 
     pins = {
-        cell.clock: liberty.Pin(cell.clock, "input", clock=True, max_transition=settings.slews[-1],
+        cell.clock: liberty.Pin(cell.clock, "input", clock=True, max_transition=settings.clock_slews[-1],
                                 rise_capacitance=max(clock_charge["rise"]), fall_capacitance=max(clock_charge["fall"])),
         cell.next_state: liberty.Pin(cell.next_state, "input", max_transition=settings.constraint_slews[-1],
                                      rise_capacitance=max(data_charge["rise"]),
@@ -1008,15 +1028,16 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
         tables = {"cell_rise": rise.delay, "cell_fall": fall.delay,
                   "rise_transition": rise.slew, "fall_transition": fall.slew}
         pins[output].timing.append(liberty.Timing(
-            cell.clock, timing_type, {k: _table(DELAY_TEMPLATE, settings, v) for k, v in tables.items()}))
+            cell.clock, timing_type,
+            {k: _table(CLOCK_DELAY_TEMPLATE, settings, v, settings.clock_slews) for k, v in tables.items()}))
 
     def larger(output_edge):
         first, second = (edges[ClockArc(clock_edge, output_edge)].energy for clock_edge in ("rise", "fall"))
         return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
 
     pins[output].power.append(liberty.Power(cell.clock, {
-        "rise_power": _table(ENERGY_TEMPLATE, settings, larger("rise")),
-        "fall_power": _table(ENERGY_TEMPLATE, settings, larger("fall"))}))
+        "rise_power": _table(CLOCK_ENERGY_TEMPLATE, settings, larger("rise"), settings.clock_slews),
+        "fall_power": _table(CLOCK_ENERGY_TEMPLATE, settings, larger("fall"), settings.clock_slews)}))
 
     size = len(settings.constraint_slews)
     for kind in ("setup", "hold"):
@@ -1107,6 +1128,10 @@ def templates(settings):
                          list(settings.slews), list(settings.loads), "lu_table_template"),
         ENERGY_TEMPLATE: ("input_transition_time", "total_output_net_capacitance",
                           list(settings.slews), list(settings.loads), "power_lut_template"),
+        CLOCK_DELAY_TEMPLATE: ("input_net_transition", "total_output_net_capacitance",
+                               list(settings.clock_slews), list(settings.loads), "lu_table_template"),
+        CLOCK_ENERGY_TEMPLATE: ("input_transition_time", "total_output_net_capacitance",
+                                list(settings.clock_slews), list(settings.loads), "power_lut_template"),
         CONSTRAINT_TEMPLATE: ("constrained_pin_transition", "related_pin_transition",
                               list(settings.constraint_slews), list(settings.constraint_slews), "lu_table_template"),
     }

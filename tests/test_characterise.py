@@ -380,10 +380,13 @@ OTHER_VALUE = {node: text.replace("IQ", "!IQ") for node, text in characterise.IN
 
 
 def stored_leakage(folder, nodes=None):
-    deck = characterise.stored_leakage_deck("stand-in", FLIPFLOP, TYPICAL, FLIPFLOP.netlist, nodes)
-    measures = [f"leak_{n}" for n in range(8)] + [f"level_q_{n}" for n in range(8)]
-    job = characterise.Job(FLIPFLOP.name, TYPICAL.name, "leakage", deck, measures, folder, 8)
-    return characterise.stored_leakage_of(FLIPFLOP, TYPICAL, characterise.run_job(job).values, "stand-in")
+    values = {}
+    for number in range(8):
+        deck = characterise.stored_leakage_deck("stand-in", FLIPFLOP, TYPICAL, FLIPFLOP.netlist, nodes, None, [number])
+        job = characterise.Job(FLIPFLOP.name, TYPICAL.name, f"leakage_{number}", deck,
+                               [f"leak_{number}", f"level_q_{number}"], folder / str(number), 1)
+        values.update(characterise.run_job(job).values)
+    return characterise.stored_leakage_of(FLIPFLOP, TYPICAL, values, "stand-in")
 
 
 def test_every_stored_state_holds_its_q(tmp_path):
@@ -393,10 +396,9 @@ def test_every_stored_state_holds_its_q(tmp_path):
     assert all(power > 0 for _, power in found)
 
 
-def test_nodeset_that_lands_on_the_other_q_fails(tmp_path):
-    # Inner nodes set for the other stored value: ngspice either lands on the other Q or finds no operating
-    # point without a pseudo-transient (it did the latter here), and both stop the characterisation.
-    with pytest.raises((characterise.CharacteriseError, spice.SpiceError), match="solved to|did not converge"):
+def test_hold_started_at_the_other_q_fails(tmp_path):
+    # Inner nodes set for the other stored value: the hold keeps that Q, and the check of Q stops the run.
+    with pytest.raises(characterise.CharacteriseError, match="solved to"):
         stored_leakage(tmp_path, OTHER_VALUE)
 
 
@@ -444,8 +446,8 @@ def clock_values(arc, energy_pj):
 
 
 def flipflop_results(energy):
-    results = [characterise.JobResult(characterise.Job(FLIPFLOP.name, TYPICAL.name, "leakage", "", [], CASES, 8), {
-        **{f"leak_{n}": (n + 1) * 1e-12 for n in range(8)}, **{f"level_q_{n}": (n % 2) * 3.3 for n in range(8)}}, 0)]
+    results = [characterise.JobResult(characterise.Job(FLIPFLOP.name, TYPICAL.name, f"leakage_{n}", "", [], CASES, 1), {
+        f"leak_{n}": (n + 1) * 1e-12, f"level_q_{n}": (n % 2) * 3.3}, 0) for n in range(8)]
     for arc in characterise.CLOCK_ARCS:
         job = characterise.Job(FLIPFLOP.name, TYPICAL.name, arc.name(FLIPFLOP), "", [], CASES, 25)
         results.append(characterise.JobResult(job, clock_values(arc, energy[arc]), 0))
@@ -489,6 +491,6 @@ def test_flipflop_cell_without_a_constraint_search_fails():
 def test_flipflop_q_off_its_stored_value_before_the_edge_fails():
     energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
     results = flipflop_results(energy)
-    results[1].values["vfrom_3_1"] = 1.8
+    results[8].values["vfrom_3_1"] = 1.8
     with pytest.raises(characterise.CharacteriseError, match="before the clock edge, not at the stored 0 V, at point 3_1"):
         characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
