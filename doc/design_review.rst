@@ -33,11 +33,12 @@ First review
        sampled at 20 ns differs from a DC re-simulation by about 70 times.
      - serious
      - Liberty leakage is the DC operating point of each state. ebhvdetgen.characterise does this
-       for every input state of the combinational cells. For a flip-flop the state will be clocked
-       in first. The crowbar goes to the study as energy per cycle.
-     - ``arcs`` leakage items of ebhv_inv_1 pass at all six corners. Not built yet for the
-       flip-flops: leakage items of ebhv_detff_cfi_1 and a 10 ms hold transient against the
-       x-high state.
+       for every input state of the combinational cells. For a flip-flop each stored state starts
+       from .ic at its logic levels and is held with its inputs still for ``leakage_hold`` (10 s),
+       and the power is read at the end (R4-4). The crowbar goes to the study as energy per cycle.
+     - ``arcs`` leakage items of ebhv_inv_1 and ebhv_detff_cfi_1 pass at all six corners, within
+       1 % of signoff's DC point where it holds the state. tests/test_hold_leakage.py compares the
+       x-high state with a 10 ms hold after a real write, and is a listed miss (R4-8).
    * - DR-3
      - lclayout stores each placement before routing it, so a failed run leaves an unroutable
        placement that the next run reloads as its only candidate.
@@ -65,7 +66,8 @@ First review
        most ``constraint_steps`` (6). The characteriser logs the point count of each corner. The
        constraint search itself comes with the first flip-flop.
      - reports/ci_times.md carries the characterisation line and the points and ngspice time of
-       each corner. The constraint tables are not built yet.
+       each corner. ebhv_detff_cfi_1 takes 540 points a corner, 432 of them in the eight
+       constraint searches, where every search used all six steps.
    * - DR-6
      - A minimum-size ebhv_detff_cfi_1 cannot write: at the falling edge the NMOS feedback device
        pulls a2 from 0 to 1.96 V against a threshold of 1.24 V, and 1.5 to 2 fF of wiring flips
@@ -73,8 +75,9 @@ First review
      - serious
      - The sizing rule gains a write-ratio clause: stacked feedback devices or stronger data
        inverters until the write wins by 0.5 V, also with 2 fF added to x, a1 and a2.
-     - Not built yet: the ebhv_detff_cfi_1 step. A write bench at all six corners with and without
-       the 2 fF, and ``logic`` of every flip-flop.
+     - benches/detff_cfi_write.sp, rows write_cfi_margin and write_cfi_q at all six corners on the
+       extracted netlist, and ``logic`` of ebhv_detff_cfi_1. doc/sizing.md gives the sizes and
+       figures. tests/test_benches.py runs the bench on the minimum sizing, which must lose.
    * - DR-7
      - The PMOS feedback devices of ebhv_detff_ptfb_1 leave a low of 1.27 V, and one finger of
        the PMOS band gives a threshold of 1.59 V where 1.78 V is needed.
@@ -387,11 +390,10 @@ yet or a second machine.
        landed on either value of Q (leakage 3.2 pW or 4.7e5 pW), and at -40 C the answer depended
        on the order of the states.
      - serious
-     - Not built yet: the flip-flop step clocks each state in with a transient and runs the
-       operating point from a .nodeset of that state (DR-2). The cell table has no flip-flop kind
-       yet, so the characteriser cannot be given one.
-     - Not built yet: ``arcs`` leakage items of ebhv_detff_cfi_1 and a test in both state orders.
-       Row ``plan:case:stored_state_leakage``.
+     - The flip-flop step starts each state from .ic and holds it (R4-4). The cell table has the
+       kind flipflop.
+     - ``arcs`` leakage items of ebhv_detff_cfi_1 at all six corners;
+       tests/test_characterise.py starts a hold at the other value of Q, which must stop the run.
    * - R3-4
      - ngspice falls back to a pseudo-transient when gmin and source stepping fail, and the run
        went on. With abstol 1e-17 A the A state of ebhv_inv_1 at the slow corner and -40 C came
@@ -426,6 +428,98 @@ yet or a second machine.
        steps each, clock to Q, pulse widths), about 9,900 in all, near 33 minutes on two cores at
        0.4 s each. This is a count, not a run.
      - moderate
-     - None yet; the flip-flop step must measure it, narrow the constraint searches if needed and
-       list a ``plan:time:characterise`` row if the line goes over.
+     - The flip-flop step measured it: 594 points a corner for the present four cells, about 160 s
+       of ngspice a corner, 950 s in all. On two cores that is about 8 minutes. Two more
+       flip-flops would take it near the 15 minute line.
      - reports/ci_times.md on a two-core run.
+
+Design of ebhv_detff_cfi_1
+--------------------------
+
+Cases found while sizing, drawing and characterising the common-feedback-inverter flip-flop. The
+runs are named in each row; the sizing probes were decks outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R4-1
+     - Stacking the feedback devices does not rescue the write. With the data path at minimum
+       size, P2 and P4 as stacks of two, three and four gates left the write margin at -0.74,
+       -0.72 and -1.23 V, and I3 as a stack of three at -0.78 V (pre-layout probe, slow corner,
+       -40 C). The node written through the TG is moved by fb's charge at the edge, not by a
+       drive fight.
+     - serious
+     - The data inverters I1 and I2 are sized like ebhv_inv_1 with two PMOS fingers, P1 and P3 are
+       1.10 um and the TGs 0.50 um (doc/sizing.md).
+     - Rows write_cfi_margin and write_cfi_q; tests/test_benches.py.
+   * - R4-2
+     - Wiring on fb costs write margin, while the plan's 2 fF on x, a1 and a2 adds margin. With
+       2 fF on fb the extracted cell keeps 0.471 V at slow_3p00V_m40C, under the 0.5 V of the rule.
+     - moderate
+     - None yet. The bench prints the case as the stretch row write_cfi_margin_fb; a sizing with
+       less charge on fb or more on a1 and a2 would fix it.
+     - Row ``plan:case:fb_wiring_margin`` in signoff/pending.
+   * - R4-3
+     - lclayout 0.0.18 does not route the cell: both placements failed after 1000 routing
+       iterations each (1773 s), and with the 900 s limit the run stops the build.
+     - moderate
+     - The cell is pinned to its klayout.db drawing with that reason in cells/cells.toml. fb
+       crosses the cell on one Metal2 strip, which the LEF carries as OBS.
+     - ``signoff run`` drc, lvs, pex, lef, abutment and original of ebhv_detff_cfi_1.
+   * - R4-4
+     - No DC operating point can be trusted for the stored states. Eight copies in one deck
+       found no starting point at four corners; one copy from a .nodeset lost states at
+       slow_3p00V_m40C; releasing clamps on every node by a DC sweep flipped the state D = 1,
+       Q = 1 at that corner even at a gmin of 1e-18, where a 100 s transient still held it.
+     - serious
+     - Each state starts from .ic and is held for 10 s in a run of its own, and its power is read
+       at the end. Where signoff's DC point keeps the state, the two agree within 1 %; signoff
+       notes the states it loses.
+     - ``arcs`` leakage items of ebhv_detff_cfi_1 at all six corners.
+   * - R4-5
+     - The states with Q = 1 leak up to 1.36 uW at typ_3p30V_27C and 9.75 uW at typ_3p30V_125C.
+       a1 or a2, held only through the NMOS feedback device, sags to a degraded level and the
+       two-finger PMOS of I1 or I2 conducts.
+     - moderate
+     - None yet. This is the price of the write-ratio sizing. The study's level-restorer variant
+       and the row power_prediction will weigh it.
+     - Liberty leakage_power of ebhv_detff_cfi_1; row ``plan:study``.
+   * - R4-6
+     - Clock-to-Q runs that start from .ic have x at the rail, while a real write leaves it at a
+       degraded level. The rising Q was 30 to 50 % slower than signoff's clocked-in runs at the
+       fast clock slews.
+     - serious
+     - Each clock-to-Q run first writes the old value with an opposite clock edge, then waits
+       ``write_gap`` plus the settling time of the load before D moves.
+     - ``arcs`` delay and slew items of ebhv_detff_cfi_1 at all six corners.
+   * - R4-7
+     - With a 3 ns CLK edge, P1 and P3 conduct together while CLK crosses the middle, and the
+       falling Q depends on the history of x (signoff -250 ps against -364 ps in the table at
+       typ_3p30V_27C, slew 1754 ps against 166 ps at typ_3p30V_125C).
+     - serious
+     - The clock-to-Q tables stop at a 1 ns CLK transition (``clock_slews``), which is the
+       max_transition of CLK. The setup and hold tables still reach 1.5 ns of CLK transition,
+       which signoff does not simulate.
+     - ``arcs`` items of ebhv_detff_cfi_1 at all six corners; the constraint range is open in
+       ``plan:case:constraint_check``.
+   * - R4-8
+     - After a real write, the crowbar behind the degraded high at x has not decayed after 10 ms
+       at slow_3p00V_m40C: 0.17 uW against 0.38 pW at the DC point. The plan's comparison of
+       the x-high state with a 10 ms hold cannot hold at that corner.
+     - moderate
+     - None in the measurement: Liberty keeps the DC value that signoff repeats. The crowbar is
+       the study's energy per cycle.
+     - tests/test_hold_leakage.py, a listed miss (strict xfail).
+   * - R4-9
+     - signoff's energy item passed although the table's rise plus fall from CLK to Q (508 fJ at
+       typ_3p30V_m40C, 20 ps, 1 fF) is 1.9 times the 268 fJ that its own run reports.
+     - moderate
+     - None here; how signoff forms that comparison was not read. The table takes the larger of
+       the two clock edges at each point.
+     - ``arcs`` energy items; named in the closing note of this step.

@@ -452,8 +452,8 @@ def cell_jobs(cell, corner, netlist, settings, folder):
 
 # FLIP-FLOPS
 
-# Inner nodes of each flip-flop as functions of its inputs and the stored value IQ. They seed the
-# operating point of each stored state, which a plain .op would put on either value of Q.
+# Inner nodes of each flip-flop as functions of its inputs and the stored value IQ. They give the .ic of
+# each stored state, which a plain .op would put on either value of Q.
 INNER_NODES = {
     "ebhv_detff_cfi_1": {
         "clkb": "!CLK",

@@ -358,11 +358,13 @@ def _characterisation_section(cell, corners, found, run):
     if cell.kind == "flipflop":
         lines.append(f"A {cell.clock} edge that leaves the output unchanged also draws energy, which these "
                      f"Liberty files do not hold.")
-        states = "of every state of the inputs and the stored bit"
+        lines.append(f"Leakage is the cell_leakage_power, the mean of the power of all sources over every "
+                     f"state of the inputs and the stored bit, each held with its inputs still for "
+                     f"{characterise.settings().leakage_hold:g} s from its logic levels.")
     else:
         states = "of every input state" if cell.inputs else "(one state, as the cell has no inputs)"
-    lines.append(f"Leakage is the cell_leakage_power, the mean of the power of all sources at the DC "
-                 f"operating point {states}.")
+        lines.append(f"Leakage is the cell_leakage_power, the mean of the power of all sources at the DC "
+                     f"operating point {states}.")
     if any(found[corner.name, "leakage_pw", ""] == 0 for corner in corners):
         lines.append(f"A leakage of 0 means less than {characterise.LEAKAGE_RESOLUTION:g} pW, below the "
                      f"resolution of the DC solution.")

@@ -41,12 +41,12 @@ def test_sized_cell_writes_with_margin(tmp_path):
 
 
 def test_missing_node_gives_no_figure(tmp_path):
-    deck = tmp_path / "write.sp"
-    deck.write_text((ROOT / "benches" / "detff_cfi_write.sp").read_text().replace('".a1"', '".a9"'))
+    deck = tmp_path / "weakhigh.sp"
+    deck.write_text((ROOT / "benches" / "detff_cfi_weakhigh.sp").read_text().replace('".a1"', '".a9"'))
     config = tmp_path / "benches.toml"
-    config.write_text(CONFIG.read_text().replace('"benches/detff_cfi_write.sp"', f'"{deck}"'))
-    values, _, text = simulate(tmp_path, "write", SLOW_COLD, config=config, meets=False)
-    assert values == {}
+    config.write_text(CONFIG.read_text().replace('"benches/detff_cfi_weakhigh.sp"', f'"{deck}"'))
+    values, _, text = simulate(tmp_path, "weakhigh", SLOW_COLD, config=config, meets=False)
+    assert "weak_high_margin" not in values and "weak_high_restored" not in values
     assert "not measured" in text
 
 

@@ -42,6 +42,7 @@ signoff/pending, which CI prints at its end; nothing may be released while that 
 |---|---|---|---|---|
 | ebhv_inv_1 | Y = !A | lclayout | Wn 0.80 um, Wp 1.80 um, 4 sites | doc/cells/ebhv_inv_1.md |
 | ebhv_tie_1 | HI = 1, LO = 0 | lclayout | no gate on a rail, 6 sites | doc/cells/ebhv_tie_1.md |
+| ebhv_detff_cfi_1 | Q = D on both CLK edges | klayout.db | common feedback inverter, 20 devices, 28 sites, CLK transition at most 1 ns | doc/cells/ebhv_detff_cfi_1.md |
 | ebhv_tap_1 | none | klayout.db | substrate and NWell ties, also the row endcap, 2 sites | doc/cells/ebhv_tap_1.md |
 
 The engines are those of reports/layout_engines.md, written by the build. In ebhv_tie_1 a
@@ -50,7 +51,23 @@ then holds LO low; MP1 closes the loop. benches/tie_powerup.sp ramps VDD from 0 
 netlist of `signoff extract`, and tests/test_tie_powerup.py requires HI within 10 % of VDD and LO
 within 10 % of VSS halfway up the ramp and after it, at each of the six sign-off corners.
 
-The rest of the planned family (three double-edge flip-flops, ebhv_inv_4, ebhv_buf_2,
+ebhv_detff_cfi_1 is the double-edge flip-flop of "Low Power and High Performance DETFF Using Common
+Feedback Inverter Logic" (Section 2.2), with its own clock inverter and the node names of the paper
+(a1, a2, b1, b2, x, fb). doc/sizing.md gives its sizing and the figures of its two benches, which
+`signoff run` runs at every corner on the extracted netlist:
+
+| Bench | Rows |
+|---|---|
+| benches/detff_cfi_write.sp | write_cfi_margin, write_cfi_q, and the stretch row write_cfi_margin_fb |
+| benches/detff_cfi_weakhigh.sp | weak_high_margin, weak_high_restored |
+
+lclayout does not route the flip-flop, so the cell table pins it to its klayout.db drawing with
+the reason. Its one Metal2 strip (the fb net) is an OBS in its LEF. The cell is meant to be
+instantiated by hand: Yosys's dfflibmap reads clocked_on and not clocked_on_also, and the Liberty
+marks it dont_use. Keep its CLK transition within 1 ns, because P1 and P3 conduct together while a
+slower clock edge crosses the middle, and Q then depends on the history of x.
+
+The rest of the planned family (the two other double-edge flip-flops, ebhv_inv_4, ebhv_buf_2,
 ebhv_mux2_1, ebhv_nand2_1, ebhv_fill_1, ebhv_fill_4) is listed in signoff/pending until it is
 built.
 
@@ -106,6 +123,16 @@ own folder under build/char/CELL/CORNER/. The processes run in a pool sized to t
 starts two OpenMP threads whatever OMP_NUM_THREADS says, and those threads spin when runs share the
 cores, so every run folder's .spiceinit sets num_threads to 1. The point count and ngspice time of
 each corner go to build/char/corners.tsv and into reports/ci_times.md.
+
+A flip-flop has an ff group with clocked_on "CLK" and clocked_on_also "!CLK", rising_edge and
+falling_edge arcs to Q (CLK transition by load, on their own index up to 1 ns), and setup and hold
+on both edges in 3 x 3 tables. Each clock-to-Q run first writes the old value with the opposite
+clock edge, so that x starts from the degraded level that a write leaves. A setup or hold value
+is a pass/fail search of at most six runs, seeded from its neighbour, in one ngspice session for
+each table (setup passes when Q reaches the new value within 10 % by a fixed time after the edge,
+hold when Q keeps the earlier D). Leakage of each stored state is the power after the state has
+been held for 10 s from .ic, with its inputs still, because no DC operating point of this loop
+could be trusted (doc/design_review.rst, R4-4).
 
 The Liberty files build/lib/ebhv_CORNER.lib are whole libraries (units ns, pF, V, pW, energy in
 pJ). The Verilog specify delays are the typical 27 C tables at their middle point, and each
