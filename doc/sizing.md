@@ -46,7 +46,19 @@ Note that wiring on fb lowers the write margin, while capacitance on a1, a2 and 
 
 ### Figures
 
-Schematic, every device without junction areas (`signoff sim tests/cases/sizing/benches.toml write weakhigh --schematic` at 4afbd8f):
+Extracted layout (`signoff run signoff/ebhv.toml` at b11c8c5, build from make at 41574b7). The wiring of the drawing adds 1.62 fF on a1, 2.15 fF on a2, 3.34 fF on x and 0.96 fF on fb.
+
+| Row | Worst | Corner | Range over six corners |
+|---|---|---|---|
+| write_cfi_margin | 0.691 V | slow_3p00V_m40C | 0.691 to 0.871 V |
+| write_cfi_q | 0.025 V | slow_3p00V_125C | 0.011 to 0.025 V |
+| write_cfi_margin_fb | 0.471 V | slow_3p00V_m40C | 0.471 to 0.636 V, under 0.5 V at slow_3p00V_m40C only |
+| weak_high_margin | 0.688 V | slow_3p00V_m40C | 0.688 to 0.910 V |
+| weak_high_restored | 0.020 V | typ_3p30V_125C | 0.009 to 0.020 V |
+
+The stretch row write_cfi_margin_fb misses by 29 mV at the slow corner and -40 C, and stays open in signoff/pending as plan:case:fb_wiring_margin.
+
+Schematic, every device without junction areas and with no wiring (`signoff sim tests/cases/sizing/benches.toml write weakhigh --schematic` at 4afbd8f):
 
 | Row | Worst | Corner | Range over six corners |
 |---|---|---|---|
