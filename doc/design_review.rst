@@ -523,3 +523,13 @@ runs are named in each row; the sizing probes were decks outside the repository.
      - None here; how signoff forms that comparison was not read. The table takes the larger of
        the two clock edges at each point.
      - ``arcs`` energy items; named in the closing note of this step.
+   * - R4-10
+     - The setup and hold searches start each run from .ic, with x at the rail, while a cell in use
+       has x at the degraded level that the last write left (as R4-6 for clock to Q). The hold
+       cross-check, which clocks the state in, still stores 30 % short of the Liberty hold at the
+       typical 27 C middle point; the setup cross-check fails there as it should.
+     - moderate
+     - None yet. The searches need the same first write as the clock-to-Q runs; our own constraint
+       bench of the next step must judge the result.
+     - tests/test_crosscheck.py, the hold case a listed miss (strict xfail); row
+       ``plan:case:constraint_check``.

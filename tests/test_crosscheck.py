@@ -120,9 +120,9 @@ def test_flipflop_stores_just_past_its_liberty_constraint(flipflop_run, tmp_path
 
 
 @pytest.mark.parametrize("kind", ["setup", pytest.param("hold", marks=pytest.mark.xfail(reason=(
-    "the hold search starts from the stored state held by .ic, with x at the rail; this bench clocks the state "
-    "in, and x reaches the edge lower, so on the pre-layout netlist a hold of -32 ps still stored at 30 % short "
-    "(-41 ps)")))])
+    "listed miss: the hold search starts from the stored state held by .ic, with x at the rail, while this bench "
+    "clocks the state in, and the cell still stores 30 % short of the Liberty hold (plan:case:constraint_check)"),
+    strict=True))])
 def test_flipflop_fails_30_percent_short_of_its_liberty_constraint(flipflop_run, tmp_path, kind):
     corner, netlist, library = flipflop_run
     value, data_slew, clock_slew = constraint_point(library, kind)
