@@ -510,11 +510,12 @@ runs are named in each row; the sizing probes were decks outside the repository.
        ``plan:case:constraint_check``.
    * - R4-8
      - After a real write, the crowbar behind the degraded high at x has not decayed after 10 ms
-       at slow_3p00V_m40C: 0.17 uW against 0.38 pW at the DC point. The plan's comparison of
-       the x-high state with a 10 ms hold cannot hold at that corner.
+       at slow_3p00V_m40C: 0.17 uW against 0.38 pW in Liberty. The plan's comparison of the
+       x-high state with a 10 ms hold cannot hold at that corner (R5-1 found the current steady
+       over seconds).
      - moderate
-     - None in the measurement: Liberty keeps the DC value that signoff repeats. The crowbar is
-       the study's energy per cycle.
+     - None in the measurement: Liberty keeps the held value, which signoff's DC point repeats in
+       the states it keeps. The crowbar is the study's energy per cycle.
      - tests/test_hold_leakage.py, a listed miss (strict xfail).
    * - R4-9
      - signoff's energy item passed although the table's rise plus fall from CLK to Q (508 fJ at
@@ -533,3 +534,86 @@ runs are named in each row; the sizing probes were decks outside the repository.
        bench of the next step must judge the result.
      - tests/test_crosscheck.py, the hold case a listed miss (strict xfail); row
        ``plan:case:constraint_check``.
+
+Review of the ebhv_detff_cfi_1 step
+-----------------------------------
+
+A fresh reviewer, given the plan, its reviews and the repository after this step, hunted for
+failing cases where the step's changes meet the plan, the tools and the library's users. It ran
+probes of its own on the extracted netlist (a real write followed by a 10 s hold, the setup and hold
+trial with Q's timing printed, ngspice's two-argument max) and read the Liberty, Verilog,
+datasheet, benches and budget figures. It did not run ``signoff``, nor check real-write leakage at
+slow 27 C and the 125 C corners, push-out at other points, CLK-only energy, the layout or the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R5-1
+     - At the -40 C corners the Liberty leakage of the stored states is far below what a cell
+       draws after a real write. Started from .ic, x is 2.74 V after the 10 s hold and still
+       falling; after a real write x sits at 2.35 V and the power at 1 s and 10 s agrees within
+       0.1 %. The mean of the states is 447 nW against 127 nW in Liberty at slow_3p00V_m40C and
+       1040 nW against 309 nW at typ_3p30V_m40C (the x-high state 110 nW against 0.38 pW). At
+       typ_3p30V_27C the two agree within 0.5 %.
+     - serious
+     - None yet. Liberty keeps the value that signoff's DC point repeats (within 1 % where it
+       holds the state), as the plan asks. The standing current after a write is the crowbar of
+       DR-2 and DR-8, which holds for seconds at -40 C; the level restorer of the study is the
+       fix in the circuit, and row power_prediction will hold the Liberty prediction against a
+       clocked bench.
+     - Rows ``plan:case:x_high_hold_leakage`` and ``plan:case:crowbar_energy_window``;
+       tests/test_hold_leakage.py, a listed miss.
+   * - R5-2
+     - The setup and hold searches pass a run when Q is within 10 % of its rail 2 ns after the
+       edge, so the least passing value lies near the metastable point. At typ_3p30V_27C (rising
+       edge, D rising, 0.3 ns slews, 5 fF) clock to Q is 150 ps with 2 ns of setup and 253 ps at
+       the Liberty setup of 0.321 ns, where the clock-to-Q table says 110 ps; at the hold of
+       -0.086 ns Q falls 475 ps after CLK against 308 ps with a long hold. A path timed at the
+       limit can see Q up to about 290 ps later than STA assumes.
+     - serious
+     - None yet. The searches need a push-out rule besides the final level (Q's 50 % crossing no
+       later than 1.1 times the delay of the same run with a long setup or hold), and the first
+       write of R4-10.
+     - Row ``plan:case:constraint_pushout``.
+   * - R5-3
+     - Two more flip-flops will take the characterisation past its 15 minutes on two cores. This
+       step's run took 436 s on two cores with 540 points of ebhv_detff_cfi_1 a corner, every
+       search using all six steps; the two others add about twice that.
+     - moderate
+     - None yet. The next flip-flop must cut the search cost (seeds from the neighbouring corner,
+       fewer steps where the bracket is narrow) or list a plan:time row.
+     - reports/ci_times.md (run of 51d7b0b).
+   * - R5-4
+     - A CLK edge that leaves Q unchanged carries no energy in Liberty, so a register with idle
+       data is seen as 11.8 fF of pin capacitance only. Not measured.
+     - moderate
+     - None yet. CLK needs internal_power with ``when`` for D equal to Q.
+     - Row ``plan:case:input_edge_energy`` now names CLK.
+   * - R5-5
+     - At the 1 ns end of the CLK index the rising-edge cell_rise is -15.75 ps at
+       typ_3p30V_m40C, and cell_rise falls as CLK slows while cell_fall grows fourfold, because
+       Q starts to move before CLK reaches 50 %.
+     - minor
+     - None. ``arcs`` passed at its grid points and bends; a negative delay is legal Liberty.
+     - ``arcs`` items of ebhv_detff_cfi_1.
+   * - R5-6
+     - The setup and hold tables index CLK up to 1.5 ns, past CLK's max_transition of 1 ns.
+     - minor
+     - None yet; the constraint index should end at the last clock slew. At one probed point the
+       interpolated 1 ns value (0.438 ns) lay inside the true boundary (0.435 to 0.44 ns).
+     - Row ``plan:case:constraint_pushout``.
+   * - R5-7
+     - Stale text: the pending row of retention_cfi said the cell was not built, the x-high row
+       called the Liberty value the DC point without saying how it is found, and the leakage
+       deck's docstring spoke of a settled current that nothing checks. The plan still gives 18
+       transistors and leakage at the DC operating point.
+     - minor
+     - The project's texts are reworded in this step. The plan is a shared document that this
+       project does not edit.
+     - signoff/pending, ebhvdetgen/characterise.py.

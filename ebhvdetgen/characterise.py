@@ -535,14 +535,15 @@ TRANSIENT_START = ".ic"
 
 
 def stored_leakage_deck(title, cell, corner, netlist, nodes=None, settings=None, numbers=None):
-    """A copy of the cell for each stored state, held with its inputs still until the supply current settles.
+    """A copy of the cell for each stored state, held with its inputs still for leakage_hold seconds.
 
     Each copy starts from .ic at the logic levels of its state, as if just clocked in. A plain .op of
     this loop lands on either value of Q, and in 8 of 48 states even a release of clamps by a DC sweep
     either lost the starting point or the state. A degraded node creeps by subthreshold conduction
     over seconds (a2 of ebhv_detff_cfi_1 with Q = 1 and D = 0 fell from 3.0 V at 1 ms to 2.33 V at
     1 s and 2.32 V at 10 s at typ 27 C), so the hold lasts leakage_hold seconds and the power is read
-    at its end.
+    at its end. Nothing checks that the power has settled: at -40 C a node started at its rail is
+    still moving after 10 s (design review R5-1).
     """
     settings = settings or globals()["settings"]()
     states = stored_states(cell)

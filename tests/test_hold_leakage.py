@@ -40,7 +40,7 @@ def test_when_strings_read_and_garbled_fail():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at slow_3p00V_m40C the crowbar behind the degraded high at x has not "
-                   "decayed after a 10 ms hold (0.17 uW against 0.38 pW in Liberty, which signoff's DC point repeats)")
+                   "decayed after a 10 ms hold (0.17 uW against 0.38 pW in Liberty); plan:case:x_high_hold_leakage")
 def test_dc_leakage_of_the_x_high_state_matches_a_10_ms_hold():
     done = subprocess.run(["signoff", "extract", "signoff/ebhv.toml", CELL], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
