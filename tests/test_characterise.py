@@ -184,6 +184,7 @@ def test_rule_table_settings_read():
     found = characterise.settings()
     assert found.slews == (0.02, 0.08, 0.3, 1.0, 3.0) and found.middle() == (2, 2)
     assert found.ramp_share == pytest.approx(0.6)
+    assert found.clock_slews[-1] == 1.0 and found.leakage_hold == 10.0
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -203,6 +204,10 @@ def test_rule_table_settings_read():
     ({"constraint_seed": "'early'"}, "constraint_seed must be a number"),
     ({"constraint_step": 0}, "positive"),
     ({"constraint_load": None}, "constraint_load must be a positive number"),
+    ({"clock_slews": "[0.02, 0.08, 0.3, 1.0]"}, "list of 5"),
+    ({"clock_slews": "[0.02, 0.3, 0.3, 0.6, 1.0]"}, "rise strictly"),
+    ({"write_gap": 0}, "positive"),
+    ({"leakage_hold": None}, "leakage_hold must be a positive number"),
 ])
 def test_settings_just_past_a_limit_fail(tmp_path, changes, message):
     with pytest.raises(characterise.CharacteriseError, match=message):
@@ -494,3 +499,18 @@ def test_flipflop_q_off_its_stored_value_before_the_edge_fails():
     results[8].values["vfrom_3_1"] = 1.8
     with pytest.raises(characterise.CharacteriseError, match="before the clock edge, not at the stored 0 V, at point 3_1"):
         characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
+
+
+def test_clock_to_q_run_writes_the_old_value_first():
+    found = characterise.settings()
+    arc = characterise.ClockArc("rise", "fall")
+    points = characterise.clock_points(FLIPFLOP, arc, TYPICAL, found)
+    light, heavy = points[0], points[len(found.loads) - 1]
+    clock = [level for _, level in light.sources["CLK"]]
+    assert clock[:5] == [TYPICAL.vdd, TYPICAL.vdd, 0.0, 0.0, TYPICAL.vdd]
+    first_edge, data_move, measured_edge = (light.sources["CLK"][2][0], light.sources["D"][1][0],
+                                            light.sources["CLK"][3][0])
+    assert first_edge < data_move < measured_edge
+    # Q settles on its load before D moves, so a heavier load waits longer
+    assert heavy.sources["D"][1][0] - light.sources["D"][1][0] == pytest.approx(
+        found.settle_per_pf * (found.loads[-1] - found.loads[0]))
