@@ -232,7 +232,7 @@ def _pwl(pairs):
     return " ".join(f"{t * NS:.9g} {v:.6g}" for t, v in pairs)
 
 
-def transient_deck(title, cell, corner, netlist, points, settings, nodeset=()):
+def transient_deck(title, cell, corner, netlist, points, settings, start=()):
     """One ngspice process for many points: the sources and loads are altered between transients."""
     if not points:
         raise CharacteriseError(f"{title}: no points")
@@ -249,7 +249,7 @@ def transient_deck(title, cell, corner, netlist, points, settings, nodeset=()):
         "vvss vss 0 0"]
     lines += [f"v{pin.lower()} {pin.lower()} 0 pwl({_pwl(first.sources[pin])})" for pin in cell.inputs]
     lines += [f"c{pin.lower()} {pin.lower()} 0 {first.loads[pin] * PF:.6g}" for pin in cell.outputs]
-    lines += list(nodeset) + [".control"]
+    lines += list(start) + [".control"]
     for point in points:
         for pin in cell.inputs:
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {_pwl(point.sources[pin])} ]")
@@ -522,16 +522,13 @@ def inner_levels(cell, netlist, nodes=None):
             for state in stored_states(cell)]
 
 
-def nodeset(prefix, levels, outputs, vdd, suffix="", card=".nodeset"):
+# Every flip-flop transient starts its stored state from .ic, which pins those nodes while the first
+# operating point is solved. From a .nodeset alone it failed at -40 C and fell back to a pseudo-transient.
+# A degraded high then starts at the rail, because its pass device is off above VDD less a threshold.
+def initial_conditions(prefix, levels, outputs, vdd, suffix=""):
     parts = [f"v({pin.lower()}{suffix})={level * vdd:g}" if pin in outputs
              else f"v({prefix}.{pin.lower()})={level * vdd:g}" for pin, level in levels.items()]
-    return [f"{card} " + " ".join(parts)]
-
-
-# The first operating point of a transient holds the stored state by .ic, which pins those nodes while it is
-# solved. From a .nodeset alone it failed at -40 C and fell back to a pseudo-transient. A degraded high
-# therefore starts at the rail and stays near it, because its pass device is off above VDD less a threshold.
-TRANSIENT_START = ".ic"
+    return [".ic " + " ".join(parts)]
 
 
 def stored_leakage_deck(title, cell, corner, netlist, nodes=None, settings=None, numbers=None):
@@ -558,7 +555,7 @@ def stored_leakage_deck(title, cell, corner, netlist, nodes=None, settings=None,
                   f"vvss_{number} vss_{number} 0 0"]
         lines += [f"v{pin.lower()}_{number} {pin.lower()}_{number} 0 {state[pin] * corner.vdd:g}"
                   for pin in cell.inputs]
-        lines += nodeset(f"x{number}", level, cell.outputs, corner.vdd, f"_{number}", card=".ic")
+        lines += initial_conditions(f"x{number}", level, cell.outputs, corner.vdd, f"_{number}")
     hold = settings.leakage_hold
     lines += [".control", f"tran {hold / 1e9:g} {hold:g} 0 {hold / 100:g}", "let end = length(time) - 1"]
     for number in numbers:
@@ -842,7 +839,7 @@ class Session:
 
 
 def constraint_deck(title, cell, corner, netlist, constraint, settings, nodes=None):
-    """The cell, its supplies, the Q load and the .nodeset of the state before the run."""
+    """The cell, its supplies, the Q load and the .ic of the state before the run."""
     clock, data, stored, _ = constraint.start()
     state = {cell.clock: clock, cell.next_state: data, STORED: stored}
     levels = inner_levels(cell, netlist, nodes)[stored_states(cell).index(state)]
@@ -854,7 +851,7 @@ def constraint_deck(title, cell, corner, netlist, constraint, settings, nodes=No
         f"v{cell.clock.lower()} {cell.clock.lower()} 0 {clock * corner.vdd:g}",
         f"v{cell.next_state.lower()} {cell.next_state.lower()} 0 {data * corner.vdd:g}",
         f"c{output.lower()} {output.lower()} 0 {settings.constraint_load * PF:.6g}"]
-    lines += nodeset("xdut", levels, cell.outputs, corner.vdd, card=TRANSIENT_START)
+    lines += initial_conditions("xdut", levels, cell.outputs, corner.vdd)
     return "\n".join(lines + [".end"]) + "\n"
 
 
@@ -926,7 +923,7 @@ def flipflop_jobs(cell, corner, netlist, settings, folder, nodes=None):
         levels = inner_levels(cell, netlist, nodes)[states.index(state)]
         points = clock_points(cell, arc, corner, settings)
         deck = transient_deck(f"{cell.name} {arc.name(cell)}", cell, corner, netlist, points, settings,
-                              nodeset("xdut", levels, cell.outputs, corner.vdd, card=TRANSIENT_START))
+                              initial_conditions("xdut", levels, cell.outputs, corner.vdd))
         measures = [f"{measure}_{point.key}" for point in points for measure in CLOCK_MEASURES]
         jobs.append(Job(cell.name, corner.name, arc.name(cell), deck, measures, folder / arc.name(cell), len(points)))
     for constraint in CONSTRAINTS:
@@ -990,6 +987,8 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
     middle = "_".join(str(n) for n in settings.middle())
 
     edges, clock_charge, data_charge = {}, {}, {}
+    # Q sits behind the degraded high at x, so it may end as far from its rail as the specification allows
+    settled = max(settings.settled_share * corner.vdd, restored_limit())
     for arc in CLOCK_ARCS:
         name = arc.name(cell)
         if name not in by_name:
@@ -1005,7 +1004,7 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
         edges[arc] = edge_result(values, Variant(arc.clock_edge, arc.output_edge, ()), corner, settings,
                                  power_of[tuple(sorted(before.items()))], power_of[tuple(sorted(after.items()))],
                                  f"{where} {name}", lambda load: data_offset(settings, load),
-                                 max(settings.settled_share * corner.vdd, restored_limit()), settings.clock_slews)
+                                 settled, settings.clock_slews)
         clock_charge.setdefault(arc.clock_edge, []).append(edges[arc].capacitance)
         charge = values[f"qdata_{middle}"]
         capacitance = (-charge if arc.output_edge == "rise" else charge) / corner.vdd / PF
