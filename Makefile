@@ -3,18 +3,19 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all views test pytest signoff clean
+.PHONY: all views test pytest signoff block clean
 
 all: $(VENV)/.installed
 	$(PYTHON) -m ebhvdetgen build
 	$(PYTHON) -m ebhvdetgen characterise
 
-views: all
+views: all block
 	$(PYTHON) -m ebhvdetgen publish
 
 test: $(VENV)/.installed
 	scripts/stage build $(PYTHON) -m ebhvdetgen build
 	scripts/stage characterise $(PYTHON) -m ebhvdetgen characterise
+	scripts/stage block env PYTHON=$(PYTHON) blocks/shiftreg16/run
 	scripts/stage pytest $(PYTHON) -m pytest -q -p no:cacheprovider
 	scripts/stage constcheck $(PYTHON) -m ebhvdetgen.constcheck
 	scripts/stage clocktoq $(PYTHON) -m ebhvdetgen.clocktoq
@@ -27,6 +28,9 @@ pytest: $(VENV)/.installed
 
 signoff:
 	signoff run signoff/ebhv.toml
+
+block: $(VENV)/.installed
+	PYTHON=$(PYTHON) blocks/shiftreg16/run
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON_311) -m venv $(VENV)

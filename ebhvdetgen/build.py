@@ -200,7 +200,8 @@ def publish(out_dir=ROOT / "build"):
     out_dir = Path(out_dir)
     cells = celltable.load()
     pairs = [(out_dir / "lef" / "ebhv_site.lef", ROOT / "lef" / "ebhv_site.lef"),
-             (out_dir / "layout_engines.md", ROOT / "reports" / "layout_engines.md")]
+             (out_dir / "layout_engines.md", ROOT / "reports" / "layout_engines.md"),
+             (out_dir / "block" / "block_shiftreg16.md", ROOT / "reports" / "block_shiftreg16.md")]
     for corner in spice.corners():
         pairs.append((out_dir / "lib" / f"ebhv_{corner.name}.lib", ROOT / "lib" / f"ebhv_{corner.name}.lib"))
     for name in cells:

@@ -5,7 +5,7 @@ from . import cdl
 from .rules import ROOT, read_toml
 
 TABLE = ROOT / "cells" / "cells.toml"
-KINDS = ("logic", "tie", "tap", "flipflop")
+KINDS = ("logic", "tie", "tap", "fill", "flipflop")
 ENGINES = ("auto", "fallback")
 SUPPLIES = ["VDD", "VSS"]
 

@@ -245,6 +245,9 @@ def _summary(cell, width, height, sites, site_width, engine):
     elif cell.kind == "tap":
         what = (f"{cell.name} ties the substrate to VSS and the NWell to VDD. "
                 f"It has no signal pins.")
+    elif cell.kind == "fill":
+        what = (f"{cell.name} fills a gap in a row. It carries the rails, ThickGateOx, NWell and pSD across the "
+                f"gap, holds no device and has no signal pins.")
     elif cell.kind == "flipflop":
         stores = [f"{pin} takes {STORED[cell.function[pin]][0]} of {cell.next_state}" for pin in cell.outputs]
         what = (f"{cell.name} is a double-edge flip-flop. {' and '.join(stores)} on every rising and every "

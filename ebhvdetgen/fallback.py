@@ -19,12 +19,17 @@ class Drawer:
     so gates, pins and Metal2 tracks share one x grid.
     """
 
-    def __init__(self, rules, name, gates):
+    def __init__(self, rules, name, gates, sites=None):
         self.rules = rules
         self.name = name
         self.gates = gates
         self.pitch = rules["device.gate_pitch"]
-        self.width = round((gates + 1) * self.pitch, 6)
+        if sites is None:
+            self.width = round((gates + 1) * self.pitch, 6)
+        elif gates == 0 and isinstance(sites, int) and sites > 0:
+            self.width = template.width_um(rules, sites)
+        else:
+            raise DrawError(f"{name}: a width in sites is for a cell with no gate, and is a whole number")
         self.layout = template.new_layout()
         self.cell = self.layout.create_cell(name)
         self.wire = rules.m1_wire_width()

@@ -208,7 +208,7 @@ def read_gds(gds_path, cell, rules):
                 raise LefError(f"{gds_path}: {name} of {cell.name} reaches past the cell box at "
                                f"{_point(x0, y0)} to {_point(x1, y1)}")
 
-    cls = "CORE WELLTAP" if cell.kind == "tap" else "CORE"
+    cls = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(cell.kind, "CORE")
     return Macro(cell.name, cls, (box.width(), box.height()), rules["row.site"], pins, obstructions)
 
 

@@ -44,6 +44,16 @@ SCHEMA = {
     "tracks.m1_blocked": ("intlist", 0, 100),
     "tracks.m2_pitch": ("um", 0.2, 2.0),
     "tracks.m2_offset": ("um", 0.0, 2.0),
+    "tracks.m3_pitch": ("um", 0.2, 2.0),
+    "tracks.m3_offset": ("um", 0.0, 2.0),
+    "tracks.m4_pitch": ("um", 0.2, 2.0),
+    "tracks.m4_offset": ("um", 0.0, 2.0),
+    "tracks.m5_pitch": ("um", 0.2, 2.0),
+    "tracks.m5_offset": ("um", 0.0, 2.0),
+    "tracks.tm1_pitch": ("um", 1.0, 10.0),
+    "tracks.tm1_offset": ("um", 0.0, 10.0),
+    "tracks.tm2_pitch": ("um", 1.0, 10.0),
+    "tracks.tm2_offset": ("um", 0.0, 10.0),
     "pin.layer": ("str", None, None),
     "pin.via": ("um", 0.1, 1.0),
     "pin.via_side": ("um", 0.0, 0.5),
@@ -71,6 +81,7 @@ REQUIRED_LAYERS = (
     "Metal2.drawing Metal2.pin Metal2.text pSD.drawing Via1.drawing NWell.drawing "
     "ThickGateOx.drawing prBoundary.boundary"
 ).split()
+TRACK_LAYERS = ("m1", "m2", "m3", "m4", "m5", "tm1", "tm2")   # [tracks] prefixes, bottom up
 AREA_RULES = ("Gat_e", "M1_d", "M2_d", "pSD_k")   # um2, not lengths
 KNOWN_KITS = ("ihp-sg13g2",)
 
@@ -177,6 +188,9 @@ def _consistency(r: Rules):
         raise RuleError(f"{src}: pSD lower edge breaks pSD.i1 against the PMOS band")
     if 2 * r["well.tgo_grow"] < r.rule("TGO_f") or r["well.tgo_grow"] < r.rule("TGO_a"):
         raise RuleError(f"{src}: well.tgo_grow is too small for TGO.f or TGO.a")
+    for layer in TRACK_LAYERS:
+        if r[f"tracks.{layer}_offset"] >= r[f"tracks.{layer}_pitch"]:
+            raise RuleError(f"{src}: tracks.{layer}_offset is not less than its pitch")
     for index in r["tracks.m1_blocked"]:
         if index >= len(r.m1_tracks()):
             raise RuleError(f"{src}: blocked Metal1 track {index} is past the row")

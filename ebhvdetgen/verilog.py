@@ -197,8 +197,8 @@ def module_text(cell, specify=None, timing_corner=None):
     for name in [cell.name, *cell.inputs, *cell.outputs]:
         if not IDENTIFIER.fullmatch(name):
             raise VerilogError(f"{cell.name}: {name!r} is not a plain Verilog identifier")
-    if cell.kind == "tap" and (cell.inputs or cell.outputs):
-        raise VerilogError(f"{cell.name}: a tap cell has no signal pins")
+    if cell.kind in ("tap", "fill") and (cell.inputs or cell.outputs):
+        raise VerilogError(f"{cell.name}: a {cell.kind} cell has no signal pins")
 
     if cell.kind == "flipflop":
         body = _flipflop_body(cell)

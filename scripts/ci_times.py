@@ -5,13 +5,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-# The plan's lines: installs 5, layout 5, and sign-off 30 (drawn checks, re-simulation and benches,
-# 10 each, all in one signoff run). The tests, the sign-off of the fallback drawings and our own
-# constraint and clock-to-Q checks have no line of the plan; the total of 60 minutes binds.
+# Budgets in minutes. Installs, layout and the three sign-off groups keep the lines of the plan's
+# first budget table (5, 5 and 10 each); the routed block has the 5 minutes of the present one. The
+# tests, the sign-off of the fallback drawings and our own constraint and clock-to-Q checks have
+# lines of our own, and the total of 60 minutes binds.
 BUDGET_MINUTES = {
     "install": 5,
     "build": 5,
     "characterise": 15,
+    "block": 5,
     "pytest": 2,
     "constcheck": 3,
     "clocktoq": 1,

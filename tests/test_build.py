@@ -143,7 +143,7 @@ def test_failed_publish_leaves_no_partial_view(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "ROOT", tmp_path)
     out = tmp_path / "build"
     views = (("lef", "lef"), ("verilog", "v"), ("doc/cells", "md"), ("doc/cells", "png"))
-    for name in ["lef/ebhv_site.lef", "layout_engines.md"] + \
+    for name in ["lef/ebhv_site.lef", "layout_engines.md", "block/block_shiftreg16.md"] + \
             [f"lib/ebhv_{corner.name}.lib" for corner in spice.corners()] + \
             [f"{kind}/{cell}.{ext}" for cell in celltable.load() for kind, ext in views]:
         (out / name).parent.mkdir(parents=True, exist_ok=True)

@@ -27,6 +27,11 @@ def test_one_second_over_fails_unless_listed(tmp_path):
     assert ci_times.main(["x", *write(tmp_path, [("install", 301)], "plan:time:install  slow mirror\n")]) == 0
 
 
+def test_block_one_second_over_its_five_minutes_fails(tmp_path):
+    assert ci_times.main(["x", *write(tmp_path, [("block", 300)])]) == 0
+    assert ci_times.main(["x", *write(tmp_path, [("block", 301)])]) == 1
+
+
 def test_total_one_second_over_budget_fails(tmp_path):
     stages = [("signoff", 1800), ("install", 300), ("build", 300), ("fallback", 120), ("pytest", 120),
               ("constcheck", 180), ("clocktoq", 60)] + [("fallback", 120)] * 6

@@ -19,6 +19,7 @@ TEMPLATES = {
 }
 INV = Cell("ebhv_inv_1", "logic", ["A"], ["Y"], {"Y": "!A"}, "auto", "", Path("ebhv_inv_1.cdl"))
 TAP = Cell("ebhv_tap_1", "tap", [], [], {}, "fallback", "no transistor", Path("ebhv_tap_1.cdl"))
+FILL = Cell("ebhv_fill_4", "fill", [], [], {}, "fallback", "no transistor", Path("ebhv_fill_4.cdl"))
 FLIPFLOP = Cell("ebhv_detff_cfi_1", "flipflop", ["CLK", "D"], ["Q"], {"Q": "IQ"}, "auto", "",
                 Path("ebhv_detff_cfi_1.cdl"), clock="CLK", next_state="D")
 FIXTURES = [ROOT / "tests" / "cases" / "verilog" / "ebhv_typ_3p30V_27C.lib",
@@ -44,15 +45,16 @@ def library(corner, scale):
         liberty.Pin("A", "input", capacitance=0.00506 * scale),
         liberty.Pin("Y", "output", function="!A", timing=[timing], power=[power])])
     tap = liberty.Cell("ebhv_tap_1", 4.8384, 0.0)
+    fill = liberty.Cell("ebhv_fill_4", 9.6768, 0.0)
     thresholds = {"delay_pct": 50, "slew_low_pct": 20, "slew_high_pct": 80}
-    return liberty.Library(f"ebhv_{corner.name}", corner, thresholds, TEMPLATES, [inv, tap])
+    return liberty.Library(f"ebhv_{corner.name}", corner, thresholds, TEMPLATES, [inv, tap, fill])
 
 
 @pytest.fixture
 def views(tmp_path):
     libs = tmp_path / "lib"
     liberty.write_corners([library(corner, scale) for corner, scale in zip(CORNERS, (1, 2))], CORNERS, libs)
-    for name, width in (("ebhv_inv_1", 1.92), ("ebhv_tap_1", 0.96)):
+    for name, width in (("ebhv_inv_1", 1.92), ("ebhv_tap_1", 0.96), ("ebhv_fill_4", 1.92)):
         (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  CLASS CORE ;\n  SIZE {width} BY 5.04 ;\n"
                                               f"  SITE ebhvSite ;\nEND {name}\n\nEND LIBRARY\n")
     return tmp_path
@@ -126,6 +128,13 @@ def test_tap_page_has_leakage_only(views):
     assert "delay" not in text.lower() and "energy" not in text.lower()
     assert rows(text)["slow_3p00V_125C"] == {"Corner": "slow_3p00V_125C", "Leakage (pW)": "0"}
     assert "2 sites of 0.48 um" in text and "no signal pins" in text
+
+
+def test_fill_page_says_what_it_carries(views):
+    text = page(FILL, views)
+    assert "delay" not in text.lower() and "energy" not in text.lower()
+    assert rows(text)["slow_3p00V_125C"] == {"Corner": "slow_3p00V_125C", "Leakage (pW)": "0"}
+    assert "4 sites of 0.48 um" in text and "no device" in text and "no signal pins" in text
 
 
 def test_picture_is_small(views):

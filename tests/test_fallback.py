@@ -190,3 +190,34 @@ def test_flip_flop_placement_that_misses_the_netlist_fails(tmp_path, old, new, m
     with pytest.raises(fallback.DrawError, match=message):
         fallback.draw(cell, rules.load(), tmp_path / "x.gds", cells_dir=tmp_path)
     assert not (tmp_path / "x.gds").exists()
+
+
+# FILL CELLS
+
+@pytest.mark.parametrize("name, sites", [("ebhv_fill_1", 1), ("ebhv_fill_4", 4)])
+def test_fill_covers_its_sites_with_the_row_layers_and_no_device(built, name, sites):
+    table, paths = built
+    layout = db.Layout()
+    layout.read(str(paths[name]))
+    cell = layout.cell(name)
+    width = sites * table["row.site_width"]
+
+    def bbox(layer_name):
+        index = layout.find_layer(*table.layer(layer_name))
+        return None if index is None else db.Region(cell.shapes(index)).bbox().to_dtype(layout.dbu)
+
+    assert bbox("prBoundary.boundary") == db.DBox(0, 0, width, table["row.height"])
+    grow = table["well.tgo_grow"]
+    assert bbox("ThickGateOx.drawing") == db.DBox(-grow, -grow, width + grow, table["row.height"] + grow)
+    side = table["well.nwell_side"]
+    assert bbox("NWell.drawing") == db.DBox(-side, table["well.nwell_y0"], width + side, table["well.nwell_y1"])
+    assert bbox("pSD.drawing") == db.DBox(0, table["well.psd_y0"], width, table["well.psd_y1"])
+    for layer_name in ("Activ.drawing", "GatPoly.drawing", "Cont.drawing"):
+        box = bbox(layer_name)
+        assert box is None or box.empty()
+
+
+@pytest.mark.parametrize("gates, sites", [(0, 0), (0, 1.5), (1, 2)])
+def test_width_in_sites_needs_a_whole_number_and_no_gate(gates, sites):
+    with pytest.raises(fallback.DrawError, match="whole number"):
+        fallback.Drawer(rules.load(), "ebhv_fill_1", gates=gates, sites=sites)

@@ -103,6 +103,13 @@ def test_tap_is_a_welltap(tmp_path):
     assert lef.check_pin_access(text, RULES) == []
 
 
+def test_fill_is_a_spacer_with_rails_only(tmp_path):
+    _, out = build("fill", tmp_path)
+    text = out.read_text()
+    assert "  CLASS CORE SPACER ;\n" in text and "  SIZE 0.48 BY 5.04 ;\n" in text
+    assert "OBS" not in text and "DIRECTION INPUT" not in text and "DIRECTION OUTPUT" not in text
+
+
 # FAILURES
 
 @pytest.mark.parametrize("name", FAILING)

@@ -31,6 +31,8 @@ def compile_checks(path):
     ("ebhv_inv_1", "module ebhv_inv_1 (A, Y);\n  input A;\n  output Y;\n\n  assign Y = ~A;\nendmodule\n"),
     ("ebhv_tie_1", "  assign HI = 1'b1;\n  assign LO = 1'b0;\nendmodule\n"),
     ("ebhv_tap_1", "module ebhv_tap_1;\nendmodule\n"),
+    ("ebhv_fill_1", "module ebhv_fill_1;\nendmodule\n"),
+    ("ebhv_fill_4", "module ebhv_fill_4;\nendmodule\n"),
 ])
 def test_cell_compiles(name, body, tmp_path):
     path = verilog.write_cell(CELLS[name], tmp_path / f"{name}.v")

@@ -20,6 +20,11 @@ width = 0.48
 metal = [[0.16, 0.22, 0.32, 1.42]]
 
 [[case]]
+name = "fill"
+cell = "ebhv_fill_1"
+width = 0.48
+
+[[case]]
 name = "offgrid_width"
 cell = "ebhv_inv_1"
 width = 1.50

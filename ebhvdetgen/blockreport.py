@@ -1,0 +1,458 @@
+import argparse
+import re
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from .rules import ROOT
+
+BLOCK = "shiftreg16"
+CORNERS = ("typ_3p30V_27C", "slow_3p00V_27C")
+CHECKS = {"setup": "max", "hold": "min"}
+EDGES = ("rise", "fall")
+SLACK_ROUNDING = 1.5e-4         # ns, three figures printed to four digits
+AREA_ROUNDING = 0.5             # um2 and percent, OpenROAD prints whole numbers
+
+
+class ReportError(Exception):
+    pass
+
+
+def read_text(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: {what} not found")
+    return path.read_text()
+
+
+# TIMING REPORT
+@dataclass(frozen=True)
+class TimingPath:
+    startpoint: str
+    endpoint: str
+    path_type: str
+    corner: str
+    capture_edge: str
+    arrival: float
+    required: float
+    slack: float
+
+
+NUMBER = r"-?\d+\.\d+"
+SECTION = re.compile(r"==== corner (\S+) check (setup|hold) capture (rise|fall)")
+PATH_LINES = [
+    ("start", re.compile(r"Startpoint: (.+)")),
+    ("end", re.compile(r"Endpoint: (.+)")),
+    ("group", re.compile(r"Path Group: \S+")),
+    ("type", re.compile(r"Path Type: (max|min)")),
+    ("corner", re.compile(r"Corner: (\S+)")),
+    ("heading", re.compile(r"\s+Delay\s+Time\s+Description")),
+    ("rule", re.compile(r"-+")),
+    ("total", re.compile(rf"\s+({NUMBER})\s+data (arrival|required) time")),
+    ("slack", re.compile(rf"\s+({NUMBER})\s+slack \((MET|VIOLATED)\)")),
+    ("clock", re.compile(rf"\s*{NUMBER}\s+{NUMBER}\s+clock \S+ \((rise|fall) edge\)")),
+    ("step", re.compile(rf"\s*{NUMBER}\s+{NUMBER}\s+(?:[\^v] )?\S.*")),
+]
+
+
+def _path_line(line):
+    for kind, pattern in PATH_LINES:
+        match = pattern.fullmatch(line)
+        if match:
+            return kind, match
+    return None, None
+
+
+def _finish_path(fields, where):
+    for key in ("start", "end", "type", "corner", "arrival", "required", "slack"):
+        if key not in fields:
+            raise ReportError(f"{where}: path without its {key} line")
+    if not fields["edges"]:
+        raise ReportError(f"{where}: path without a capture clock edge")
+    slack_text, tag = fields["slack"]
+    slack = float(slack_text)
+    if (tag == "VIOLATED") != slack_text.startswith("-"):
+        raise ReportError(f"{where}: slack {slack_text} is marked {tag}")
+    if fields["type"] == "max":
+        expected = fields["required"] - fields["arrival"]
+    else:
+        expected = fields["arrival"] - fields["required"]
+    if abs(expected - slack) > SLACK_ROUNDING + 1e-9:
+        raise ReportError(f"{where}: slack {slack_text} does not follow from arrival {fields['arrival']} "
+                          f"and required {fields['required']}")
+    return TimingPath(fields["start"], fields["end"], fields["type"], fields["corner"], fields["edges"][-1],
+                      fields["arrival"], fields["required"], slack)
+
+
+def _parse_paths(lines, where):
+    paths, fields = [], None
+    for number, line in lines:
+        here = f"{where} line {number}"
+        if not line.strip():
+            continue
+        kind, match = _path_line(line)
+        if kind is None:
+            raise ReportError(f"{here}: line not understood: {line.strip()!r}")
+        if kind == "start":
+            if fields is not None:
+                paths.append(_finish_path(fields, here))
+            fields = {"start": match.group(1), "edges": []}
+            continue
+        if fields is None:
+            raise ReportError(f"{here}: {line.strip()!r} before any Startpoint")
+        if kind == "end":
+            fields["end"] = match.group(1)
+        elif kind == "type":
+            fields["type"] = match.group(1)
+        elif kind == "corner":
+            fields["corner"] = match.group(1)
+        elif kind == "clock":
+            fields["edges"].append(match.group(1))
+        elif kind == "total":
+            # The summary under the path repeats both times, with arrival negated.
+            value, name = float(match.group(1)), match.group(2)
+            if name not in fields:
+                fields[name] = value
+            elif value != (-fields[name] if name == "arrival" else fields[name]):
+                raise ReportError(f"{here}: data {name} time {value} differs from {fields[name]} above")
+        elif kind == "slack":
+            if "slack" in fields:
+                raise ReportError(f"{here}: second slack line in one path")
+            fields["slack"] = (match.group(1), match.group(2))
+    if fields is None:
+        raise ReportError(f"{where}: no path reported")
+    paths.append(_finish_path(fields, where))
+    return paths
+
+
+def parse_timing(text, source, corners=CORNERS):
+    """Paths of each (corner, check, capture edge) section of the report that sta.tcl writes."""
+    sections, current, ended = {}, None, False
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("===="):
+            if ended:
+                raise ReportError(f"{source} line {number}: text after ==== end")
+            if line == "==== end":
+                ended = True
+                current = None
+                continue
+            match = SECTION.fullmatch(line)
+            if not match:
+                raise ReportError(f"{source} line {number}: section line not understood: {line!r}")
+            key = match.groups()
+            if key[0] not in corners:
+                raise ReportError(f"{source} line {number}: corner {key[0]} is not one of {', '.join(corners)}")
+            if key in sections:
+                raise ReportError(f"{source} line {number}: section {' '.join(key)} given twice")
+            current = sections[key] = []
+            continue
+        if ended:
+            if line.strip():
+                raise ReportError(f"{source} line {number}: text after ==== end")
+            continue
+        if current is None:
+            if line.strip():
+                raise ReportError(f"{source} line {number}: text before the first section")
+            continue
+        current.append((number, line))
+    if not ended:
+        raise ReportError(f"{source}: report ends without ==== end")
+
+    parsed = {}
+    for corner in corners:
+        for check, path_type in CHECKS.items():
+            for edge in EDGES:
+                key = (corner, check, edge)
+                if key not in sections:
+                    raise ReportError(f"{source}: section corner {corner} check {check} capture {edge} is missing")
+                where = f"{source} section {' '.join(key)}"
+                paths = _parse_paths(sections[key], where)
+                for path in paths:
+                    if path.corner != corner or path.path_type != path_type or path.capture_edge != edge:
+                        raise ReportError(f"{where}: path to {path.endpoint} is {path.path_type} at "
+                                          f"{path.corner}, captured on {path.capture_edge}")
+                parsed[key] = paths
+    return parsed
+
+
+def worst_path(paths):
+    if not paths:
+        raise ReportError("no path to take the worst slack of")
+    return min(paths, key=lambda path: path.slack)
+
+
+def check_slacks(worst):
+    failing = [f"{' '.join(key)} {path.slack:.4f} ns" for key, path in worst.items() if path.slack < 0]
+    if failing:
+        raise ReportError(f"negative slack: {'; '.join(failing)}")
+
+
+# LEF AND DEF
+@dataclass(frozen=True)
+class Macro:
+    kind: str                   # CLASS, as "CORE", "CORE WELLTAP", "CORE SPACER"
+    width: float
+    height: float
+
+
+def parse_lef(text, source):
+    """Macros and sites of a LEF file, with their CLASS and SIZE."""
+    macros, sites, current, fields = {}, {}, None, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] in ("MACRO", "SITE") and current is None:
+            if len(words) != 2:
+                raise ReportError(f"{source} line {number}: {line.strip()!r} not understood")
+            current, fields = (words[0], words[1]), {}
+        elif current and words == ["END", current[1]]:
+            if "SIZE" not in fields or (current[0] == "MACRO" and "CLASS" not in fields):
+                raise ReportError(f"{source}: {current[1]} has no SIZE or CLASS")
+            width, height = fields["SIZE"]
+            if current[0] == "MACRO":
+                macros[current[1]] = Macro(fields["CLASS"], width, height)
+            else:
+                sites[current[1]] = (width, height)
+            current = None
+        elif current and words[0] == "SIZE":
+            match = re.fullmatch(rf"SIZE ({NUMBER}|\d+) BY ({NUMBER}|\d+) ;", line.strip())
+            if not match:
+                raise ReportError(f"{source} line {number}: SIZE not understood: {line.strip()!r}")
+            fields["SIZE"] = (float(match.group(1)), float(match.group(2)))
+        elif current and words[0] == "CLASS" and "CLASS" not in fields:
+            if words[-1] != ";":
+                raise ReportError(f"{source} line {number}: CLASS not understood: {line.strip()!r}")
+            fields["CLASS"] = " ".join(words[1:-1])
+    if current:
+        raise ReportError(f"{source}: {current[1]} has no END")
+    return macros, sites
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    die: tuple                  # width, height in um
+    rows: list                  # (site, count, step in um)
+    components: list            # (instance, master)
+
+
+def parse_def(text, source):
+    units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;$", text, re.M)
+    if not units:
+        raise ReportError(f"{source}: no UNITS DISTANCE MICRONS line")
+    scale = int(units.group(1))
+    die = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;$", text, re.M)
+    if not die:
+        raise ReportError(f"{source}: no rectangular DIEAREA")
+    x0, y0, x1, y1 = (int(value) for value in die.groups())
+
+    rows = []
+    for line in re.findall(r"^ROW .*$", text, re.M):
+        match = re.fullmatch(r"ROW \S+ (\S+) -?\d+ -?\d+ \S+ DO (\d+) BY 1 STEP (\d+) 0 ;", line)
+        if not match:
+            raise ReportError(f"{source}: ROW not understood: {line!r}")
+        rows.append((match.group(1), int(match.group(2)), int(match.group(3)) / scale))
+    if not rows:
+        raise ReportError(f"{source}: no ROW lines")
+
+    block = re.search(r"^COMPONENTS (\d+) ;\n(.*?)^END COMPONENTS$", text, re.M | re.S)
+    if not block:
+        raise ReportError(f"{source}: no COMPONENTS section")
+    components = []
+    for line in block.group(2).splitlines():
+        match = re.fullmatch(r"\s*- (\S+) (\S+) (?:\+ SOURCE \w+ )?\+ (?:PLACED|FIXED) \( -?\d+ -?\d+ \) \w+ ;", line)
+        if not match:
+            raise ReportError(f"{source}: component line not understood: {line.strip()!r}")
+        components.append(match.groups())
+    if len(components) != int(block.group(1)):
+        raise ReportError(f"{source}: COMPONENTS gives {block.group(1)} and lists {len(components)}")
+    return Floorplan(((x1 - x0) / scale, (y1 - y0) / scale), rows, components)
+
+
+# OPENROAD REPORTS
+def parse_design_area(text, source):
+    found = re.findall(r"^Design area (\d+) um\^2 (\d+)% utilization\.$", text, re.M)
+    if len(found) != 1 or len(text.strip().splitlines()) != 1:
+        raise ReportError(f"{source}: expected one line 'Design area N um^2 P% utilization.'")
+    return float(found[0][0]), float(found[0][1])
+
+
+def parse_wire_length(text, source):
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 4 or "Detailed route wire length by layer" not in lines[0] \
+            or not re.fullmatch(r"Layer\s+Wire length\s+Percentage", lines[1]):
+        raise ReportError(f"{source}: not a detailed-route wire length table")
+    layers, rules = {}, 0
+    for line in lines[2:]:
+        if re.fullmatch(r"-+", line):
+            rules += 1
+            continue
+        match = re.fullmatch(rf"(\w+)\s+({NUMBER}|\d+)um\s+\d+%", line)
+        if not match or rules != 1 or match.group(1) in layers:
+            raise ReportError(f"{source}: line not understood: {line!r}")
+        layers[match.group(1)] = float(match.group(2))
+    if rules != 2 or not layers:
+        raise ReportError(f"{source}: wire length table is incomplete")
+    return layers
+
+
+def parse_period(text, source):
+    found = re.findall(r"^create_clock .*-period (\d+(?:\.\d+)?)", text, re.M)
+    if len(found) != 1:
+        raise ReportError(f"{source}: expected one create_clock with -period")
+    return float(found[0])
+
+
+# FIGURES
+@dataclass(frozen=True)
+class Area:
+    die: float
+    die_size: tuple
+    core: float
+    rows: int
+    logic: float
+    taps: float
+    fill: float
+    cells: dict                 # master: (count, area)
+
+    @property
+    def placed(self):
+        return self.logic + self.taps
+
+    @property
+    def utilisation(self):
+        return 100 * self.placed / self.core
+
+
+def block_area(floorplan, macros, sites, design_area):
+    """Areas from the DEF and the LEF sizes, held to OpenROAD's own rounded figures."""
+    core = 0.0
+    for site, count, step in floorplan.rows:
+        if site not in sites:
+            raise ReportError(f"site {site} of a row is in no LEF")
+        width, height = sites[site]
+        if abs(step - width) > 1e-6:
+            raise ReportError(f"row step {step} um differs from site {site} ({width} um)")
+        core += count * width * height
+
+    counts = Counter(master for _, master in floorplan.components)
+    cells, sums = {}, {"logic": 0.0, "taps": 0.0, "fill": 0.0}
+    for master, count in sorted(counts.items()):
+        if master not in macros:
+            raise ReportError(f"cell {master} of the DEF is in no LEF")
+        macro = macros[master]
+        area = count * macro.width * macro.height
+        cells[master] = (count, area)
+        group = {"CORE": "logic", "CORE WELLTAP": "taps", "CORE SPACER": "fill"}.get(macro.kind)
+        if group is None:
+            raise ReportError(f"cell {master} has CLASS {macro.kind}, not a row cell")
+        sums[group] += area
+
+    area = Area(floorplan.die[0] * floorplan.die[1], floorplan.die, core, len(floorplan.rows),
+                sums["logic"], sums["taps"], sums["fill"], cells)
+    if abs(area.placed + area.fill - core) > 1e-6:
+        raise ReportError(f"rows are not filled: cells cover {area.placed + area.fill:.4f} of {core:.4f} um2")
+    reported_area, reported_percent = design_area
+    if abs(area.placed - reported_area) > AREA_ROUNDING + 1e-9 \
+            or abs(area.utilisation - reported_percent) > AREA_ROUNDING + 1e-9:
+        raise ReportError(f"cell area {area.placed:.3f} um2 at {area.utilisation:.2f} % disagrees with OpenROAD's "
+                          f"{reported_area:.0f} um2 at {reported_percent:.0f} %")
+    return area
+
+
+# REPORT
+def render(area, wire, period, worst, run):
+    lines = [
+        f"# Routed block {BLOCK}",
+        "",
+        f"{BLOCK} is the 16-bit double-edge shift register of blocks/{BLOCK}, placed and routed by "
+        "blocks/shiftreg16/run (`make block`) with the OpenROAD script pnr.tcl and the platform "
+        "platform/ebhv, without resizing or clock tree synthesis. All figures are from "
+        f"{run}, read from the files in build/block.",
+        "",
+        "## Area and wiring",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Die | {area.die_size[0]:.2f} x {area.die_size[1]:.2f} um, {area.die:.1f} um2 |",
+        f"| Core | {area.rows} rows, {area.core:.1f} um2 |",
+        f"| Cell area | {area.placed:.1f} um2, of which taps and endcaps {area.taps:.1f} um2 |",
+        f"| Utilisation | {area.utilisation:.1f} % of the core, taps counted |",
+        f"| Fill | {area.fill:.1f} um2 |",
+        f"| Wire length, detailed route | {sum(wire.values()):.1f} um |",
+        "",
+        "| Cell | Instances | Area (um2) |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {master} | {count} | {cell_area:.2f} |" for master, (count, cell_area) in area.cells.items()]
+    lines += ["", "| Layer | Wire length (um) |", "|---|---|"]
+    lines += [f"| {layer} | {length:.2f} |" for layer, length in wire.items()]
+    lines += [
+        "",
+        "## Timing",
+        "",
+        f"OpenSTA (in OpenROAD) times the routed block at the SDC's period of {period:g} ns with the SPEF that "
+        "OpenRCX extracted with the kit's rules. Both corners use that one extraction. A path is listed under "
+        "the edge of clk that captures it, so a setup path between flip-flops, which spans half a period, "
+        "stands under the edge opposite its launch, and a hold path under its launch edge.",
+        "",
+        "| Corner | Check | Capture edge | Worst slack (ns) | Startpoint | Endpoint |",
+        "|---|---|---|---|---|---|",
+    ]
+    for (corner, check, edge), path in worst.items():
+        start, end = path.startpoint.split(" ")[0], path.endpoint.split(" ")[0]
+        lines.append(f"| {corner} | {check} | {edge} | {path.slack:.4f} | {start} | {end} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ebhvdetgen.blockreport",
+                                     description="Writes the short report of the routed block from build/block.")
+    parser.add_argument("--block-dir", default=str(ROOT / "build" / "block"))
+    parser.add_argument("--lef-dir", default=str(ROOT / "build" / "lef"))
+    parser.add_argument("--site-lef", default=str(ROOT / "lef" / "ebhv_site.lef"))
+    parser.add_argument("--sdc", default=str(ROOT / "blocks" / BLOCK / f"{BLOCK}.sdc"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "block" / f"block_{BLOCK}.md"))
+    parser.add_argument("--run", help="run name for the report; default: ebhvdetgen.build.run_name()")
+    args = parser.parse_args(argv)
+    block = Path(args.block_dir)
+
+    try:
+        macros, sites = {}, {}
+        lefs = sorted(Path(args.lef_dir).glob("*.lef"))
+        if not lefs:
+            raise ReportError(f"{args.lef_dir}: no LEF files")
+        for path in lefs + [Path(args.site_lef)]:
+            found_macros, found_sites = parse_lef(read_text(path, "LEF"), path)
+            macros.update(found_macros)
+            sites.update(found_sites)
+        floorplan = parse_def(read_text(block / "6_final.def", "DEF"), block / "6_final.def")
+        design_area = parse_design_area(read_text(block / "3_area.rpt", "area report"), block / "3_area.rpt")
+        area = block_area(floorplan, macros, sites, design_area)
+        wire = parse_wire_length(read_text(block / "5_wire_length.rpt", "wire length report"),
+                                 block / "5_wire_length.rpt")
+        period = parse_period(read_text(args.sdc, "SDC"), args.sdc)
+        paths = parse_timing(read_text(block / "6_timing.rpt", "timing report"), block / "6_timing.rpt")
+        worst = {key: worst_path(found) for key, found in paths.items()}
+    except ReportError as err:
+        print(f"blockreport: {err}", file=sys.stderr)
+        return 1
+
+    if args.run is None:
+        from .build import run_name
+        args.run = run_name()
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(area, wire, period, worst, args.run))
+    print(f"blockreport: wrote {out}")
+    try:
+        check_slacks(worst)
+    except ReportError as err:
+        print(f"blockreport: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,7 +30,8 @@ The machine must provide:
 | the IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2 | layer table, DRC, LVS, device models |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment, originality, logic and Liberty checks; `signoff extract` writes the netlists that are characterised |
 | ngspice 45 with the kit's OSDI models | characterisation, the tie power-up bench, the constraint check and the cross-check decks |
-| iverilog, yosys | reading the Verilog models in the tests |
+| iverilog, yosys | reading the Verilog models in the tests, and the block's function test |
+| openroad (with OpenSTA and OpenRCX) | placing, routing, extracting and timing the block blocks/shiftreg16 |
 
 `signoff run signoff/ebhv.toml` is the sign-off of the library. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -44,6 +45,8 @@ signoff/pending, which CI prints at its end; nothing may be released while that 
 | ebhv_tie_1 | HI = 1, LO = 0 | lclayout | no gate on a rail, 6 sites | doc/cells/ebhv_tie_1.md |
 | ebhv_detff_cfi_1 | Q = D on both CLK edges | klayout.db | common feedback inverter, 20 devices, 28 sites, CLK transition at most 1 ns | doc/cells/ebhv_detff_cfi_1.md |
 | ebhv_tap_1 | none | klayout.db | substrate and NWell ties, also the row endcap, 2 sites | doc/cells/ebhv_tap_1.md |
+| ebhv_fill_1 | none | klayout.db | row filler, no device, 1 site | doc/cells/ebhv_fill_1.md |
+| ebhv_fill_4 | none | klayout.db | row filler, no device, 4 sites | doc/cells/ebhv_fill_4.md |
 
 The engines are those of reports/layout_engines.md, written by the build. In ebhv_tie_1 a
 diode-connected NMOS holds n1 near VSS, so MP0 pulls HI up with the first ramp of VDD and MN1
@@ -77,9 +80,51 @@ instantiated by hand: Yosys's dfflibmap reads clocked_on and not clocked_on_also
 marks it dont_use. Keep its CLK transition within 1 ns, because P1 and P3 conduct together while a
 slower clock edge crosses the middle, and Q then depends on the history of x.
 
+The fill cells carry the rails, ThickGateOx, NWell and pSD of the row over one or four sites and
+hold no device, so a row stays clean across any gap. Their LEF class is CORE SPACER, and OpenROAD's
+filler_placement closes every gap of the routed block with them.
+
 The rest of the planned family (the two other double-edge flip-flops, ebhv_inv_4, ebhv_buf_2,
-ebhv_mux2_1, ebhv_nand2_1, ebhv_fill_1, ebhv_fill_4) is listed in signoff/pending until it is
-built.
+ebhv_mux2_1, ebhv_nand2_1) is listed in signoff/pending until it is built.
+
+## Routed block
+
+blocks/shiftreg16 is a 16-bit double-edge shift register in structural Verilog: sixteen
+ebhv_detff_cfi_1 in a chain from sin to q[15], a clock tree of five ebhv_inv_1 written out in the
+netlist, and an ebhv_tie_1 whose outputs hold the inputs of two spare inverters. `make block`
+places and routes it with our own OpenROAD script blocks/shiftreg16/pnr.tcl, which sources the
+three scripts of platform/ebhv and calls no resizer, tie repair or clock tree synthesis, because
+OpenROAD-flow-scripts stops on a library without a buffer and rebuilds a written clock tree (design
+review DR-13). Every gap is filled, and the script stops if a row does not start and end with
+ebhv_tap_1, if two taps in a row stand more than `tap.max_spacing` apart, or if detailed routing
+leaves a violation. The router's seed is fixed; place_pins and global_placement take none.
+
+| File | Contents |
+|---|---|
+| platform/ebhv/make_tracks.tcl | routing tracks of every layer, written by `python -m ebhvdetgen.platform` from the rule table |
+| platform/ebhv/tapcell.tcl | taps and endcaps (both ebhv_tap_1), written the same way |
+| platform/ebhv/pdn.tcl | Metal1 followpins on the rails, straps on TopMetal1 and TopMetal2 with pins at the die edge |
+| blocks/shiftreg16/shiftreg16.v, .sdc | the block and its constraints (20 ns period, data on both edges) |
+| blocks/shiftreg16/run | the stage: place and route, GDS, timing and the short report |
+
+OpenROAD's tapcell places a checkerboard, with a tap every two `-distance` steps in a row, so
+tapcell.tcl takes `-distance` as half of `tap.max_spacing` (36 um), snapped down to whole sites
+(17.76 um). The kit's technology LEF gives the layers and vias; our site and cell LEFs follow it.
+blocks/shiftreg16/def2gds.py streams the routed DEF to build/block/6_final.gds through KLayout's
+LEF/DEF reader with the kit's layer map, and takes every cell from its built GDS, so `signoff run`
+routed sees the cells exactly as drawn. OpenRCX extracts build/block/6_final.spef with the kit's
+IHP_rcx_patterns.rules, and OpenSTA times the block with it at typ_3p30V_27C and slow_3p00V_27C.
+ebhvdetgen.blockreport reads the DEF, the LEF sizes and OpenROAD's reports and writes
+reports/block_shiftreg16.md (area, utilisation, wire length, and the worst setup and hold slack by
+the edge of clk that captures each path). It stops on a report it cannot read and on a negative
+slack.
+
+Three tests hold the block to its netlist. tests/test_block_function.py shifts a 40-bit pattern
+through the written Verilog and through the routed netlist with the cell models in Icarus, on both
+edges, and compares every output bit with the pattern bit that entered one edge per stage earlier.
+The fault tests/faults/shiftreg16_swap_d.patch swaps the D nets of two flip-flops, and `signoff run`
+requires the function test to fail on it. tests/test_block_netlist.py counts instances by cell in
+the written and the routed netlists, which agree apart from taps and fills.
 
 ## Layout
 
@@ -196,12 +241,14 @@ it. ThickGateOx, NWell and pSD reach past the cell box, so every gap in a row mu
 | reports/layout_engines.md | the committed short form of build/report.md | `make views` |
 | reports/ci_times.md | wall time of each CI stage against its budget, with the core count, the sign-off groups and the bench runs | scripts/ci_times.py in `.ci/run`, copied from build/ci_times.md |
 | reports/constcheck.md | every setup and hold pair of the constraint check, with its clock-to-Q | ebhvdetgen.constcheck, copied from build/constcheck/report.md |
+| reports/block_shiftreg16.md | area, wire length and worst slacks of the routed block | ebhvdetgen.blockreport in `make block`, copied by `make views` |
 | doc/design_review.rst | every failing case of the design reviews, its fix and its test | the project |
 
-The budgets are the plan's (installs 5 minutes, layout 5, characterisation 15, sign-off 30 in
-three groups of 10), with 2 minutes each for the tests and the sign-off of the fallback drawings,
-3 for the constraint check and 1 for the clock-to-Q check, and 60 minutes for the whole run. A CI
-stage or sign-off group over its budget fails `.ci/run` unless signoff/pending has a
+The budgets of scripts/ci_times.py keep the lines of the plan's first budget table (installs 5
+minutes, layout 5, characterisation 15, sign-off 30 in three groups of 10), with the 5 minutes of
+the present table for the routed block, 2 minutes each for the tests and the sign-off of the
+fallback drawings, 3 for the constraint check and 1 for the clock-to-Q check, and 60 minutes for the
+whole run. A CI stage or sign-off group over its budget fails `.ci/run` unless signoff/pending has a
 `plan:time:STAGE` row for it (`plan:time:signoff_GROUP` for a group).
 
 ## Packages
