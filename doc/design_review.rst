@@ -23,11 +23,16 @@ First review
        every 72 um and no tie in the first 36 um of a row; an NMOS near a row end lies about
        32 um from a tie, past LU.b (20 um).
      - serious
-     - ebhv_tap_1 is drawn and is also the endcap (``tap`` in signoff/ebhv.toml). The rule table
-       holds the 36 um tap spacing (``tap.max_spacing``); the platform's tapcell.tcl will derive
-       -distance from it as half the row pitch of taps.
-     - Not built yet: the routed block step. ``signoff run`` DRC of the routed block must show no
-       LU.a or LU.b marker. Row ``ebhv:routed`` in signoff/pending.
+     - ebhv_tap_1 is also the endcap (``tap`` and ``endcap`` in signoff/ebhv.toml). The rule
+       table holds the 36 um tap spacing (``tap.max_spacing``), and ebhvdetgen.platform writes
+       platform/ebhv/tapcell.tcl with -distance at half of it, snapped down to whole sites
+       (17.76 um). blocks/shiftreg16/pnr.tcl stops if a row does not start and end with the tap
+       or if two taps in a row stand more than 36 um apart (35.52 um at most in shiftreg16).
+     - tests/test_platform.py (the derivation at the limit and just past it). ``signoff run
+       --only routed`` on the build of e6af548: the kit deck ran LU.b (front) and LU.a, LU.c,
+       LU.c1, LU.d and LU.d1 (extra) on the routed block with no marker. With the inner taps
+       replaced by fill in a copy of the block's GDS, the same decks gave 18 LU.b and 33 LU.a
+       markers, so the rules do see a missing tap.
    * - DR-2
      - The crowbar current behind a degraded high decays over microseconds, so Liberty leakage
        sampled at 20 ns differs from a DC re-simulation by about 70 times.
@@ -130,6 +135,58 @@ First review
        column far enough from the rails for a signal wire's end cap to hold M1.e.
      - tests/test_rules.py checks every signal track against the rails; ``signoff run`` drc and
        abutment on the three cells.
+
+Plan review, turn 2
+-------------------
+
+After the first cells landed, the plan moved the routed block ahead and added the flip-flops' use
+in synthesis, their pulse widths and the crowbar energy to the characterisation. A fresh reviewer
+of the plan ran short OpenROAD, OpenSTA, Yosys and Icarus probes. The findings and fixes are those
+of the plan's own review. The rows below give how this project covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR-13
+     - OpenROAD-flow-scripts stops with RSZ-0022 on a library without a buffer, and with one it
+       removes the written clock buffers and rebuilds the clock tree, so the routed block is not
+       the written Verilog.
+     - serious
+     - blocks/shiftreg16/pnr.tcl is our own script. It sources the platform's make_tracks.tcl,
+       tapcell.tcl and pdn.tcl and calls no resizer, tie repair or clock tree synthesis.
+     - tests/test_block_netlist.py counts instances by cell in the written and the routed netlist
+       (equal apart from taps and fills); tests/test_block_function.py shifts a pattern through
+       the routed netlist; ``signoff run`` routed passes on the build of e6af548.
+   * - DR-14
+     - CLK-edge energy integrated over a long window holds crowbar current, so sign-off's energy
+       comparison fails or the figure is right only near one clock rate.
+     - serious
+     - Liberty energy stays on the settled window that ``arcs`` repeats, and a clocked bench at 1
+       and 10 MHz holds the Liberty prediction within 15 % (row power_prediction).
+     - Not built yet: the flip-flop power step. Row ``plan:case:crowbar_energy_window``.
+   * - DR-15
+     - Icarus ignores timing checks, so a $width check lets a 0.1 ns CLK pulse store D with no
+       message, and Yosys's read_verilog -specify stops on $width.
+     - moderate
+     - Pulse widths go into Liberty, where OpenSTA checks them, and the model gives x after a
+       short pulse in plain behavioural code.
+     - Not built yet: the flip-flop Liberty step. Row ``plan:case:min_pulse_width``.
+   * - DR-16
+     - OpenROAD-flow-scripts builds its KLayout technology with the map files of its own
+       platforms folder, which a platform reached through PLATFORM_DIR does not have, so a
+       stream-out puts wires on layers the kit deck does not know.
+     - moderate
+     - Our own stream-out (blocks/shiftreg16/def2gds.py) names the kit's layer map by its
+       absolute path under PDK_ROOT. The ORFS config.mk, whose KLayout technology must do the
+       same, is not built yet.
+     - ``signoff run`` routed (kit DRC and LVS of the streamed block) on the build of e6af548. Row
+       ``plan:platform:orfs_config`` for the ORFS path and its layer test.
 
 Found while building
 --------------------
@@ -294,14 +351,18 @@ ebhv_detff_tgfb_1 or ebhv_detff_ptfb_1, run signoff LVS on its probe cells, or d
        its tap (LU.a), not only TGO.e.
      - minor
      - The rule that every gap is filled stands; the reason is wider than the plan states.
-     - Not built yet: kit DRC of the routed block after fill.
+       blocks/shiftreg16/pnr.tcl fills every row with ebhv_fill_4 and ebhv_fill_1 and stops if
+       any row is not covered from end to end.
+     - ``signoff run --only routed`` on the build of e6af548: kit DRC of the filled block is
+       clean.
    * - T-2
      - tapcell with -distance 18 put inner-row taps every 35.52 um and top and bottom row taps
        every 17.28 um. With the two-site tap, taps and endcaps take about 2.7 % of an inner row and
        5.6 % of a top or bottom row. The worst device-to-tie distance was 17.85 um.
      - minor
      - None needed for LU.a and LU.b; the area goes into the block estimate.
-     - Not built yet: the routed block's area figure.
+     - reports/block_shiftreg16.md: 24 taps and endcaps, 116.1 um2 of 1282.2 um2 of cells in six
+       rows of 64.32 um.
 
 Second review
 -------------

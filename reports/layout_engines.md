@@ -1,6 +1,6 @@
 # Layout engines
 
-Written by ebhvdetgen.build from the run: make at 57f20f9 with local changes.
+Written by ebhvdetgen.build from the run: make at e6af548.
 
 | Cell | Engine | Why | Size (um) |
 |---|---|---|---|
