@@ -8,8 +8,35 @@ from ebhvdetgen import netcount
 from ebhvdetgen.netcount import NetlistError
 
 CASES = ROOT / "tests" / "cases" / "block"
+# The cases hold shiftreg16 as first routed, so they stay valid as the block grows.
 WRITTEN = CASES / "written.v"
 ROUTED = CASES / "routed.v"
+
+# ROUTED VARIANTS
+# Each is routed.v with these edits: a resizer's clock buffer, an extra inverter, a lost flip-flop,
+# tie outputs replaced by constants, and a lost closing bracket.
+VARIANTS = {
+    "buffer": [(" wire tie_hi;\n", " wire clknet_0_clk;\n wire tie_hi;\n"),
+               (" ebhv_inv_1 u_clk_root (.A(clk),",
+                " ebhv_buf_2 clkbuf_0_clk (.A(clk),\n    .X(clknet_0_clk));\n ebhv_inv_1 u_clk_root (.A(clknet_0_clk),")],
+    "extra_inv": [(" wire tie_hi;\n", " wire clk_extra;\n wire tie_hi;\n"),
+                  (" ebhv_tie_1 u_tie (", " ebhv_inv_1 u_clk_extra (.A(clk_b),\n    .Y(clk_extra));\n ebhv_tie_1 u_tie (")],
+    "lost_bit": [(" ebhv_detff_cfi_1 u_bit15 (.CLK(\\clk_leaf[3] ),\n    .D(q[14]),\n    .Q(q[15]));\n", "")],
+    "no_tie": [(" wire tie_hi;\n wire tie_lo;\n", ""),
+               (" ebhv_tie_1 u_tie (.HI(tie_hi),\n    .LO(tie_lo));\n", ""),
+               ("(.A(tie_lo),", "(.A(1'b0),"), ("(.A(tie_hi),", "(.A(1'b1),")],
+    "garbled": [("    .Q(q[7]));", "    .Q(q[7])")],
+}
+
+
+def variant(name, folder):
+    text = ROUTED.read_text()
+    for old, new in VARIANTS[name]:
+        assert old in text, f"edit {old!r} of variant {name} does not apply to {ROUTED.name}"
+        text = text.replace(old, new, 1)
+    path = folder / f"routed_{name}.v"
+    path.write_text(text)
+    return path
 
 
 def test_written_and_routed_cases_agree_apart_from_taps_and_fills():
@@ -21,20 +48,21 @@ def test_written_and_routed_cases_agree_apart_from_taps_and_fills():
 
 
 @pytest.mark.parametrize("case, line", [
-    ("routed_extra_inv.v", "ebhv_inv_1: 7 written, 8 routed"),
-    ("routed_lost_bit.v", "ebhv_detff_cfi_1: 16 written, 15 routed"),
-    ("routed_buffer.v", "ebhv_buf_2: 0 written, 1 routed (only routed)"),
-    ("routed_no_tie.v", "ebhv_tie_1: 1 written, 0 routed (only written)"),
+    ("extra_inv", "ebhv_inv_1: 7 written, 8 routed"),
+    ("lost_bit", "ebhv_detff_cfi_1: 16 written, 15 routed"),
+    ("buffer", "ebhv_buf_2: 0 written, 1 routed (only routed)"),
+    ("no_tie", "ebhv_tie_1: 1 written, 0 routed (only written)"),
 ])
-def test_unequal_counts_are_reported(case, line):
-    assert netcount.disagreements(netcount.count(WRITTEN), netcount.count(CASES / case)) == [line]
+def test_unequal_counts_are_reported(case, line, tmp_path):
+    path = variant(case, tmp_path)
+    assert netcount.disagreements(netcount.count(WRITTEN), netcount.count(path)) == [line]
     with pytest.raises(NetlistError, match="disagrees with"):
-        netcount.compare(WRITTEN, CASES / case)
+        netcount.compare(WRITTEN, path)
 
 
-def test_counts_are_compared_in_both_directions():
+def test_counts_are_compared_in_both_directions(tmp_path):
     written, routed = netcount.count(WRITTEN), netcount.count(ROUTED)
-    swapped = netcount.disagreements(netcount.count(CASES / "routed_lost_bit.v"), routed)
+    swapped = netcount.disagreements(netcount.count(variant("lost_bit", tmp_path)), routed)
     assert swapped == ["ebhv_detff_cfi_1: 15 written, 16 routed"]
     assert netcount.disagreements(routed + Counter(ebhv_tie_1=1), written) == ["ebhv_tie_1: 2 written, 1 routed"]
     assert netcount.disagreements({"ebhv_inv_1": 7}, {"ebhv_inv_1": 6}) == ["ebhv_inv_1: 7 written, 6 routed"]
@@ -53,9 +81,9 @@ def test_missing_netlist_fails(tmp_path):
         netcount.compare(WRITTEN, tmp_path / "6_final.v")
 
 
-def test_garbled_case_names_its_line():
+def test_garbled_case_names_its_line(tmp_path):
     with pytest.raises(NetlistError, match=r"routed_garbled.v:61: unbalanced brackets in ebhv_detff_cfi_1 u_bit7"):
-        netcount.count(CASES / "routed_garbled.v")
+        netcount.count(variant("garbled", tmp_path))
 
 
 @pytest.mark.parametrize("old, new, message", [
