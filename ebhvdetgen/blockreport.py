@@ -5,10 +5,10 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
 from .rules import ROOT
 
 BLOCK = "shiftreg16"
-CORNERS = ("typ_3p30V_27C", "slow_3p00V_27C")
 CHECKS = {"setup": "max", "hold": "min"}
 EDGES = ("rise", "fall")
 SLACK_ROUNDING = 1.5e-4         # ns, three figures printed to four digits
@@ -126,8 +126,12 @@ def _parse_paths(lines, where):
     return paths
 
 
-def parse_timing(text, source, corners=CORNERS):
-    """Paths of each (corner, check, capture edge) section of the report that sta.tcl writes."""
+LIMIT_SECTION = re.compile(r"==== corner (\S+) limits")
+OTHER_SECTIONS = ("==== annotation", "==== unloaded")
+
+
+def split_sections(text, source):
+    """Body lines of every ==== section by its title line, which must all stand before ==== end."""
     sections, current, ended = {}, None, False
     for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("===="):
@@ -135,17 +139,12 @@ def parse_timing(text, source, corners=CORNERS):
                 raise ReportError(f"{source} line {number}: text after ==== end")
             if line == "==== end":
                 ended = True
-                current = None
                 continue
-            match = SECTION.fullmatch(line)
-            if not match:
+            if not (SECTION.fullmatch(line) or LIMIT_SECTION.fullmatch(line) or line in OTHER_SECTIONS):
                 raise ReportError(f"{source} line {number}: section line not understood: {line!r}")
-            key = match.groups()
-            if key[0] not in corners:
-                raise ReportError(f"{source} line {number}: corner {key[0]} is not one of {', '.join(corners)}")
-            if key in sections:
-                raise ReportError(f"{source} line {number}: section {' '.join(key)} given twice")
-            current = sections[key] = []
+            if line in sections:
+                raise ReportError(f"{source} line {number}: section {line[5:]} given twice")
+            current = sections[line] = []
             continue
         if ended:
             if line.strip():
@@ -158,22 +157,150 @@ def parse_timing(text, source, corners=CORNERS):
         current.append((number, line))
     if not ended:
         raise ReportError(f"{source}: report ends without ==== end")
+    return sections
 
+
+def _check_corners(sections, source, corners):
+    for title in sections:
+        match = SECTION.fullmatch(title) or LIMIT_SECTION.fullmatch(title)
+        if match and match.group(1) not in corners:
+            raise ReportError(f"{source}: corner {match.group(1)} is not one of {', '.join(corners)}")
+
+
+def parse_timing(text, source, corners):
+    """Paths of each (corner, check, capture edge) section of the report that sta.tcl writes."""
+    sections = split_sections(text, source)
+    _check_corners(sections, source, corners)
     parsed = {}
     for corner in corners:
         for check, path_type in CHECKS.items():
             for edge in EDGES:
                 key = (corner, check, edge)
-                if key not in sections:
+                title = f"==== corner {corner} check {check} capture {edge}"
+                if title not in sections:
                     raise ReportError(f"{source}: section corner {corner} check {check} capture {edge} is missing")
                 where = f"{source} section {' '.join(key)}"
-                paths = _parse_paths(sections[key], where)
+                paths = _parse_paths(sections[title], where)
                 for path in paths:
                     if path.corner != corner or path.path_type != path_type or path.capture_edge != edge:
                         raise ReportError(f"{where}: path to {path.endpoint} is {path.path_type} at "
                                           f"{path.corner}, captured on {path.capture_edge}")
                 parsed[key] = paths
     return parsed
+
+
+# SLEW AND LOAD LIMITS
+@dataclass(frozen=True)
+class Limit:
+    pin: str
+    limit: float
+    value: float
+    slack: float
+
+
+LIMIT_KINDS = {"max slew": "Slew", "max capacitance": "Cap"}
+
+
+def _parse_limit_tables(lines, where):
+    tables, current, state = {}, None, None
+    for number, line in lines:
+        here = f"{where} line {number}"
+        text = line.strip()
+        if not text:
+            continue
+        if text in LIMIT_KINDS:
+            if text in tables:
+                raise ReportError(f"{here}: second {text} table")
+            current, state = text, "heading"
+            tables[current] = []
+            continue
+        if current is None:
+            raise ReportError(f"{here}: {text!r} before any limit table")
+        if state == "heading":
+            if not re.fullmatch(rf"Pin\s+Limit\s+{LIMIT_KINDS[current]}\s+Slack", text):
+                raise ReportError(f"{here}: heading of the {current} table not understood: {text!r}")
+            state = "rule"
+        elif state == "rule":
+            if not re.fullmatch(r"-+", text):
+                raise ReportError(f"{here}: line not understood: {text!r}")
+            state = "rows"
+        else:
+            match = re.fullmatch(rf"(\S+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER}) \((MET|VIOLATED)\)", text)
+            if not match:
+                raise ReportError(f"{here}: line not understood: {text!r}")
+            limit, value, slack = (float(match.group(i)) for i in (2, 3, 4))
+            if abs(limit - value - slack) > SLACK_ROUNDING + 1e-9:
+                raise ReportError(f"{here}: slack {slack} does not follow from limit {limit} and {value}")
+            if (match.group(5) == "VIOLATED") != (slack < 0):
+                raise ReportError(f"{here}: slack {slack} is marked {match.group(5)}")
+            tables[current].append(Limit(match.group(1), limit, value, slack))
+    for kind in LIMIT_KINDS:
+        if not tables.get(kind):
+            raise ReportError(f"{where}: no {kind} table with a pin")
+    return {kind: min(rows, key=lambda row: row.slack) for kind, rows in tables.items()}
+
+
+def parse_limits(text, source, corners):
+    """The pin of least max-slew and max-capacitance slack at each corner."""
+    sections = split_sections(text, source)
+    _check_corners(sections, source, corners)
+    found = {}
+    for corner in corners:
+        title = f"==== corner {corner} limits"
+        if title not in sections:
+            raise ReportError(f"{source}: section corner {corner} limits is missing")
+        found[corner] = _parse_limit_tables(sections[title], f"{source} section corner {corner} limits")
+    return found
+
+
+def check_limits(limits):
+    failing = [f"{corner} {kind} at {row.pin} {row.slack:.4f}" for corner, tables in limits.items()
+               for kind, row in tables.items() if row.slack < 0]
+    if failing:
+        raise ReportError(f"limit violated: {'; '.join(failing)}")
+
+
+# PARASITICS
+def _pins_after_count(lines, where, heading):
+    """The pins listed under OpenSTA's 'Found N ... drivers.' line, and the lines after them."""
+    if not lines:
+        raise ReportError(f"{where}: no line 'Found N {heading} drivers.'")
+    number, line = lines[0]
+    match = re.fullmatch(rf"Found (\d+) {heading} drivers\.", line.strip())
+    if not match:
+        raise ReportError(f"{where} line {number}: expected 'Found N {heading} drivers.', got {line.strip()!r}")
+    count = int(match.group(1))
+    pins = [text.strip() for _, text in lines[1:1 + count]]
+    if len(pins) != count or any(not re.fullmatch(r"\S+/\S+", pin) for pin in pins):
+        raise ReportError(f"{where} line {number}: {count} {heading} drivers announced, not listed")
+    return pins, lines[1 + count:]
+
+
+def parse_annotation(text, source):
+    """Drivers without parasitics, drivers with part of them, and drivers of nets with no load."""
+    sections = split_sections(text, source)
+    for title in OTHER_SECTIONS:
+        if title not in sections:
+            raise ReportError(f"{source}: section {title[5:]} is missing")
+    where = f"{source} section annotation"
+    lines = [(number, line) for number, line in sections["==== annotation"] if line.strip()]
+    unannotated, rest = _pins_after_count(lines, where, "unannotated")
+    partial, rest = _pins_after_count(rest, where, "partially unannotated")
+    if rest:
+        raise ReportError(f"{where} line {rest[0][0]}: line not understood: {rest[0][1].strip()!r}")
+    unloaded = []
+    for number, line in sections["==== unloaded"]:
+        if line.strip():
+            if not re.fullmatch(r"\S+/\S+", line.strip()):
+                raise ReportError(f"{source} section unloaded line {number}: not a pin: {line.strip()!r}")
+            unloaded.append(line.strip())
+    return unannotated, partial, unloaded
+
+
+def check_annotation(unannotated, partial, unloaded):
+    missing = [pin for pin in unannotated if pin not in unloaded] + partial
+    if missing:
+        raise ReportError(f"drivers with a load and no parasitics from the SPEF: {', '.join(missing)}")
 
 
 def worst_path(paths):
@@ -362,7 +489,7 @@ def block_area(floorplan, macros, sites, design_area):
 
 
 # REPORT
-def render(area, wire, period, worst, run):
+def render(area, wire, period, worst, limits, annotation, run):
     lines = [
         f"# Routed block {BLOCK}",
         "",
@@ -393,7 +520,7 @@ def render(area, wire, period, worst, run):
         "## Timing",
         "",
         f"OpenSTA (in OpenROAD) times the routed block at the SDC's period of {period:g} ns with the SPEF that "
-        "OpenRCX extracted with the kit's rules. Both corners use that one extraction. A path is listed under "
+        "OpenRCX extracted with the kit's nominal rules. Every corner uses that one extraction. A path is listed under "
         "the edge of clk that captures it, so a setup path between flip-flops, which spans half a period, "
         "stands under the edge opposite its launch, and a hold path under its launch edge.",
         "",
@@ -403,6 +530,25 @@ def render(area, wire, period, worst, run):
     for (corner, check, edge), path in worst.items():
         start, end = path.startpoint.split(" ")[0], path.endpoint.split(" ")[0]
         lines.append(f"| {corner} | {check} | {edge} | {path.slack:.4f} | {start} | {end} |")
+    lines += [
+        "",
+        "The pin of least slack against each Liberty limit (max_transition on inputs, max_capacitance on "
+        "outputs):",
+        "",
+        "| Corner | Limit | Pin | Limit value | Value | Slack |",
+        "|---|---|---|---|---|---|",
+    ]
+    units = {"max slew": "ns", "max capacitance": "pF"}
+    for corner, tables in limits.items():
+        for kind, row in tables.items():
+            lines.append(f"| {corner} | {kind} | {row.pin} | {row.limit:.4f} {units[kind]} | "
+                         f"{row.value:.4f} {units[kind]} | {row.slack:.4f} {units[kind]} |")
+    unannotated, partial, _ = annotation
+    if unannotated or partial:
+        left = ", ".join(unannotated + partial)
+        lines += ["", f"Drivers without parasitics: {left}. Each drives a net with no load."]
+    else:
+        lines += ["", "Every driver has its parasitics from the SPEF."]
     return "\n".join(lines) + "\n"
 
 
@@ -415,6 +561,7 @@ def main(argv=None):
     parser.add_argument("--sdc", default=str(ROOT / "blocks" / BLOCK / f"{BLOCK}.sdc"))
     parser.add_argument("--out", default=str(ROOT / "build" / "block" / f"block_{BLOCK}.md"))
     parser.add_argument("--run", help="run name for the report; default: ebhvdetgen.build.run_name()")
+    parser.add_argument("--corners", nargs="+", help="corners the timing report must hold; default: the sign-off corners")
     args = parser.parse_args(argv)
     block = Path(args.block_dir)
 
@@ -433,8 +580,12 @@ def main(argv=None):
         wire = parse_wire_length(read_text(block / "5_wire_length.rpt", "wire length report"),
                                  block / "5_wire_length.rpt")
         period = parse_period(read_text(args.sdc, "SDC"), args.sdc)
-        paths = parse_timing(read_text(block / "6_timing.rpt", "timing report"), block / "6_timing.rpt")
+        corners = args.corners or [corner.name for corner in spice.corners()]
+        timing = read_text(block / "6_timing.rpt", "timing report")
+        paths = parse_timing(timing, block / "6_timing.rpt", corners)
         worst = {key: worst_path(found) for key, found in paths.items()}
+        limits = parse_limits(timing, block / "6_timing.rpt", corners)
+        annotation = parse_annotation(timing, block / "6_timing.rpt")
     except ReportError as err:
         print(f"blockreport: {err}", file=sys.stderr)
         return 1
@@ -444,10 +595,12 @@ def main(argv=None):
         args.run = run_name()
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(area, wire, period, worst, args.run))
+    out.write_text(render(area, wire, period, worst, limits, annotation, args.run))
     print(f"blockreport: wrote {out}")
     try:
         check_slacks(worst)
+        check_limits(limits)
+        check_annotation(*annotation)
     except ReportError as err:
         print(f"blockreport: {err}", file=sys.stderr)
         return 1

@@ -12,7 +12,9 @@ set rail_width [ord::dbu_to_microns [$rail_shape getDY]]
 
 # CORE GRID
 # TopMetal1 and TopMetal2 carry the straps, as in the kit's own platform, and their ends at the die edge
-# are pins, so the grid can be fed from outside.
+# are pins, so the grid can be fed from outside. A pair of straps with its offset needs a core 12.4 um
+# (three rows) high for TopMetal2, as a two-row core stops pdngen with PDN-0185, and by the same sum
+# 14.4 um wide for TopMetal1.
 define_pdn_grid -name core -voltage_domains CORE -pins {TopMetal1 TopMetal2}
 add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
 add_pdn_stripe -grid core -layer TopMetal1 -width 2.2 -spacing 4.0 -pitch 24.0 -offset 6.0 -extend_to_boundary

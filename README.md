@@ -113,11 +113,15 @@ tapcell.tcl takes `-distance` as half of `tap.max_spacing` (36 um), snapped down
 blocks/shiftreg16/def2gds.py streams the routed DEF to build/block/6_final.gds through KLayout's
 LEF/DEF reader with the kit's layer map, and takes every cell from its built GDS, so `signoff run`
 routed sees the cells exactly as drawn. OpenRCX extracts build/block/6_final.spef with the kit's
-IHP_rcx_patterns.rules, and OpenSTA times the block with it at typ_3p30V_27C and slow_3p00V_27C.
+IHP_rcx_patterns.rules, and OpenSTA times the block with it at the six sign-off corners.
 ebhvdetgen.blockreport reads the DEF, the LEF sizes and OpenROAD's reports and writes
-reports/block_shiftreg16.md (area, utilisation, wire length, and the worst setup and hold slack by
-the edge of clk that captures each path). It stops on a report it cannot read and on a negative
-slack.
+reports/block_shiftreg16.md (area, utilisation, wire length, the worst setup and hold slack by the
+edge of clk that captures each path, and the pin nearest each Liberty slew and load limit). It stops
+on a report it cannot read, on a negative slack, on a pin past its max_transition or
+max_capacitance (a flip-flop's CLK transition must stay within 1 ns), and on a driver that has a
+load and no parasitics from the SPEF.
+
+The straps of pdn.tcl need a core at least three rows (12.4 um) high and 14.4 um wide.
 
 Three tests hold the block to its netlist. tests/test_block_function.py shifts a 40-bit pattern
 through the written Verilog and through the routed netlist with the cell models in Icarus, on both
