@@ -3,6 +3,7 @@ from collections import Counter
 from pathlib import Path
 
 PHYSICAL = ("ebhv_tap_1", "ebhv_fill_1", "ebhv_fill_4")
+POWER_PINS = ("VDD", "VSS")
 DECLARATIONS = {"input", "output", "inout", "wire", "tri", "supply0", "supply1"}
 # Words that can open a statement in Verilog but never name a cell.
 KEYWORDS = DECLARATIONS | {
@@ -159,7 +160,7 @@ def connection(item):
 
 
 def instances(statement, path):
-    """Cell type and instance names of one instance statement."""
+    """Cell type of one instance statement, and the name and connection tokens of every instance in it."""
     kind, cell, line = statement[0]
     if kind != "name" or cell in KEYWORDS:
         raise NetlistError(f"{path}:{line}: {cell!r} does not open a cell instance")
@@ -179,7 +180,7 @@ def instances(statement, path):
         inner = statement[position + 2:end]
         if inner and not all(connection(item) for item in split_commas(inner)):
             raise NetlistError(f"{path}:{line}: garbled connections of {cell} {statement[position][1]}")
-        names.append(statement[position][1])
+        names.append((statement[position][1], inner))
         if end == len(statement) - 1:
             return cell, names
         if statement[end + 1][1] != ",":
@@ -235,8 +236,8 @@ def count(path):
         elif first == "assign":
             check_assign(statement, path)
         else:
-            cell, names = instances(statement, path)
-            cells[cell] += len(names)
+            cell, found = instances(statement, path)
+            cells[cell] += len(found)
     if not cells:
         raise NetlistError(f"{path}: no cell instances")
     return cells
@@ -258,3 +259,128 @@ def compare(written_path, routed_path, ignore=PHYSICAL):
     lines = disagreements(count(written_path), count(routed_path), ignore)
     if lines:
         raise NetlistError(f"{routed_path} disagrees with {written_path}:\n" + "\n".join(lines))
+
+
+# CONNECTION MAP
+
+def identifier(word):
+    """An escaped identifier names the same net as the plain one without its backslash."""
+    return word[1:] if word.startswith("\\") else word
+
+
+def declared_nets(statement, path):
+    """Every name of one checked declaration, with its (first, last) range or None for a single bit."""
+    line = statement[0][2]
+    rest = statement[1:]
+    if rest and rest[0][1] == "signed":
+        rest = rest[1:]
+    bits = None
+    if rest and rest[0][1] == "[":
+        words = [word for _, word, _ in rest[:5]]
+        if len(words) < 5 or words[2] != ":" or not (words[1].isdigit() and words[3].isdigit()):
+            raise NetlistError(f"{path}:{line}: range {' '.join(words[:5])!r} is not [n:m] in decimal")
+        bits = (int(words[1]), int(words[3]))
+        rest = rest[5:]
+    return [(identifier(name[0][1]), bits) for name in split_commas(rest)]
+
+
+def net_name(expression, nets, path, line, where):
+    """The net of one pin as a name that both netlists share: a bus bit as name[n], whether escaped or not."""
+    words = [word for _, word, _ in expression]
+    if len(expression) == 1 and expression[0][0] == "number":
+        return words[0]
+    if expression[0][0] not in ("name", "escaped"):
+        raise NetlistError(f"{path}:{line}: {where} is connected to {' '.join(words)!r}, not to one net")
+    name = identifier(words[0])
+    if name not in nets:
+        raise NetlistError(f"{path}:{line}: {where} is connected to {name}, which is not declared")
+    bits = nets[name]
+    if len(expression) == 1:
+        if bits is not None:
+            raise NetlistError(f"{path}:{line}: {where} is connected to the whole bus {name}")
+        return name
+    if len(expression) != 4 or not words[2].isdigit():
+        raise NetlistError(f"{path}:{line}: {where} is connected to {' '.join(words)!r}, not to one net")
+    if bits is None or not min(bits) <= int(words[2]) <= max(bits):
+        raise NetlistError(f"{path}:{line}: {where} is connected to {name}[{words[2]}], outside its declaration")
+    return f"{name}[{int(words[2])}]"
+
+
+def connections(path):
+    """Cell and pin-to-net map of every instance, None for a pin written as unconnected."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: netlist not found")
+    nets, placed = {}, []
+    for statement in statements(tokens(path.read_text(), path), path):
+        first, line = statement[0][1], statement[0][2]
+        if first == "module":
+            check_header(statement, path)
+        elif first in DECLARATIONS:
+            check_declaration(statement, path)
+            for name, bits in declared_nets(statement, path):
+                if nets.get(name, bits) != bits:
+                    raise NetlistError(f"{path}:{line}: {name} declared again with another range")
+                nets[name] = bits
+        elif first == "assign":
+            # An assign makes two names one net, and the map would have to guess which name to keep.
+            raise NetlistError(f"{path}:{line}: assign joins two nets, which the connection map does not follow")
+        else:
+            cell, found = instances(statement, path)
+            placed += [(cell, name, inner, line) for name, inner in found]
+
+    # A single-bit net spelt name[n] would read the same as bit n of a bus called name.
+    for name, bits in nets.items():
+        base, _, index = name[:-1].partition("[")
+        if bits is None and name.endswith("]") and index.isdigit() and nets.get(base) is not None \
+                and min(nets[base]) <= int(index) <= max(nets[base]):
+            raise NetlistError(f"{path}: net \\{name} and bit {index} of bus {base} both read as {name}")
+
+    found = {}
+    for cell, name, inner, line in placed:
+        name = identifier(name)
+        if name in found:
+            raise NetlistError(f"{path}:{line}: instance {name} appears twice")
+        pins = {}
+        for item in split_commas(inner) if inner else []:
+            if item[0][1] != ".":
+                raise NetlistError(f"{path}:{line}: {cell} {name} is connected by position, not by pin name")
+            pin = identifier(item[1][1])
+            if pin in pins:
+                raise NetlistError(f"{path}:{line}: pin {pin} of {name} connected twice")
+            pins[pin] = net_name(item[3:-1], nets, path, line, f"{name} {pin}") if len(item) > 4 else None
+        found[name] = (cell, pins)
+    if not found:
+        raise NetlistError(f"{path}: no cell instances")
+    return found
+
+
+def connection_disagreements(written, routed, ignore=PHYSICAL, ignore_pins=POWER_PINS):
+    """One line for every instance or pin whose cell or net differs, taps, fills and power pins left out."""
+    lines = []
+    for name in sorted(set(written) | set(routed)):
+        before, after = written.get(name), routed.get(name)
+        if all(entry is None or entry[0] in ignore for entry in (before, after)):
+            continue
+        if after is None:
+            lines.append(f"{name}: {before[0]} only written")
+            continue
+        if before is None:
+            lines.append(f"{name}: {after[0]} only routed")
+            continue
+        if before[0] != after[0]:
+            lines.append(f"{name}: {before[0]} written, {after[0]} routed")
+            continue
+        for pin in sorted((set(before[1]) | set(after[1])) - set(ignore_pins)):
+            nets = [entry[1].get(pin) for entry in (before, after)]
+            if nets[0] != nets[1]:
+                shown = [net or "unconnected" for net in nets]
+                lines.append(f"{name} {pin}: {shown[0]} written, {shown[1]} routed")
+    return lines
+
+
+def compare_connections(written_path, routed_path, ignore=PHYSICAL, ignore_pins=POWER_PINS):
+    """Raise NetlistError unless every pin of both netlists is on the same net, taps, fills and power pins apart."""
+    lines = connection_disagreements(connections(written_path), connections(routed_path), ignore, ignore_pins)
+    if lines:
+        raise NetlistError(f"{routed_path} is wired differently from {written_path}:\n" + "\n".join(lines))

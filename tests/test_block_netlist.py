@@ -27,11 +27,25 @@ VARIANTS = {
                ("(.A(tie_lo),", "(.A(1'b0),"), ("(.A(tie_hi),", "(.A(1'b1),")],
     "garbled": [("    .Q(q[7]));", "    .Q(q[7])")],
 }
+# Edits that keep every count: clock and spare-cell wiring, unconnected pins, bus bits written plainly
+# and power pins on the instances.
+WIRING = {
+    "bit4_on_leaf0": [(" u_bit4 (.CLK(\\clk_leaf[1] ),", " u_bit4 (.CLK(\\clk_leaf[0] ),")],
+    "bit7_on_clk_b": [(" u_bit7 (.CLK(\\clk_leaf[1] ),", " u_bit7 (.CLK(clk_b),")],
+    "leaf3_from_clk": [(" u_clk_leaf3 (.A(clk_b),", " u_clk_leaf3 (.A(clk),")],
+    "spare_on_tie_hi": [(" u_spare_inv0 (.A(tie_lo),", " u_spare_inv0 (.A(tie_hi),")],
+    "spare_open": [(".Y(\\spare_y[0] ));", ".Y());")],
+    "spare_pin_left_out": [("(.A(tie_lo),\n    .Y(\\spare_y[0] ));", "(.A(tie_lo));")],
+    "plain_bus": [(" wire \\clk_leaf[0] ;\n wire \\clk_leaf[1] ;\n wire \\clk_leaf[2] ;\n wire \\clk_leaf[3] ;\n",
+                   " wire [3:0] clk_leaf;\n")]
+                 + [(f"\\clk_leaf[{bit}] )", f"clk_leaf[{bit}])") for bit in range(4) for _ in range(5)],
+    "power_pins": [(" u_tie (.HI(tie_hi),", " u_tie (.VDD(VDD),\n    .VSS(VSS),\n    .HI(tie_hi),")],
+}
 
 
-def variant(name, folder):
+def variant(name, folder, edits=VARIANTS):
     text = ROUTED.read_text()
-    for old, new in VARIANTS[name]:
+    for old, new in edits[name]:
         assert old in text, f"edit {old!r} of variant {name} does not apply to {ROUTED.name}"
         text = text.replace(old, new, 1)
     path = folder / f"routed_{name}.v"
@@ -126,7 +140,107 @@ def test_real_block_holds_sixteen_flip_flops():
     assert netcount.count(ROOT / "blocks" / "shiftreg16" / "shiftreg16.v")["ebhv_detff_cfi_1"] == 16
 
 
+# CONNECTION MAP
+
+def test_written_and_routed_cases_are_wired_alike():
+    written, routed = netcount.connections(WRITTEN), netcount.connections(ROUTED)
+    assert written["u_bit4"] == ("ebhv_detff_cfi_1", {"CLK": "clk_leaf[1]", "D": "q[3]", "Q": "q[4]"})
+    assert routed["u_spare_inv1"] == ("ebhv_inv_1", {"A": "tie_hi", "Y": "spare_y[1]"})
+    assert routed["TAP_TAPCELL_ROW_0_0"] == ("ebhv_tap_1", {})
+    assert len(written) == 24 and len(routed) == 24 + 14
+    assert netcount.connection_disagreements(written, routed) == []
+    netcount.compare_connections(WRITTEN, ROUTED)
+
+
+@pytest.mark.parametrize("case, line", [
+    ("bit4_on_leaf0", "u_bit4 CLK: clk_leaf[1] written, clk_leaf[0] routed"),
+    ("bit7_on_clk_b", "u_bit7 CLK: clk_leaf[1] written, clk_b routed"),
+    ("leaf3_from_clk", "u_clk_leaf3 A: clk_b written, clk routed"),
+    ("spare_on_tie_hi", "u_spare_inv0 A: tie_lo written, tie_hi routed"),
+    ("spare_open", "u_spare_inv0 Y: spare_y[0] written, unconnected routed"),
+    ("spare_pin_left_out", "u_spare_inv0 Y: spare_y[0] written, unconnected routed"),
+])
+def test_rewired_pin_is_reported(case, line, tmp_path):
+    path = variant(case, tmp_path, WIRING)
+    assert netcount.count(path) == netcount.count(ROUTED)
+    assert netcount.connection_disagreements(netcount.connections(WRITTEN), netcount.connections(path)) == [line]
+    with pytest.raises(NetlistError, match=re.escape(f"is wired differently from {WRITTEN}:\n{line}")):
+        netcount.compare_connections(WRITTEN, path)
+
+
+def test_unconnected_pin_is_reported_in_both_directions(tmp_path):
+    routed, opened = netcount.connections(ROUTED), netcount.connections(variant("spare_open", tmp_path, WIRING))
+    assert netcount.connection_disagreements(opened, routed) == [
+        "u_spare_inv0 Y: unconnected written, spare_y[0] routed"]
+    assert opened["u_spare_inv0"][1]["Y"] is None
+
+
+def test_escaped_and_plain_bus_bits_are_the_same_net(tmp_path):
+    plain = variant("plain_bus", tmp_path, WIRING)
+    assert "\\clk_leaf" not in plain.read_text()
+    assert netcount.connections(plain) == netcount.connections(ROUTED)
+    netcount.compare_connections(WRITTEN, plain)
+
+
+def test_power_pins_are_left_out_only_when_named(tmp_path):
+    path = variant("power_pins", tmp_path, WIRING)
+    netcount.compare_connections(WRITTEN, path)
+    assert netcount.connection_disagreements(netcount.connections(WRITTEN), netcount.connections(path),
+                                             ignore_pins=()) == ["u_tie VDD: unconnected written, VDD routed",
+                                                                 "u_tie VSS: unconnected written, VSS routed"]
+
+
+def test_instances_and_cells_are_compared():
+    written, routed = netcount.connections(WRITTEN), netcount.connections(ROUTED)
+    lost = {name: entry for name, entry in routed.items() if name != "u_bit15"}
+    assert netcount.connection_disagreements(written, lost) == ["u_bit15: ebhv_detff_cfi_1 only written"]
+    assert netcount.connection_disagreements(lost, written) == ["u_bit15: ebhv_detff_cfi_1 only routed"]
+    resized = dict(routed, u_clk_root=("ebhv_inv_2", routed["u_clk_root"][1]))
+    assert netcount.connection_disagreements(written, resized) == ["u_clk_root: ebhv_inv_1 written, ebhv_inv_2 routed"]
+    assert netcount.connection_disagreements(written, routed, ignore=("ebhv_tap_1",))[:1] == \
+        ["FILLER_0_12: ebhv_fill_4 only routed"]
+
+
+def test_missing_or_garbled_netlist_has_no_connection_map(tmp_path):
+    with pytest.raises(NetlistError, match="6_final.v: netlist not found"):
+        netcount.connections(tmp_path / "6_final.v")
+    with pytest.raises(NetlistError, match="netlist not found"):
+        netcount.compare_connections(WRITTEN, tmp_path / "6_final.v")
+    with pytest.raises(NetlistError, match=r"routed_garbled.v:61: unbalanced brackets in ebhv_detff_cfi_1 u_bit7"):
+        netcount.connections(variant("garbled", tmp_path))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" wire tie_hi;\n", " wire [3:0] clk_leaf;\n wire tie_hi;\n",
+     "net \\clk_leaf[0] and bit 0 of bus clk_leaf both read as clk_leaf[0]"),
+    (" wire tie_hi;\n", " wire tie_hi;\n wire [1:0] tie_hi;\n", "tie_hi declared again with another range"),
+    (" wire tie_hi;\n", " wire [4'd3:0] tie_hi;\n", "is not [n:m] in decimal"),
+    (" wire tie_hi;\n", " wire tie_hi;\n assign tie_hi = tie_lo;\n", "assign joins two nets"),
+    (".HI(tie_hi),\n    .LO(tie_lo));", "tie_hi, tie_lo);", "ebhv_tie_1 u_tie is connected by position"),
+    (".HI(tie_hi),\n    .LO(tie_lo));", ".HI(tie_hi),\n    .HI(tie_lo));", "pin HI of u_tie connected twice"),
+    (" u_tie (.HI(tie_hi),", " u_tie (.HI(tie_up),", "u_tie HI is connected to tie_up, which is not declared"),
+    (" u_bit0 (.CLK(\\clk_leaf[0] ),", " u_bit0 (.CLK(clk_b[0]),", "u_bit0 CLK is connected to clk_b[0], outside"),
+    (".D(q[14]),", ".D(q[16]),", "u_bit15 D is connected to q[16], outside its declaration"),
+    (".D(q[14]),", ".D(q),", "u_bit15 D is connected to the whole bus q"),
+    (".D(q[14]),", ".D(q[14:13]),", "u_bit15 D is connected to 'q [ 14 : 13 ]', not to one net"),
+    (".D(q[14]),", ".D({q[14]}),", "u_bit15 D is connected to '{ q [ 14 ] }', not to one net"),
+    (" ebhv_tie_1 u_tie (", " ebhv_tie_1 u_bit0 (", "instance u_bit0 appears twice"),
+])
+def test_connection_that_cannot_be_mapped_fails(old, new, message, tmp_path):
+    text = ROUTED.read_text()
+    assert old in text
+    path = tmp_path / "6_final.v"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        netcount.connections(path)
+
+
 # ROUTED BLOCK
-# build/block/6_final.v is written by `make block`, and this test fails until that has been run.
+# build/block/6_final.v is written by `make block`, and these tests fail until that has been run.
 def test_routed_block_holds_the_written_cells():
     netcount.compare(ROOT / "blocks" / "shiftreg16" / "shiftreg16.v", ROOT / "build" / "block" / "6_final.v")
+
+
+def test_routed_block_keeps_the_written_connections():
+    netcount.compare_connections(ROOT / "blocks" / "shiftreg16" / "shiftreg16.v",
+                                 ROOT / "build" / "block" / "6_final.v")
