@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
+from ebhvdetgen import blockinputs
 
 BLOCK = "blocks/shiftreg16/shiftreg16.v"
 MODELS = "verilog"
@@ -54,6 +55,7 @@ def test_intact_block_shifts_the_pattern(tmp_path):
 
 def test_routed_block_shifts_the_pattern(tmp_path):
     # The instance counts of tests/test_block_netlist.py cannot see a swapped net; this run can.
+    blockinputs.check()
     routed = ROOT / "build" / "block" / "6_final.v"
     assert routed.is_file(), f"{routed} not found; run make block first"
     edges, compared, mismatches, unknown, log = simulate(ROOT, tmp_path, netlist=routed)

@@ -4,7 +4,8 @@ from collections import Counter
 import pytest
 
 from conftest import ROOT
-from ebhvdetgen import netcount
+from ebhvdetgen import blockinputs, netcount
+from ebhvdetgen.blockinputs import StaleBlock
 from ebhvdetgen.netcount import NetlistError
 
 CASES = ROOT / "tests" / "cases" / "block"
@@ -235,12 +236,64 @@ def test_connection_that_cannot_be_mapped_fails(old, new, message, tmp_path):
         netcount.connections(path)
 
 
+# BLOCK INPUTS
+
+def block_tree(root):
+    """A tree with one file for every input pattern, and its record."""
+    for pattern in blockinputs.INPUTS:
+        path = root / pattern.replace("*", "ebhv_x")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"{pattern}\n")
+    blockinputs.write(root)
+    return root
+
+
+def test_unchanged_inputs_pass(tmp_path):
+    root = block_tree(tmp_path)
+    blockinputs.check(root)
+    lines = (root / blockinputs.RECORD).read_text().splitlines()
+    assert len(lines) == len(blockinputs.INPUTS)
+    assert lines[0].endswith("  blocks/shiftreg16/def2gds.py")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda root: (root / "blocks/shiftreg16/ebhv_x.v").write_text("swapped D\n"),
+     "blocks/shiftreg16/ebhv_x.v: changed since build/block was made"),
+    (lambda root: (root / "build/lib/ebhv_x.lib").unlink(),
+     "build/lib/ebhv_x.lib: missing since build/block was made"),
+    (lambda root: (root / "build/lef/ebhv_y.lef").write_text("new cell\n"),
+     "build/lef/ebhv_y.lef: not recorded when build/block was made"),
+    (lambda root: (root / blockinputs.RECORD).unlink(), "no record of the block inputs"),
+    (lambda root: (root / blockinputs.RECORD).write_text(""), "no files recorded"),
+    (lambda root: (root / blockinputs.RECORD).write_text("0123 lef/ebhv_site.lef\n"), "inputs.sha256:1: cannot read"),
+    (lambda root: (root / blockinputs.RECORD).write_text((root / blockinputs.RECORD).read_text() * 2),
+     "recorded twice"),
+])
+def test_stale_block_fails(change, message, tmp_path):
+    root = block_tree(tmp_path)
+    change(root)
+    with pytest.raises(StaleBlock, match=re.escape(message)):
+        blockinputs.check(root)
+
+
+def test_input_pattern_without_files_fails(tmp_path):
+    root = block_tree(tmp_path)
+    (root / "platform/ebhv/ebhv_x.tcl").unlink()
+    with pytest.raises(StaleBlock, match=r"platform/ebhv/\*.tcl: no input file of the block"):
+        blockinputs.inputs(root)
+    with pytest.raises(StaleBlock, match="platform/ebhv/ebhv_x.tcl: missing since"):
+        blockinputs.check(root)
+
+
 # ROUTED BLOCK
-# build/block/6_final.v is written by `make block`, and these tests fail until that has been run.
+# build/block/6_final.v is written by `make block`, and these tests fail until it has been run with the
+# inputs as they are now.
 def test_routed_block_holds_the_written_cells():
+    blockinputs.check()
     netcount.compare(ROOT / "blocks" / "shiftreg16" / "shiftreg16.v", ROOT / "build" / "block" / "6_final.v")
 
 
 def test_routed_block_keeps_the_written_connections():
+    blockinputs.check()
     netcount.compare_connections(ROOT / "blocks" / "shiftreg16" / "shiftreg16.v",
                                  ROOT / "build" / "block" / "6_final.v")
