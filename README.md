@@ -123,12 +123,16 @@ load and no parasitics from the SPEF.
 
 The straps of pdn.tcl need a core at least three rows (12.4 um) high and 14.4 um wide.
 
-Three tests hold the block to its netlist. tests/test_block_function.py shifts a 40-bit pattern
-through the written Verilog and through the routed netlist with the cell models in Icarus, on both
-edges, and compares every output bit with the pattern bit that entered one edge per stage earlier.
-The fault tests/faults/shiftreg16_swap_d.patch swaps the D nets of two flip-flops, and `signoff run`
-requires the function test to fail on it. tests/test_block_netlist.py counts instances by cell in
-the written and the routed netlists, which agree apart from taps and fills.
+The block is held to its netlist by two test files. tests/test_block_function.py shifts a 40-bit
+pattern through the written Verilog and through the routed netlist with the cell models in Icarus,
+on both edges, and compares every output bit with the pattern bit that entered one edge per stage
+earlier. The fault tests/faults/shiftreg16_swap_d.patch swaps the D nets of two flip-flops, and
+`signoff run` requires the function test to fail on it. The flip-flops store on both edges, so the
+function cannot see a clock leaf moved or inverted. tests/test_block_netlist.py therefore compares
+the written and the routed netlists pin by pin (every instance, pin and net, apart from taps, fills
+and the supply pins) as well as counting instances by cell. The block stage records the hashes of
+everything the block is made from in build/block/inputs.sha256, and the tests that read build/block
+fail when any of those files has changed since.
 
 ## Layout
 
