@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import template
+from . import cdl, celltable, template
+from .rules import RuleError
 from .template import LAYOUT_DBU
 
 LEF_VERSION = "5.8"
@@ -15,6 +16,8 @@ DECIMALS = len(str(DATABASE)) - 1
 MACRO_SYMMETRY = "X Y"
 OBSTRUCTION_LAYERS = ("Via1", "Metal2")     # drawn inside a cell only where Metal1 cannot route it
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
+ANTENNA_MODEL = "OXIDE1"                    # the kit's tech LEF holds antenna rules for OXIDE1 only
+DEVICE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
 
 
 class LefError(Exception):
@@ -28,6 +31,8 @@ class Pin:
     use: str
     shape: str = ""
     rects: dict = field(default_factory=dict)      # layer -> [(x0, y0, x1, y1)] in database units
+    gate_area: int = 0                             # square database units, 0 when not written
+    diff_area: int = 0
 
 
 @dataclass
@@ -208,14 +213,109 @@ def read_gds(gds_path, cell, rules):
                 raise LefError(f"{gds_path}: {name} of {cell.name} reaches past the cell box at "
                                f"{_point(x0, y0)} to {_point(x1, y1)}")
 
+    # ANTENNA
+    gates = gate_areas(cell, rules)
+    diffusion = diffusion_areas(layout, top, cell, rules, labels, gds_path)
+    for pin in pins:
+        pin.gate_area = gates.get(pin.name, 0)
+        pin.diff_area = diffusion.get(pin.name, 0)
+
     cls = {"tap": "CORE WELLTAP", "fill": "CORE SPACER"}.get(cell.kind, "CORE")
     return Macro(cell.name, cls, (box.width(), box.height()), rules["row.site"], pins, obstructions)
+
+
+# ANTENNA AREAS
+
+def _subckt(cell, rules):
+    try:
+        return cell.subckt(rules)
+    except (cdl.NetlistError, celltable.CellTableError) as err:
+        raise LefError(f"{cell.name}: {err}") from None
+
+
+def gate_areas(cell, rules):
+    """Gate area on each input pin in square database units, summed over the CDL devices whose gate is
+    on the pin. cdl.read refuses ng other than 1, so every finger is a device of its own and W is its
+    width. Outputs get none even where they drive a gate of the cell (ebhv_tie_1), which leaves
+    check_antennas on the safe side."""
+    subckt = _subckt(cell, rules)
+    areas = {}
+    for device in subckt.devices:
+        if device.gate not in cell.inputs:
+            continue
+        try:
+            area = rules.nm(device.width_um) * rules.nm(device.length_um)
+        except RuleError as err:
+            raise LefError(f"{subckt.path}:{device.line}: {device.name}: {err}") from None
+        areas[device.gate] = areas.get(device.gate, 0) + area
+    return areas
+
+
+def diffusion_areas(layout, top, cell, rules, labels, where):
+    """Area of Activ outside GatPoly that each signal pin reaches through Cont, in square database
+    units, checked against the source and drain nets of the CDL."""
+    if rules["pin.layer"] not in DEVICE_LAYERS:
+        raise LefError(f"{rules.source}: pin.layer {rules['pin.layer']} is not among the layers traced for diffusion")
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name in DEVICE_LAYERS:
+        # A layer the cell does not draw gets an empty layer by name. Passing None as its index
+        # shorted every net of the cell in a trial.
+        index = layout.find_layer(*rules.layer(f"{name}.drawing"))
+        layers[name] = netlist.make_layer(index, name) if index is not None else netlist.make_layer(name)
+    diffusion = layers["Activ"] - layers["GatPoly"]
+    netlist.register(diffusion, "diffusion")
+
+    # Diffusion is never joined to GatPoly, so a channel does not join source to drain or to the gate.
+    conductors = [diffusion, layers["GatPoly"], layers["Cont"], layers["Metal1"], layers["Via1"], layers["Metal2"]]
+    for layer in conductors:
+        netlist.connect(layer)
+    for lower, upper in (("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2")):
+        netlist.connect(layers[lower], layers[upper])
+    netlist.connect(diffusion, layers["Cont"])
+    netlist.connect(layers["GatPoly"], layers["Cont"])
+    netlist.extract_netlist()
+    metal = layers[rules["pin.layer"]]
+
+    junctions = {}
+    for device in _subckt(cell, rules).devices:
+        for net in (device.drain, device.source):
+            junctions.setdefault(net, []).append(device.name)
+
+    areas = {}
+    for name in cell.inputs + cell.outputs:
+        nets = {}
+        for text, x, y in labels:
+            if text == name:
+                net = netlist.probe_net(metal, db.Point(x, y))
+                if net is None:
+                    raise LefError(f"{where}: label {name} at {_point(x, y)} lies on no {rules['pin.layer']} net")
+                nets[net.cluster_id] = net
+        region = db.Region()
+        for net in nets.values():
+            region += netlist.shapes_of_net(net, diffusion, True)
+        area = region.merged().area()
+        devices = sorted(set(junctions.get(name, [])))
+        if devices and not area:
+            raise LefError(f"{where}: pin {name} of {cell.name} reaches the source or drain of "
+                           f"{', '.join(devices)} in {cell.netlist.name} but no Activ through Cont in the layout")
+        if area and not devices:
+            raise LefError(f"{where}: pin {name} of {cell.name} reaches Activ through Cont in the layout but "
+                           f"no source or drain in {cell.netlist.name}")
+        if area:
+            areas[name] = area
+    return areas
 
 
 # WRITING
 
 def _um(units):
     text = f"{units / DATABASE:.{DECIMALS}f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
+def _area(units):
+    text = f"{units / DATABASE ** 2:.{2 * DECIMALS}f}".rstrip("0").rstrip(".")
     return "0" if text in ("", "-0") else text
 
 
@@ -257,6 +357,12 @@ def format_lef(macro):
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.shape:
             lines.append(f"    SHAPE {pin.shape} ;")
+        layer = next(iter(pin.rects), "")
+        if pin.diff_area:
+            lines.append(f"    ANTENNADIFFAREA {_area(pin.diff_area)} LAYER {layer} ;")
+        if pin.gate_area:
+            lines += [f"    ANTENNAMODEL {ANTENNA_MODEL} ;",
+                      f"      ANTENNAGATEAREA {_area(pin.gate_area)} LAYER {layer} ;"]
         lines += ["    PORT", *_layer_lines(pin.rects, "      "), "    END", f"  END {pin.name}"]
     if macro.obstructions:
         lines += ["  OBS", *_layer_lines(macro.obstructions, "    "), "  END"]
@@ -305,6 +411,18 @@ class _Tokens:
             self.fail(f"expected a number, found {word!r}")
         if abs(value - round(value)) > 1e-6:
             self.fail(f"{word} is off the {LAYOUT_DBU} um database grid")
+        return int(round(value))
+
+    def area(self):
+        word = self.next()
+        try:
+            value = float(word) * DATABASE ** 2
+        except ValueError:
+            self.fail(f"expected an area, found {word!r}")
+        if abs(value - round(value)) > 1e-3:
+            self.fail(f"area {word} is off the {LAYOUT_DBU} um database grid")
+        if round(value) <= 0:
+            self.fail(f"area {word} is not positive")
         return int(round(value))
 
 
@@ -389,14 +507,33 @@ def _macro(tokens):
 
 def _pin(tokens):
     pin = Pin(tokens.next(), "", "SIGNAL")
+    model = ANTENNA_MODEL
+    antenna_layers = []
     while (word := tokens.next()) != "END":
         if word == "PORT":
             _geometry(tokens, pin.rects)
         elif word in ("DIRECTION", "USE", "SHAPE"):
             setattr(pin, word.lower(), " ".join(tokens.statement()))
+        elif word == "ANTENNAMODEL":
+            model = " ".join(tokens.statement())
+        elif word in ("ANTENNAGATEAREA", "ANTENNADIFFAREA"):
+            attribute = "gate_area" if word == "ANTENNAGATEAREA" else "diff_area"
+            if getattr(pin, attribute):
+                tokens.fail(f"second {word} in PIN {pin.name}")
+            if word == "ANTENNAGATEAREA" and model != ANTENNA_MODEL:
+                tokens.fail(f"ANTENNAGATEAREA under ANTENNAMODEL {model}; only {ANTENNA_MODEL} is read")
+            setattr(pin, attribute, tokens.area())
+            tokens.expect("LAYER")
+            antenna_layers.append(tokens.next())
+            tokens.expect(";")
+        elif word.startswith("ANTENNA"):
+            tokens.fail(f"{word} is not read in a PIN")
         else:
             tokens.statement()
     tokens.expect(pin.name)
+    for layer in antenna_layers:
+        if layer not in pin.rects:
+            tokens.fail(f"antenna area of PIN {pin.name} on {layer}, which holds no PORT shape of it")
     return pin
 
 

@@ -1,3 +1,4 @@
+import dataclasses
 import tomllib
 from pathlib import Path
 
@@ -26,7 +27,8 @@ def draw(case, folder):
     if case.get("boundary", True):
         x, y = case.get("origin", [0.0, 0.0])
         put("prBoundary.boundary", [x, y, x + width, y + case.get("height", RULES["row.height"])])
-    for key, name in (("metal", "Metal1.drawing"), ("via1", "Via1.drawing"), ("metal2", "Metal2.drawing")):
+    for key, name in (("metal", "Metal1.drawing"), ("via1", "Via1.drawing"), ("metal2", "Metal2.drawing"),
+                      ("activ", "Activ.drawing"), ("gatpoly", "GatPoly.drawing"), ("cont", "Cont.drawing")):
         for rect in case.get(key, []):
             put(name, rect)
     for pin in case.get("pins", []):
@@ -108,6 +110,111 @@ def test_fill_is_a_spacer_with_rails_only(tmp_path):
     text = out.read_text()
     assert "  CLASS CORE SPACER ;\n" in text and "  SIZE 0.48 BY 5.04 ;\n" in text
     assert "OBS" not in text and "DIRECTION INPUT" not in text and "DIRECTION OUTPUT" not in text
+
+
+# ANTENNA AREAS
+
+UM2 = 1_000_000         # square database units per um2
+
+
+def netlist(tmp_path, *devices):
+    path = tmp_path / "ebhv_inv_1.cdl"
+    path.write_text("\n".join([".SUBCKT ebhv_inv_1 A Y VDD VSS", *devices, ".ENDS", ""]))
+    return dataclasses.replace(CELLS["ebhv_inv_1"], netlist=path)
+
+
+def test_gate_area_of_the_inverter():
+    # MN0 w=0.80u, MP0 w=1.80u, both l=0.45u
+    assert lef.gate_areas(CELLS["ebhv_inv_1"], RULES) == {"A": round((0.80 + 1.80) * 0.45 * UM2)}
+
+
+def test_gate_area_of_the_flipflop():
+    # CLK: MCKN 0.80u, MCKP 1.80u, MTG1P 0.50u, MTG2N 0.50u, MP1 1.10u, MP2 0.30u, all l=0.45u.
+    # D reaches the sources of the transmission gates and no gate.
+    clock = (0.80 + 1.80 + 0.50 + 0.50 + 1.10 + 0.30) * 0.45
+    assert lef.gate_areas(CELLS["ebhv_detff_cfi_1"], RULES) == {"CLK": round(clock * UM2)}
+
+
+def test_gate_areas_of_two_devices_are_summed(tmp_path):
+    cell = netlist(tmp_path, "MN0 Y A VSS VSS sg13_hv_nmos w=0.50u l=0.45u ng=1",
+                   "MP0 Y A VDD VDD sg13_hv_pmos w=0.70u l=0.50u ng=1")
+    assert lef.gate_areas(cell, RULES) == {"A": round((0.50 * 0.45 + 0.70 * 0.50) * UM2)}
+
+
+def test_gate_on_no_pin_writes_no_gate_area(tmp_path):
+    cell = netlist(tmp_path, "MN0 Y n1 VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1",
+                   "MP0 Y n1 VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1",
+                   "MN1 n1 n1 VSS VSS sg13_hv_nmos w=0.80u l=0.45u ng=1")
+    assert lef.gate_areas(cell, RULES) == {}
+    gds = draw(DRAWN["inverter"], tmp_path)
+    text = lef.write_cell(gds, cell, RULES, tmp_path / "ebhv_inv_1.lef").read_text()
+    assert "ANTENNAGATEAREA" not in text and lef.parse_lef(text).pin("A").gate_area == 0
+
+
+@pytest.mark.parametrize("width, error", [
+    ("w=0.8x", "cannot read length '0.8x'"),
+    ("", "MN0 needs w= and l="),
+    ("w=0.8005u", "MN0: 0.8005 um is off the"),
+], ids=["garbled", "missing", "off grid"])
+def test_bad_width_fails_and_leaves_no_file(width, error, tmp_path):
+    cell = netlist(tmp_path, f"MN0 Y A VSS VSS sg13_hv_nmos {width} l=0.45u ng=1".replace("  ", " "),
+                   "MP0 Y A VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1")
+    gds = draw(DRAWN["inverter"], tmp_path)
+    out = tmp_path / "lef" / "ebhv_inv_1.lef"
+    with pytest.raises(lef.LefError, match=error):
+        lef.write_cell(gds, cell, RULES, out)
+    assert not out.exists()
+
+
+def test_antenna_areas_are_written_and_read_back(tmp_path):
+    _, out = build("inverter", tmp_path)
+    text = out.read_text()
+    # Y reaches the drain sides of the two drawn Activ boxes: 0.45 x 0.8 and 0.45 x 1.0 um
+    assert "    USE SIGNAL ;\n    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 1.17 LAYER Metal1 ;\n    PORT\n" in text
+    assert "    USE SIGNAL ;\n    ANTENNADIFFAREA 0.81 LAYER Metal1 ;\n    PORT\n" in text
+    macro = lef.parse_lef(text)
+    assert [(p.name, p.gate_area, p.diff_area) for p in macro.pins] == [
+        ("A", round(1.17 * UM2), 0), ("Y", 0, round((0.45 * 0.8 + 0.45 * 1.0) * UM2)), ("VDD", 0, 0), ("VSS", 0, 0)]
+
+
+def test_cells_without_devices_get_no_antenna_areas(tmp_path):
+    for name in ("tap", "fill"):
+        _, out = build(name, tmp_path)
+        assert "ANTENNA" not in out.read_text()
+
+
+@pytest.mark.parametrize("folder", ["lef", "lef_fallback"])
+def test_built_lef_carries_the_gate_areas(folder):
+    # Hand sums of the CDL as in the tests above
+    expected = {("ebhv_inv_1", "A"): 1.17, ("ebhv_detff_cfi_1", "CLK"): 2.25}
+    for (name, pin), area in expected.items():
+        path = ROOT / "build" / folder / f"{name}.lef"
+        assert path.is_file(), f"{path} is not built (python -m ebhvdetgen build)"
+        assert lef.parse_lef(path.read_text(), str(path)).pin(pin).gate_area == round(area * UM2)
+    for name in sorted(CELLS):
+        path = ROOT / "build" / folder / f"{name}.lef"
+        macro = lef.parse_lef(path.read_text(), str(path))
+        for pin in macro.pins:
+            if pin.use == "SIGNAL" and pin.direction == "OUTPUT":
+                assert pin.diff_area > 0, f"{name} {pin.name}"
+            if pin.use != "SIGNAL":
+                assert (pin.gate_area, pin.diff_area) == (0, 0), f"{name} {pin.name}"
+
+
+@pytest.mark.parametrize("line, error", [
+    ("    ANTENNAGATEAREA 1.1x LAYER Metal1 ;", "expected an area"),
+    ("    ANTENNAGATEAREA 0.0000001 LAYER Metal1 ;", "off the 0.001 um database grid"),
+    ("    ANTENNAGATEAREA 0 LAYER Metal1 ;", "is not positive"),
+    ("    ANTENNAGATEAREA 1.17 LAYER Metal2 ;", "on Metal2, which holds no PORT shape"),
+    ("    ANTENNAGATEAREA 1.17 ;", "expected 'LAYER'"),
+    ("    ANTENNAMODEL OXIDE2 ;\n    ANTENNAGATEAREA 1.17 LAYER Metal1 ;", "under ANTENNAMODEL OXIDE2"),
+    ("    ANTENNADIFFAREA 1 LAYER Metal1 ;\n    ANTENNADIFFAREA 1 LAYER Metal1 ;", "second ANTENNADIFFAREA"),
+    ("    ANTENNAPARTIALMETALAREA 1 LAYER Metal1 ;", "ANTENNAPARTIALMETALAREA is not read"),
+], ids=["garbled", "off grid", "zero", "other layer", "no layer", "other model", "twice", "unknown"])
+def test_bad_antenna_statement_fails(line, error):
+    text = one_pin((375, 1680, 585, 2520)).replace("    USE SIGNAL ;\n", f"    USE SIGNAL ;\n{line}\n", 1)
+    with pytest.raises(lef.LefError, match=error):
+        lef.parse_lef(text)
 
 
 # FAILURES
