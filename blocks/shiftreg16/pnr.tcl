@@ -111,6 +111,36 @@ if {[file size [file join $out 5_route_drc.rpt]] > 0} {
 tee -file [file join $out 5_wire_length.rpt] {report_wire_length -summary -detailed_route}
 step_done detailed_route
 
+# ANTENNA CHECK
+# Our library has no diode cell, so a violation stops the block and nothing is repaired. With no gate
+# area on any instance pin check_antennas reports nothing whatever the wiring, so that stops it too.
+set gate_pins 0
+foreach net [[ord::get_db_block] getNets] {
+  if {![$net isSpecial]} {
+    foreach iterm [$net getITerms] {
+      if {[[$iterm getMTerm] hasDefaultAntennaModel]} {
+        incr gate_pins
+      }
+    }
+  }
+}
+if {$gate_pins == 0} {
+  error "pnr: no instance pin carries an ANTENNAGATEAREA, so check_antennas cannot find a violation"
+}
+set antenna_report [file join $out 5_antenna.rpt]
+file delete -force $antenna_report
+tee -variable antenna_log [list check_antennas -report_file $antenna_report]
+if {![file exists $antenna_report]
+    || ![regexp {Found (\d+) net violations} $antenna_log -> net_violations]
+    || ![regexp {Found (\d+) pin violations} $antenna_log -> pin_violations]} {
+  error "pnr: check_antennas gave no count of net and pin violations"
+}
+if {$net_violations > 0 || $pin_violations > 0} {
+  error "pnr: check_antennas found $net_violations net and $pin_violations pin violations, see $antenna_report"
+}
+puts "pnr: check_antennas on $gate_pins gate pins, 0 net and 0 pin violations"
+step_done check_antennas
+
 # RESULTS
 write_db [file join $out 6_final.odb]
 write_def [file join $out 6_final.def]
