@@ -786,3 +786,97 @@ hold clock edge costs at most 0.3 % of clock to Q over 1.5 ns; no Q glitch at th
 288 points; no search goes against its bracket; the setup plus hold window is at least 8.1 ps; where
 the 10 ps floor applies the short run is disturbed and real failure lies 20 to 150 ps further out,
 so the floor hides no weakness.
+
+Review of the routed block step
+-------------------------------
+
+A fresh reviewer, given the plan, its reviews and the repository at e6af548, hunted failing cases
+where the fill cells, platform/ebhv and blocks/shiftreg16 meet the tools and a designer who places
+these cells in a block of their own. It worked in a clone of its own: routed variants of 3, 5, 7
+and 9 rows and a wide block through the kit's decks, ``signoff run --only routed`` on three of
+them, tapcell over 105 floorplans, ``make block`` on two and four cores, OpenSTA at all six corners,
+check_antennas, check_power_grid and Icarus runs of edited netlists. It did not run the full
+``signoff run``, density or IR checks, or LVS of the dense variants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R7-1
+     - Nothing checked slew or load in the block. With all sixteen flip-flops on one clock leaf
+       the block routed DRC clean and the report showed positive slack, while every CLK pin saw
+       1.65 ns against its 1 ns max_transition and the leaf drove 0.20 pF against 0.15 pF.
+     - serious
+     - sta.tcl writes report_check_types for max slew and max capacitance at every corner, and
+       ebhvdetgen.blockreport lists the pin of least slack for each and stops on a violation.
+     - tests/test_blockreport.py (a limit met exactly and one 0.0001 past it, the least slack of
+       two rows in both orders, a garbled row, a missing section or table, a violation that fails
+       the run after the report is written).
+   * - R7-2
+     - A SPEF whose net names matched nothing left every net without parasitics. OpenSTA warned
+       and went on, and the report still said that the block was timed with the extraction.
+     - moderate
+     - sta.tcl writes report_parasitic_annotation and the drivers of nets with no load, and the
+       report reader stops on any driver with a load and no parasitics.
+     - tests/test_blockreport.py (a loaded driver without parasitics, a partly annotated driver,
+       a miscounted or missing section).
+   * - R7-3
+     - The cell LEFs carried no antenna data, so check_antennas found nothing whatever the wiring
+       (with a gate area of 0.001 um2 on ebhv_inv_1/A it found 4 net and 7 pin violations).
+     - moderate
+     - ebhvdetgen.lef writes ANTENNAGATEAREA on each input pin (W times L of the gates on its net,
+       from the CDL, with the kit's OXIDE1 model, the only one its technology LEF has rules for)
+       and ANTENNADIFFAREA measured from the layout, checked against the CDL. pnr.tcl runs
+       check_antennas after routing and stops on a violation or when no pin carries a gate area.
+       Whether OXIDE1 ratios are right for the thick-oxide gates was not checked.
+     - tests/test_lef.py (hand sums of the gate areas from the CDL, a garbled or missing width).
+       ``make block``: 23 gate pins, no violation; with inv_1's A shrunk to 0.001 um2 in a
+       scratch copy the flow stopped on 4 net and 7 pin violations.
+   * - R7-4
+     - pdn.tcl stops with PDN-0185 on a core of one or two rows, because a TopMetal2 strap pair
+       needs 12.4 um.
+     - minor
+     - The minimum core (three rows high, 14.4 um wide) is stated in pdn.tcl and the README.
+     - None; shiftreg16 has six rows.
+   * - R7-5
+     - The function test cannot see a clock leaf moved, fed from the wrong net or inverted,
+       because every edge stores, and the count test cannot see a net moved. Four such edits
+       passed both.
+     - minor
+     - ebhvdetgen.netcount builds the instance, pin and net map of both netlists, and the routed
+       netlist must match the written one pin by pin, apart from taps, fills and supply pins.
+     - tests/test_block_netlist.py (the four edits, each reported by instance and pin; an
+       escaped and a plain bus bit; an unconnected pin; a garbled or missing file).
+   * - R7-6
+     - The routed-block tests read whatever build/block held, so with the swap-D patch applied and
+       no new ``make block`` they passed on the old netlist.
+     - minor
+     - The block stage records the hashes of its inputs in build/block/inputs.sha256
+       (ebhvdetgen.blockinputs), and the three routed-block tests check them first.
+     - tests/test_block_netlist.py (a changed file, a missing file, a missing record).
+   * - R7-7
+     - The report timed two corners. The worst hold over the six is at typ_3p30V_m40C (0.2249 ns)
+       and the worst setup at slow_3p00V_125C (6.3731 ns), both outside the report.
+     - minor
+     - The block is timed at every corner that has a built Liberty, with the one nominal SPEF,
+       and the reader needs every sign-off corner in the report.
+     - reports/block_shiftreg16.md; tests/test_blockreport.py.
+   * - R7-8
+     - Nothing compared the committed report with the built one.
+     - minor
+     - ``make views`` copies it, and a test needs the two equal apart from the run line.
+     - tests/test_blockreport.py, test_committed_report_matches_the_build.
+
+Checked and found sound by the same review: ``make block`` gave the same DEF, netlist, timing
+report and GDS on two and four cores; every row of 105 floorplans started and ended with
+ebhv_tap_1 with taps at most 35.52 um apart; routed variants of odd row counts were clean in the
+kit's decks, and the LU.a and LU.b checks did find a block whose inner taps were removed; fill
+closed every gap of 1 to 11 sites; check_power_grid found every rail connected; pin access left no
+pin without an access point, and routing was clean at 80 and 85 % utilisation (90 % failed in
+detailed placement); a path launched on one clock edge is captured on the other and hold is checked
+on the same edge.
