@@ -97,7 +97,9 @@ three scripts of platform/ebhv and calls no resizer, tie repair or clock tree sy
 OpenROAD-flow-scripts stops on a library without a buffer and rebuilds a written clock tree (design
 review DR-13). Every gap is filled, and the script stops if a row does not start and end with
 ebhv_tap_1, if two taps in a row stand more than `tap.max_spacing` apart, or if detailed routing
-leaves a violation. The router's seed is fixed; place_pins and global_placement take none.
+leaves a violation. After routing, check_antennas reads the gate and diffusion areas of the cell
+LEFs, and any antenna violation stops the block, because the library has no diode cell to repair it
+with. The router's seed is fixed; place_pins and global_placement take none.
 
 | File | Contents |
 |---|---|
@@ -110,6 +112,9 @@ leaves a violation. The router's seed is fixed; place_pins and global_placement 
 OpenROAD's tapcell places a checkerboard, with a tap every two `-distance` steps in a row, so
 tapcell.tcl takes `-distance` as half of `tap.max_spacing` (36 um), snapped down to whole sites
 (17.76 um). The kit's technology LEF gives the layers and vias; our site and cell LEFs follow it.
+Each input pin of a cell LEF carries ANTENNAGATEAREA (W times L of the gates on its net, from the
+CDL, under the kit's OXIDE1 model) and each pin on diffusion its ANTENNADIFFAREA, measured from the
+layout and checked against the CDL.
 blocks/shiftreg16/def2gds.py streams the routed DEF to build/block/6_final.gds through KLayout's
 LEF/DEF reader with the kit's layer map, and takes every cell from its built GDS, so `signoff run`
 routed sees the cells exactly as drawn. OpenRCX extracts build/block/6_final.spef with the kit's
