@@ -127,7 +127,8 @@ First review
      - tests/test_lclayout_engine.py runs lclayout on ebhv_inv_1 with the generated technology
        file and needs exit 0 with lclayout's own LVS passing; reports/layout_engines.md shows
        ebhv_inv_1 and ebhv_tie_1 made by lclayout. tests/test_lef.py checks a Via1 landing on a
-       Metal2 track for every pin of every built LEF.
+       Metal2 track for every pin of every built LEF. detailed_route of shiftreg16 in ``make block``
+       finds an access point for every cell pin (#stdCellPinNoAp = 0 in build/block/pnr.log).
    * - DR-12
      - A minimum Metal1 wire on track 1 or 11 lies 0.12 um from a rail, under M1.b and M1.e.
      - moderate
