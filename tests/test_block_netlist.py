@@ -54,6 +54,14 @@ def variant(name, folder, edits=VARIANTS):
     return path
 
 
+
+def edited_routed(folder, old, new):
+    text = ROUTED.read_text()
+    assert old in text, f"{old!r} is not in {ROUTED.name}"
+    path = folder / "6_final.v"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
 def test_written_and_routed_cases_agree_apart_from_taps_and_fills():
     written, routed = netcount.count(WRITTEN), netcount.count(ROUTED)
     assert written == {"ebhv_detff_cfi_1": 16, "ebhv_inv_1": 7, "ebhv_tie_1": 1}
@@ -122,12 +130,8 @@ def test_garbled_case_names_its_line(tmp_path):
     ("module shiftreg16", "wire x;\nmodule shiftreg16", "'wire' outside a module"),
 ])
 def test_garbled_line_fails(old, new, message, tmp_path):
-    text = ROUTED.read_text()
-    assert old in text
-    path = tmp_path / "6_final.v"
-    path.write_text(text.replace(old, new, 1))
     with pytest.raises(NetlistError, match=re.escape(message)):
-        netcount.count(path)
+        netcount.count(edited_routed(tmp_path, old, new))
 
 
 def test_module_without_cells_fails(tmp_path):
@@ -228,12 +232,8 @@ def test_missing_or_garbled_netlist_has_no_connection_map(tmp_path):
     (" ebhv_tie_1 u_tie (", " ebhv_tie_1 u_bit0 (", "instance u_bit0 appears twice"),
 ])
 def test_connection_that_cannot_be_mapped_fails(old, new, message, tmp_path):
-    text = ROUTED.read_text()
-    assert old in text
-    path = tmp_path / "6_final.v"
-    path.write_text(text.replace(old, new, 1))
     with pytest.raises(NetlistError, match=re.escape(message)):
-        netcount.connections(path)
+        netcount.connections(edited_routed(tmp_path, old, new))
 
 
 # BLOCK INPUTS
