@@ -5,7 +5,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import lef, rules as rules_module, spice
 from .rules import ROOT
 
 BLOCK = "shiftreg16"
@@ -316,45 +316,18 @@ def check_slacks(worst):
 
 
 # LEF AND DEF
-@dataclass(frozen=True)
-class Macro:
-    kind: str                   # CLASS, as "CORE", "CORE WELLTAP", "CORE SPACER"
-    width: float
-    height: float
-
-
-def parse_lef(text, source):
-    """Macros and sites of a LEF file, with their CLASS and SIZE."""
-    macros, sites, current, fields = {}, {}, None, {}
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0] in ("MACRO", "SITE") and current is None:
-            if len(words) != 2:
-                raise ReportError(f"{source} line {number}: {line.strip()!r} not understood")
-            current, fields = (words[0], words[1]), {}
-        elif current and words == ["END", current[1]]:
-            if "SIZE" not in fields or (current[0] == "MACRO" and "CLASS" not in fields):
-                raise ReportError(f"{source}: {current[1]} has no SIZE or CLASS")
-            width, height = fields["SIZE"]
-            if current[0] == "MACRO":
-                macros[current[1]] = Macro(fields["CLASS"], width, height)
-            else:
-                sites[current[1]] = (width, height)
-            current = None
-        elif current and words[0] == "SIZE":
-            match = re.fullmatch(rf"SIZE ({NUMBER}|\d+) BY ({NUMBER}|\d+) ;", line.strip())
-            if not match:
-                raise ReportError(f"{source} line {number}: SIZE not understood: {line.strip()!r}")
-            fields["SIZE"] = (float(match.group(1)), float(match.group(2)))
-        elif current and words[0] == "CLASS" and "CLASS" not in fields:
-            if words[-1] != ";":
-                raise ReportError(f"{source} line {number}: CLASS not understood: {line.strip()!r}")
-            fields["CLASS"] = " ".join(words[1:-1])
-    if current:
-        raise ReportError(f"{source}: {current[1]} has no END")
-    return macros, sites
+def read_macros(paths):
+    """Cell LEFs as ebhvdetgen.lef reads them, one macro a file, by name."""
+    macros = {}
+    for path in paths:
+        try:
+            macro = lef.parse_lef(read_text(path, "LEF"), path)
+        except lef.LefError as err:
+            raise ReportError(str(err)) from None
+        if macro.name in macros:
+            raise ReportError(f"{path}: {macro.name} is in another LEF too")
+        macros[macro.name] = macro
+    return macros
 
 
 @dataclass(frozen=True)
@@ -452,15 +425,16 @@ class Area:
         return 100 * self.placed / self.core
 
 
-def block_area(floorplan, macros, sites, design_area):
-    """Areas from the DEF and the LEF sizes, held to OpenROAD's own rounded figures."""
+def block_area(floorplan, macros, site, design_area):
+    """Areas from the DEF, the LEF sizes and the site (name, width, height in um), held to OpenROAD's own
+    rounded figures."""
+    name, width, height = site
     core = 0.0
-    for site, count, step in floorplan.rows:
-        if site not in sites:
-            raise ReportError(f"site {site} of a row is in no LEF")
-        width, height = sites[site]
+    for row_site, count, step in floorplan.rows:
+        if row_site != name:
+            raise ReportError(f"a row is on site {row_site}, not on {name}")
         if abs(step - width) > 1e-6:
-            raise ReportError(f"row step {step} um differs from site {site} ({width} um)")
+            raise ReportError(f"row step {step} um differs from site {name} ({width} um)")
         core += count * width * height
 
     counts = Counter(master for _, master in floorplan.components)
@@ -469,11 +443,11 @@ def block_area(floorplan, macros, sites, design_area):
         if master not in macros:
             raise ReportError(f"cell {master} of the DEF is in no LEF")
         macro = macros[master]
-        area = count * macro.width * macro.height
+        area = count * macro.size[0] * macro.size[1] / lef.DATABASE ** 2
         cells[master] = (count, area)
-        group = {"CORE": "logic", "CORE WELLTAP": "taps", "CORE SPACER": "fill"}.get(macro.kind)
+        group = {"CORE": "logic", "CORE WELLTAP": "taps", "CORE SPACER": "fill"}.get(macro.cls)
         if group is None:
-            raise ReportError(f"cell {master} has CLASS {macro.kind}, not a row cell")
+            raise ReportError(f"cell {master} has CLASS {macro.cls}, not a row cell")
         sums[group] += area
 
     area = Area(floorplan.die[0] * floorplan.die[1], floorplan.die, core, len(floorplan.rows),
@@ -557,7 +531,6 @@ def main(argv=None):
                                      description="Writes the short report of the routed block from build/block.")
     parser.add_argument("--block-dir", default=str(ROOT / "build" / "block"))
     parser.add_argument("--lef-dir", default=str(ROOT / "build" / "lef"))
-    parser.add_argument("--site-lef", default=str(ROOT / "lef" / "ebhv_site.lef"))
     parser.add_argument("--sdc", default=str(ROOT / "blocks" / BLOCK / f"{BLOCK}.sdc"))
     parser.add_argument("--out", default=str(ROOT / "build" / "block" / f"block_{BLOCK}.md"))
     parser.add_argument("--run", help="run name for the report; default: ebhvdetgen.build.run_name()")
@@ -566,17 +539,15 @@ def main(argv=None):
     block = Path(args.block_dir)
 
     try:
-        macros, sites = {}, {}
-        lefs = sorted(Path(args.lef_dir).glob("*.lef"))
+        lefs = sorted(path for path in Path(args.lef_dir).glob("ebhv_*.lef") if path.stem != "ebhv_site")
         if not lefs:
-            raise ReportError(f"{args.lef_dir}: no LEF files")
-        for path in lefs + [Path(args.site_lef)]:
-            found_macros, found_sites = parse_lef(read_text(path, "LEF"), path)
-            macros.update(found_macros)
-            sites.update(found_sites)
+            raise ReportError(f"{args.lef_dir}: no cell LEF files")
+        macros = read_macros(lefs)
+        table = rules_module.load()
+        site = (table["row.site"], table["row.site_width"], table["row.height"])
         floorplan = parse_def(read_text(block / "6_final.def", "DEF"), block / "6_final.def")
         design_area = parse_design_area(read_text(block / "3_area.rpt", "area report"), block / "3_area.rpt")
-        area = block_area(floorplan, macros, sites, design_area)
+        area = block_area(floorplan, macros, site, design_area)
         wire = parse_wire_length(read_text(block / "5_wire_length.rpt", "wire length report"),
                                  block / "5_wire_length.rpt")
         period = parse_period(read_text(args.sdc, "SDC"), args.sdc)

@@ -27,7 +27,8 @@ def make_block(tmp_path, **texts):
     block.mkdir()
     lefs = tmp_path / "lef"
     lefs.mkdir()
-    shutil.copy(CASES / "cells.lef", lefs / "cells.lef")
+    for path in (CASES / "lef").glob("*.lef"):
+        shutil.copy(path, lefs / path.name)
     for name, source in BLOCK_FILES.items():
         key = name.replace(".", "_")
         text = texts.get(key, case(source))
@@ -39,7 +40,7 @@ def make_block(tmp_path, **texts):
 def run_main(tmp_path, block):
     out = tmp_path / "report.md"
     status = blockreport.main(["--block-dir", str(block), "--lef-dir", str(tmp_path / "lef"),
-                               "--site-lef", str(CASES / "site.lef"), "--sdc", str(CASES / "clock.sdc"),
+                               "--sdc", str(CASES / "clock.sdc"),
                                "--out", str(out), "--run", "make at 0000000", "--corners", *CASE_CORNERS])
     return status, out
 
@@ -153,7 +154,7 @@ def test_corner_outside_the_list_fails():
 
 def test_sign_off_corners_are_asked_for_by_default(tmp_path):
     status = blockreport.main(["--block-dir", str(make_block(tmp_path)), "--lef-dir", str(tmp_path / "lef"),
-                               "--site-lef", str(CASES / "site.lef"), "--sdc", str(CASES / "clock.sdc"),
+                               "--sdc", str(CASES / "clock.sdc"),
                                "--out", str(tmp_path / "report.md"), "--run", "make at 0000000"])
     assert status == 1 and not (tmp_path / "report.md").exists()
 
@@ -263,11 +264,27 @@ def test_garbled_or_missing_annotation_fails(old, new, message):
 
 
 # AREA AND WIRING
+SITE = ("ebhvSite", 0.48, 5.04)
+
+
 def floorplan_and_cells(def_text=None):
-    macros, _ = blockreport.parse_lef(case("cells.lef"), "cells.lef")
-    _, sites = blockreport.parse_lef(case("site.lef"), "site.lef")
+    macros = blockreport.read_macros(sorted((CASES / "lef").glob("*.lef")))
     floorplan = blockreport.parse_def(def_text or case("6_final_def.txt"), "case")
-    return floorplan, macros, sites
+    return floorplan, macros, SITE
+
+
+def test_garbled_or_repeated_cell_lef_fails(tmp_path):
+    garbled = tmp_path / "ebhv_inv_1.lef"
+    garbled.write_text(case("lef/ebhv_inv_1.lef").replace("SIZE 1.92 BY 5.04 ;", "SIZE 1.92 5.04 ;"))
+    with pytest.raises(ReportError, match="ebhv_inv_1.lef"):
+        blockreport.read_macros([garbled])
+    with pytest.raises(ReportError, match="in another LEF too"):
+        blockreport.read_macros([CASES / "lef" / "ebhv_inv_1.lef"] * 2)
+
+
+def test_row_on_another_site_fails():
+    with pytest.raises(ReportError, match="a row is on site ebhvSite, not on otherSite"):
+        blockreport.block_area(*floorplan_and_cells()[:2], ("otherSite", 0.48, 5.04), (29.0, 60.0))
 
 
 def test_area_of_the_small_block():
