@@ -22,6 +22,8 @@ ENERGY_TEMPLATE = "energy_5x5"
 CONSTRAINT_TEMPLATE = "constraint_3x3"
 CLOCK_DELAY_TEMPLATE = "clock_delay_5x5"
 CLOCK_ENERGY_TEMPLATE = "clock_energy_5x5"
+CLOCK_PIN_TEMPLATE = "clock_pin_energy_5"
+DATA_PIN_TEMPLATE = "data_pin_energy_3"
 CONFIG = ROOT / "signoff" / "ebhv.toml"
 # The default gmin of 1e-12 S put 110 pW into the tie cell at 27 C, where the devices leak nothing.
 # An abstol of 1e-18 A made the operating point of ebhv_inv_1 wrong by 7 times at the slow corner.
@@ -51,6 +53,8 @@ class Settings:
     settle: float
     settle_per_pf: float
     settled_share: float
+    energy_check: float             # ns before the end of a window over which the supply current must be still
+    energy_settled_share: float     # of the peak supply current
     verilog_corner: str
     constraint_seed: float
     constraint_step: float
@@ -129,6 +133,8 @@ def settings(path=RULE_TABLE):
         settle=_positive(data, "settle", where),
         settle_per_pf=_positive(data, "settle_per_pf", where),
         settled_share=_positive(data, "settled_share", where),
+        energy_check=_positive(data, "energy_check", where),
+        energy_settled_share=_positive(data, "energy_settled_share", where),
         verilog_corner=data.get("verilog_corner"),
         constraint_seed=_finite(data, "constraint_seed", where),
         constraint_step=_positive(data, "constraint_step", where),
@@ -150,6 +156,10 @@ def settings(path=RULE_TABLE):
         raise CharacteriseError(f"{where}: thresholds must lie 0 < slew_low_pct < delay_pct < slew_high_pct < 100")
     if not found.settled_share < found.slew_low_pct / 100:
         raise CharacteriseError(f"{where}: settled_share must lie below the lower slew threshold")
+    if not found.energy_check < found.settle:
+        raise CharacteriseError(f"{where}: energy_check must lie within settle")
+    if not found.energy_settled_share < 1:
+        raise CharacteriseError(f"{where}: energy_settled_share must lie below 1")
     if not found.constraint_margin < 0.5:
         raise CharacteriseError(f"{where}: constraint_margin must lie below half the swing")
     if not found.constraint_short < 1:
@@ -331,14 +341,41 @@ def edge_points(cell, arc, variant, corner, settings):
                 f"meas tran tfirst_{key} when v({output})={out_first:.6g} {variant.output_edge}=1",
                 f"meas tran tsecond_{key} when v({output})={out_second:.6g} {variant.output_edge}=1",
                 f"meas tran vend_{key} find v({output}) at={(stop - settings.max_step) * NS:.9g}",
-                f"meas tran qdd_{key} integ i(vvdd) from={start * NS:.9g} to={stop * NS:.9g}",
                 f"meas tran qin_{key} integ i(v{related}) from={start * NS:.9g} to={stop * NS:.9g}",
-            ]
+            ] + supply_measures(key, start, stop, settings)
             points.append(Point(key, sources, loads, stop, measures))
     return points
 
 
-EDGE_MEASURES = ("tin", "tout", "tfirst", "tsecond", "vend", "qdd", "qin")
+SUPPLY_MEASURES = ("qdd", "istart", "iend", "icheck", "ilow", "ihigh")
+EDGE_MEASURES = ("tin", "tout", "tfirst", "tsecond", "vend", "qin") + SUPPLY_MEASURES
+
+
+def supply_measures(key, start, stop, settings):
+    """Charge from VDD over the window (ns), its current at both ends and before the end, and its extremes."""
+    end = stop - settings.max_step
+    return [f"meas tran qdd_{key} integ i(vvdd) from={start * NS:.9g} to={stop * NS:.9g}",
+            f"meas tran istart_{key} find i(vvdd) at={start * NS:.9g}",
+            f"meas tran iend_{key} find i(vvdd) at={end * NS:.9g}",
+            f"meas tran icheck_{key} find i(vvdd) at={(end - settings.energy_check) * NS:.9g}",
+            f"meas tran ilow_{key} min i(vvdd) from={start * NS:.9g} to={stop * NS:.9g}",
+            f"meas tran ihigh_{key} max i(vvdd) from={start * NS:.9g} to={stop * NS:.9g}"]
+
+
+def switching_energy(get, vdd, start, stop, split, settings, where, key):
+    """Energy (J) from VDD over the window beyond the current that the states hold on either side of split.
+
+    The held current is read in the run itself, at the window's start and end, and not taken from the DC
+    leakage: behind a degraded high it is a crowbar current of microamps that decays over microseconds,
+    which Liberty has no form for and the clocked power bench measures apart."""
+    peak = max(abs(get["ilow"]), abs(get["ihigh"]))
+    moved = abs(get["iend"] - get["icheck"])
+    if moved > settings.energy_settled_share * peak:
+        raise CharacteriseError(f"{where}: supply current still moves by {moved * 1e6:.4g} uA over the last "
+                                f"{settings.energy_check:g} ns of the window, against a peak of {peak * 1e6:.4g} uA, "
+                                f"at point {key}")
+    held = -vdd * (get["istart"] * (split - start) + get["iend"] * (stop - split))
+    return -get["qdd"] * vdd - held
 
 
 @dataclass
@@ -350,8 +387,7 @@ class EdgeResult:
     capacitance: float              # of the related input, at the middle point
 
 
-def edge_result(values, variant, corner, settings, leak_before, leak_after, where, offset=0.0, settled=None,
-                slews=None):
+def edge_result(values, variant, corner, settings, where, offset=0.0, settled=None, slews=None):
     """The tables of one transition; offset (ns) is how much later than the lead the measured edge starts.
 
     offset may also be a function of the load. settled (V) is how far from its rail the output may end;
@@ -376,9 +412,9 @@ def edge_result(values, variant, corner, settings, leak_before, leak_after, wher
         shift = offset(settings.loads[column]) if callable(offset) else offset
         start = (settings.lead + shift) * NS
         stop = (settings.stop(slews[row], settings.loads[column]) + shift) * NS
-        leakage = (leak_before * (get["tout"] - start) + leak_after * (stop - get["tout"])) * 1e-12
         load = settings.loads[column] * PF * vdd * vdd if variant.output_edge == "rise" else 0.0
-        energy[row][column] = (-get["qdd"] * vdd - leakage - load) / 1e-12
+        energy[row][column] = (switching_energy(get, vdd, start, stop, get["tout"], settings, where, key)
+                               - load) / 1e-12
     middle = "_".join(str(n) for n in settings.middle())
     charge = values[f"qin_{middle}"]
     capacitance = (-charge if variant.input_edge == "rise" else charge) / vdd / PF
@@ -677,13 +713,93 @@ def clock_points(cell, arc, corner, settings):
                 f"meas tran tfirst_{key} when v({pin})={out_first:.6g} {arc.output_edge}=1",
                 f"meas tran tsecond_{key} when v({pin})={out_second:.6g} {arc.output_edge}=1",
                 f"meas tran vend_{key} find v({pin}) at={(stop - settings.max_step) * NS:.9g}",
-                f"meas tran qdd_{key} integ i(vvdd) from={edge * NS:.9g} to={stop * NS:.9g}",
                 f"meas tran qin_{key} integ i(v{related}) from={edge * NS:.9g} to={stop * NS:.9g}",
                 f"meas tran qdata_{key} integ i(v{data_pin}) from={data_start * NS:.9g} to={edge * NS:.9g}",
                 f"meas tran vfrom_{key} find v({pin}) at={edge * NS:.9g}",
-            ]
+            ] + supply_measures(key, edge, stop, settings)
             points.append(Point(key, sources, {output: load}, stop, measures))
     return points
+
+
+# INPUT EDGES THAT LEAVE Q
+
+@dataclass(frozen=True)
+class InputEdge:
+    """A CLK edge with D equal to Q, or a D edge with CLK held; either leaves the stored value."""
+    pin: str                        # clock or data
+    edge: str                       # rise or fall of that pin
+    clock: int                      # CLK's level while D moves; unused for a clock edge
+    stored: int
+
+    def name(self, cell):
+        if self.pin == "clock":
+            return f"{cell.clock}-{self.edge}_{stored_output(cell)}{self.stored}"
+        return f"{cell.next_state}-{self.edge}_{cell.clock}{self.clock}_{stored_output(cell)}{self.stored}"
+
+    def start(self):
+        """Levels of CLK and D at the start; a first move of the pin writes the level the measured edge leaves."""
+        first = 1 if self.edge == "rise" else 0
+        if self.pin == "clock":
+            return first, self.stored
+        return self.clock, first
+
+
+INPUT_EDGES = ([InputEdge("clock", edge, 0, stored) for stored in (0, 1) for edge in ("rise", "fall")]
+               + [InputEdge("data", edge, clock, stored)
+                  for clock in (0, 1) for stored in (0, 1) for edge in ("rise", "fall")])
+INPUT_EDGE_MEASURES = ("tin", "vfrom", "vend") + SUPPLY_MEASURES
+
+
+def input_edge_points(cell, edge, corner, settings):
+    """One point a slew of the moving pin (clock_slews for CLK, constraint_slews for D), Q on the least load."""
+    vdd = corner.vdd
+    output = stored_output(cell)
+    threshold = settings.delay_pct / 100 * vdd
+    moving = cell.clock if edge.pin == "clock" else cell.next_state
+    slews = settings.clock_slews if edge.pin == "clock" else settings.constraint_slews
+    clock, data = edge.start()
+    start_level = clock if edge.pin == "clock" else data
+    load = settings.loads[0]
+    ramp_in = write_ramp(settings)
+    moment = settings.lead + ramp_in + write_gap(settings, load)
+    points = []
+    for row, slew in enumerate(slews):
+        ramp = slew / settings.ramp_share
+        stop = moment + ramp + settings.settle + settings.settle_per_pf * load
+        sources = {
+            moving: [(0, start_level * vdd), (settings.lead, start_level * vdd),
+                     (settings.lead + ramp_in, (1 - start_level) * vdd), (moment, (1 - start_level) * vdd),
+                     (moment + ramp, start_level * vdd), (stop * 10, start_level * vdd)]}
+        held = cell.next_state if edge.pin == "clock" else cell.clock
+        level = data if edge.pin == "clock" else clock
+        sources[held] = [(0, level * vdd), (stop * 10, level * vdd)]
+        key = f"{row}_0"
+        measures = [
+            f"meas tran tin_{key} when v({moving.lower()})={threshold:.6g} {edge.edge}=1",
+            f"meas tran vfrom_{key} find v({output.lower()}) at={moment * NS:.9g}",
+            f"meas tran vend_{key} find v({output.lower()}) at={(stop - settings.max_step) * NS:.9g}",
+        ] + supply_measures(key, moment, stop, settings)
+        points.append(Point(key, sources, {output: load}, stop, measures))
+    return points
+
+
+def input_edge_energy(cell, edge, corner, settings, values, where):
+    """Energy (pJ) of each point of one input edge, after checking that Q held its value throughout."""
+    vdd = corner.vdd
+    slews = settings.clock_slews if edge.pin == "clock" else settings.constraint_slews
+    load = settings.loads[0]
+    moment = settings.lead + write_ramp(settings) + write_gap(settings, load)
+    found = []
+    for row, slew in enumerate(slews):
+        key = f"{row}_0"
+        get = {name: values[f"{name}_{key}"] for name in INPUT_EDGE_MEASURES}
+        for instant in ("vfrom", "vend"):
+            if abs(get[instant] - edge.stored * vdd) > MARGIN_SHARE * vdd:
+                raise CharacteriseError(f"{where}: {stored_output(cell)} at {get[instant]:.4g} V, not at the "
+                                        f"stored {edge.stored * vdd:g} V, at point {key}")
+        stop = moment + slew / settings.ramp_share + settings.settle + settings.settle_per_pf * load
+        found.append(switching_energy(get, vdd, moment * NS, stop * NS, get["tin"], settings, where, key) / 1e-12)
+    return found
 
 
 # SETUP AND HOLD
@@ -1046,6 +1162,15 @@ def flipflop_jobs(cell, corner, netlist, settings, folder, nodes=None):
                               initial_conditions("xdut", levels, cell.outputs, corner.vdd))
         measures = [f"{measure}_{point.key}" for point in points for measure in CLOCK_MEASURES]
         jobs.append(Job(cell.name, corner.name, arc.name(cell), deck, measures, folder / arc.name(cell), len(points)))
+    for edge in INPUT_EDGES:
+        clock, data = edge.start()
+        state = {cell.clock: clock, cell.next_state: data, STORED: edge.stored}
+        levels = inner_levels(cell, netlist, nodes)[states.index(state)]
+        points = input_edge_points(cell, edge, corner, settings)
+        deck = transient_deck(f"{cell.name} {edge.name(cell)}", cell, corner, netlist, points, settings,
+                              initial_conditions("xdut", levels, cell.outputs, corner.vdd))
+        measures = [f"{measure}_{point.key}" for point in points for measure in INPUT_EDGE_MEASURES]
+        jobs.append(Job(cell.name, corner.name, edge.name(cell), deck, measures, folder / edge.name(cell), len(points)))
     for constraint in CONSTRAINTS:
         deck = constraint_deck(f"{cell.name} {constraint.name}", cell, corner, netlist, constraint, settings, nodes)
         jobs.append(SearchJob(cell, corner, constraint.name, deck, folder / constraint.name, constraint, settings))
@@ -1092,6 +1217,37 @@ def restored_limit(path=ROOT / "signoff" / "ebhv.limits.toml"):
     return float(rows[0]["max"])
 
 
+def input_powers(cell, corner, settings, by_name, where):
+    """internal_power of CLK for edges with D equal to Q, one group a stored value, and of D at each CLK level.
+
+    The energy of a D edge depends little on Q, so each entry is the larger of the two stored values."""
+    energy = {}
+    for edge in INPUT_EDGES:
+        name = edge.name(cell)
+        if name not in by_name:
+            raise CharacteriseError(f"{where}: no run of {name}")
+        energy[edge] = input_edge_energy(cell, edge, corner, settings, by_name[name], f"{where} {name}")
+    output, data = stored_output(cell), cell.next_state
+
+    clock_powers = []
+    for stored in (0, 1):
+        tables = {f"{edge}_power": liberty.Table(CLOCK_PIN_TEMPLATE, list(settings.clock_slews), None,
+                                                 [energy[InputEdge("clock", edge, 0, stored)]])
+                  for edge in ("rise", "fall")}
+        condition = f"{data}&{output}" if stored else f"!{data}&!{output}"
+        clock_powers.append(liberty.Power("", tables, when=condition))
+
+    data_powers = []
+    for clock in (0, 1):
+        tables = {}
+        for edge in ("rise", "fall"):
+            first, second = (energy[InputEdge("data", edge, clock, stored)] for stored in (0, 1))
+            tables[f"{edge}_power"] = liberty.Table(DATA_PIN_TEMPLATE, list(settings.constraint_slews), None,
+                                                    [[max(a, b) for a, b in zip(first, second)]])
+        data_powers.append(liberty.Power("", tables, when=cell.clock if clock else f"!{cell.clock}"))
+    return clock_powers, data_powers
+
+
 def flipflop_view(cell, corner, area, settings, by_name, where):
     """The Liberty cell of a double-edge flip-flop.
 
@@ -1104,7 +1260,6 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
             raise CharacteriseError(f"{where}: no leakage run of state {number}")
         leakage.update(by_name[f"leakage_{number}"])
     states = stored_leakage_of(cell, corner, leakage, where)
-    power_of = {tuple(sorted(state.items())): power for state, power in states}
     middle = "_".join(str(n) for n in settings.middle())
 
     edges, clock_charge, data_charge = {}, {}, {}
@@ -1120,10 +1275,7 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
             if abs(values[f"vfrom_{key}"] - stored * corner.vdd) > MARGIN_SHARE * corner.vdd:
                 raise CharacteriseError(f"{where} {name}: {output} at {values[f'vfrom_{key}']:.4g} V before the "
                                         f"clock edge, not at the stored {stored * corner.vdd:g} V, at point {key}")
-        before = {cell.clock: clock, cell.next_state: 1 - data, STORED: stored}
-        after = {cell.clock: 1 - clock, cell.next_state: 1 - data, STORED: 1 - stored}
         edges[arc] = edge_result(values, Variant(arc.clock_edge, arc.output_edge, ()), corner, settings,
-                                 power_of[tuple(sorted(before.items()))], power_of[tuple(sorted(after.items()))],
                                  f"{where} {name}", lambda load: data_offset(settings, load),
                                  settled, settings.clock_slews)
         clock_charge.setdefault(arc.clock_edge, []).append(edges[arc].capacitance)
@@ -1143,6 +1295,8 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
     }
     for pin in (cell.clock, cell.next_state):
         pins[pin].capacitance = (pins[pin].rise_capacitance + pins[pin].fall_capacitance) / 2
+
+    pins[cell.clock].power, pins[cell.next_state].power = input_powers(cell, corner, settings, by_name, where)
 
     for clock_edge, timing_type in (("rise", "rising_edge"), ("fall", "falling_edge")):
         rise, fall = edges[ClockArc(clock_edge, "rise")], edges[ClockArc(clock_edge, "fall")]
@@ -1192,7 +1346,6 @@ def cell_view(cell, corner, area, settings, results):
     if "leakage" not in by_name:
         raise CharacteriseError(f"{where}: no leakage run")
     states = leakage_of(cell, corner, by_name["leakage"], where)
-    power_of = {tuple(sorted(state.items())): power for state, power in states}
     pins = {pin: liberty.Pin(pin, "input", max_transition=settings.slews[-1]) for pin in cell.inputs}
     for pin in cell.outputs:
         pins[pin] = liberty.Pin(pin, "output", function=cell.function[pin], max_capacitance=settings.loads[-1])
@@ -1204,12 +1357,7 @@ def cell_view(cell, corner, area, settings, results):
             name = variant_name(arc, variant)
             if name not in by_name:
                 raise CharacteriseError(f"{where}: no run of {name}")
-            side = dict(variant.side)
-            before = {**side, arc.related: 0 if variant.input_edge == "rise" else 1}
-            after = {**side, arc.related: 1 - before[arc.related]}
-            result = edge_result(by_name[name], variant, corner, settings,
-                                 power_of[tuple(sorted(before.items()))], power_of[tuple(sorted(after.items()))],
-                                 f"{where} {name}")
+            result = edge_result(by_name[name], variant, corner, settings, f"{where} {name}")
             if variant.output_edge in edges:
                 raise CharacteriseError(f"{where}: arc {arc.related} to {arc.output} has two {variant.output_edge}s")
             edges[variant.output_edge] = result
@@ -1257,6 +1405,9 @@ def templates(settings):
         CONSTRAINT_TEMPLATE: ("constrained_pin_transition", "related_pin_transition",
                               list(settings.constraint_slews), list(settings.constraint_clock_slews),
                               "lu_table_template"),
+        CLOCK_PIN_TEMPLATE: ("input_transition_time", None, list(settings.clock_slews), None, "power_lut_template"),
+        DATA_PIN_TEMPLATE: ("input_transition_time", None, list(settings.constraint_slews), None,
+                            "power_lut_template"),
     }
 
 

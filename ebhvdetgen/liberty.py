@@ -30,7 +30,7 @@ class LibertyError(Exception):
 class Table:
     template: str
     index_1: list
-    index_2: list
+    index_2: list                   # None in a table of one index, whose values hold one row
     values: list                    # values[i][j] at index_1[i], index_2[j]
 
 
@@ -110,11 +110,20 @@ def _table_lines(name, table, templates, where, indent):
     if table.template not in templates:
         raise LibertyError(f"{where}: template {table.template} is not in the library")
     _, _, index_1, index_2, _ = templates[table.template]
-    if list(table.index_1) != list(index_1) or list(table.index_2) != list(index_2):
+    if (list(table.index_1) != list(index_1)
+            or (index_2 is None) != (table.index_2 is None)
+            or (index_2 is not None and list(table.index_2) != list(index_2))):
         raise LibertyError(f"{where}: index differs from template {table.template}")
+    pad = " " * indent
+    if index_2 is None:
+        if len(table.values) != 1 or len(table.values[0]) != len(index_1):
+            raise LibertyError(f"{where}: values are not one row of {len(index_1)}")
+        return [f"{pad}{name} ({table.template}) {{",
+                f'{pad}  index_1 ("{_list(index_1, where)}");',
+                f'{pad}  values ("{_list(table.values[0], where)}");',
+                f"{pad}}}"]
     if len(table.values) != len(index_1) or any(len(row) != len(index_2) for row in table.values):
         raise LibertyError(f"{where}: values are not {len(index_1)} x {len(index_2)}")
-    pad = " " * indent
     rows = [f'{pad}    "{_list(row, where)}"' for row in table.values]
     return ([f"{pad}{name} ({table.template}) {{",
              f'{pad}  index_1 ("{_list(index_1, where)}");',
@@ -146,11 +155,13 @@ def _timing_lines(timing, templates, where):
 
 
 def _power_lines(power, templates, where):
-    where = f"{where} internal_power from {power.related_pin}"
+    where = f"{where} internal_power from {power.related_pin or 'the pin itself'}"
     missing = [name for name in POWER_TABLES if name not in power.tables]
     if missing:
         raise LibertyError(f"{where}: missing {', '.join(missing)}")
-    lines = ["      internal_power () {", f'        related_pin : "{power.related_pin}";']
+    lines = ["      internal_power () {"]
+    if power.related_pin:
+        lines.append(f'        related_pin : "{power.related_pin}";')
     return lines + _arc_tail(power.when, POWER_TABLES, power.tables, templates, where)
 
 
@@ -234,10 +245,17 @@ def library_text(library):
                   f"  slew_upper_threshold_pct_{edge} : {_number(thresholds['slew_high_pct'], library.name)};"]
     lines.append("  slew_derate_from_library : 1;")
     for name, (variable_1, variable_2, index_1, index_2, kind) in library.templates.items():
+        if (variable_2 is None) != (index_2 is None):
+            raise LibertyError(f"template {name}: variable_2 and index_2 must come together")
         _check_index(index_1, f"template {name}")
-        _check_index(index_2, f"template {name}")
-        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable_1};", f"    variable_2 : {variable_2};",
-                  f'    index_1 ("{_list(index_1, name)}");', f'    index_2 ("{_list(index_2, name)}");', "  }"]
+        lines += [f"  {kind} ({name}) {{", f"    variable_1 : {variable_1};"]
+        if variable_2 is not None:
+            _check_index(index_2, f"template {name}")
+            lines.append(f"    variable_2 : {variable_2};")
+        lines.append(f'    index_1 ("{_list(index_1, name)}");')
+        if index_2 is not None:
+            lines.append(f'    index_2 ("{_list(index_2, name)}");')
+        lines.append("  }")
     if not library.cells:
         raise LibertyError(f"{library.name}: no cells")
     for cell in library.cells:
@@ -424,6 +442,25 @@ def table(library, group):
     if len(values) != len(index["index_1"]) or any(len(row) != len(index["index_2"]) for row in values):
         raise LibertyError(f"{where}: values are not {len(index['index_1'])} x {len(index['index_2'])}")
     return index["index_1"], index["index_2"], values
+
+
+def row(library, group):
+    """(index_1, values) of a table of one index, such as the energy of an input pin."""
+    where = f"line {group.line}: {group.kind}"
+    template_group = template(library, group)
+    if "variable_2" in template_group.attributes or template_group.complex.get("index_2"):
+        raise LibertyError(f"{where}: template {template_group.args[0]} has two indices")
+    source = group.complex.get("index_1") or template_group.complex.get("index_1")
+    if not source:
+        raise LibertyError(f"{where}: no index_1")
+    index_1 = numbers(source[0][0], where)
+    rows = group.complex.get("values")
+    if not rows or len(rows[0]) != 1:
+        raise LibertyError(f"{where}: values must be one row")
+    values = numbers(rows[0][0], where)
+    if len(values) != len(index_1):
+        raise LibertyError(f"{where}: {len(values)} values for {len(index_1)} index points")
+    return index_1, values
 
 
 def middle(library, group):

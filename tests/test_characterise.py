@@ -19,7 +19,7 @@ def stub(name, function, netlist=None):
                           CASES / f"{netlist or name}.spice")
 
 
-def edge(cell, folder, leak_pw=0.0):
+def edge(cell, folder):
     arc = characterise.combinational_arcs(cell)[0]
     variant = next(v for v in arc.variants if v.input_edge == "rise")
     points = characterise.edge_points(cell, arc, variant, TYPICAL, SETTINGS)
@@ -27,12 +27,10 @@ def edge(cell, folder, leak_pw=0.0):
     measures = [f"{m}_{p.key}" for p in points for m in characterise.EDGE_MEASURES]
     job = characterise.Job(cell.name, TYPICAL.name, "edge", deck, measures, folder, len(points))
     values = characterise.run_job(job).values
-    return variant, characterise.edge_result(values, variant, TYPICAL, SETTINGS, leak_pw, leak_pw, "stub")
+    return variant, characterise.edge_result(values, variant, TYPICAL, SETTINGS, "stub")
 
 
-def window_ns(row, column):
-    """From the start of the input ramp to the end of the transient."""
-    return SETTINGS.slews[row] / 0.6 + SETTINGS.settle + SETTINGS.settle_per_pf * SETTINGS.loads[column]
+PULSE_PJ = 3.3 * 10e-6 * 0.3e-9 / 1e-12          # the stubs' 10 uA pulse from VDD
 
 
 # THRESHOLD CROSSINGS ON RAMPS WITH KNOWN ANSWERS
@@ -46,8 +44,8 @@ def test_falling_output_on_a_known_ramp(tmp_path):
         for column in range(5):
             assert result.delay[row][column] == pytest.approx(1.5 - input_half, abs=1e-4)
             assert result.slew[row][column] == pytest.approx(0.6 * 2.0, abs=1e-4)
-            # Only the resistor draws from VDD; a falling output adds no load energy.
-            assert result.energy[row][column] == pytest.approx(SUPPLY_W * window_ns(row, column) * 1e3, rel=1e-3)
+            # The resistor's current is held on both sides of the edge and is taken off with it.
+            assert result.energy[row][column] == pytest.approx(PULSE_PJ, rel=2e-3)
     assert result.capacitance == pytest.approx(0.005, rel=1e-3)
 
 
@@ -56,14 +54,43 @@ def test_rising_output_takes_the_load_energy_off(tmp_path):
     assert (variant.input_edge, variant.output_edge) == ("rise", "rise")
     for row, column in [(0, 0), (2, 2), (4, 4)]:
         load_pj = SETTINGS.loads[column] * 3.3 ** 2
-        assert result.energy[row][column] == pytest.approx(
-            SUPPLY_W * window_ns(row, column) * 1e3 - load_pj, rel=1e-3)
+        assert result.energy[row][column] == pytest.approx(PULSE_PJ - load_pj, rel=2e-3)
         assert result.slew[row][column] == pytest.approx(1.2, abs=1e-4)
 
 
-def test_leakage_is_taken_off_the_energy(tmp_path):
-    _, result = edge(stub("ebhv_stub_1", "!A"), tmp_path, leak_pw=SUPPLY_W * 1e12)
-    assert max(abs(value) for row in result.energy for value in row) < 1e-5
+def test_held_current_is_taken_off_on_each_side_of_the_output_edge(tmp_path):
+    # 3 uA before Y falls and 1 uA after; taking either one for the whole window misses by about 30 fJ.
+    _, result = edge(stub("ebhv_stubheld_1", "!A"), tmp_path)
+    for row, column in [(0, 0), (2, 2), (4, 4)]:
+        assert result.energy[row][column] == pytest.approx(PULSE_PJ, abs=2e-4)
+
+
+def settled_values(moved_share):
+    """Measures of a falling edge whose supply current moves by moved_share of its 100 uA peak at the end."""
+    values = {f"{m}_{r}_{c}": 1e-9 for m in characterise.EDGE_MEASURES for r in range(5) for c in range(5)}
+    values.update({f"tsecond_{r}_{c}": 2e-9 for r in range(5) for c in range(5)})
+    values.update({f"vend_{r}_{c}": 0.0 for r in range(5) for c in range(5)})
+    values.update({f"qin_{r}_{c}": -1e-15 for r in range(5) for c in range(5)})
+    for r, c in itertools.product(range(5), range(5)):
+        values.update({f"ilow_{r}_{c}": -100e-6, f"ihigh_{r}_{c}": 1e-6, f"iend_{r}_{c}": -5e-6,
+                       f"istart_{r}_{c}": -5e-6, f"icheck_{r}_{c}": -5e-6, f"qdd_{r}_{c}": -1e-14})
+    values["icheck_3_1"] = -5e-6 - moved_share * 100e-6
+    return values
+
+
+def test_supply_current_still_moving_at_the_window_end_fails():
+    variant = characterise.Variant("rise", "fall", ())
+    share = SETTINGS.energy_settled_share
+    characterise.edge_result(settled_values(share * 0.99), variant, TYPICAL, SETTINGS, "stub")
+    with pytest.raises(characterise.CharacteriseError, match="still moves .* at point 3_1"):
+        characterise.edge_result(settled_values(share * 1.01), variant, TYPICAL, SETTINGS, "stub")
+
+
+def test_peak_current_of_either_sign_sets_the_settled_bound():
+    variant = characterise.Variant("rise", "fall", ())
+    values = settled_values(SETTINGS.energy_settled_share * 1.5)
+    values.update({"ilow_3_1": -1e-6, "ihigh_3_1": 200e-6})
+    characterise.edge_result(values, variant, TYPICAL, SETTINGS, "stub")
 
 
 def test_output_moving_against_its_function_fails(tmp_path):
@@ -78,20 +105,22 @@ def test_output_short_of_its_rail_fails():
     values.update({f"tsecond_{r}_{c}": 2e-9 for r in range(5) for c in range(5)})
     values["vend_2_2"] = 0.01 * 3.3 + 0.001
     variant = characterise.Variant("rise", "fall", ())
+    values.update({f"ilow_{r}_{c}": -1e-4 for r in range(5) for c in range(5)})
     with pytest.raises(characterise.CharacteriseError, match="not settled at its rail, at point 2_2"):
-        characterise.edge_result(values, variant, TYPICAL, SETTINGS, 0.0, 0.0, "stub")
+        characterise.edge_result(values, variant, TYPICAL, SETTINGS, "stub")
     values["vend_2_2"] = 0.01 * 3.3 - 0.001
     values["qin_2_2"] = -1e-15
-    characterise.edge_result(values, variant, TYPICAL, SETTINGS, 0.0, 0.0, "stub")
+    characterise.edge_result(values, variant, TYPICAL, SETTINGS, "stub")
 
 
 def test_input_charge_of_the_wrong_sign_fails():
     values = {f"{m}_{r}_{c}": 1e-9 for m in characterise.EDGE_MEASURES for r in range(5) for c in range(5)}
     values.update({f"tsecond_{r}_{c}": 2e-9 for r in range(5) for c in range(5)})
     values.update({f"vend_{r}_{c}": 0.0 for r in range(5) for c in range(5)})
+    values.update({f"ilow_{r}_{c}": -1e-4 for r in range(5) for c in range(5)})
     values["qin_2_2"] = 1e-15
     with pytest.raises(characterise.CharacteriseError, match="wrong sign"):
-        characterise.edge_result(values, characterise.Variant("rise", "fall", ()), TYPICAL, SETTINGS, 0, 0, "stub")
+        characterise.edge_result(values, characterise.Variant("rise", "fall", ()), TYPICAL, SETTINGS, "stub")
 
 
 # LEAKAGE
@@ -571,16 +600,33 @@ def clock_values(arc, energy_pj):
             f"vend_{key}": (1 - stored) * vdd, f"vfrom_{key}": stored * vdd,
             f"qdd_{key}": -(energy_pj[row][column] * 1e-12 + load) / vdd,
             f"qin_{key}": (-1e-14 if arc.clock_edge == "rise" else 1e-14) * (2 if arc.output_edge == "fall" else 1),
-            f"qdata_{key}": -2e-14 if arc.output_edge == "rise" else 2e-14})
+            f"qdata_{key}": -2e-14 if arc.output_edge == "rise" else 2e-14,
+            f"istart_{key}": 0.0, f"iend_{key}": 0.0, f"icheck_{key}": 0.0, f"ilow_{key}": -1e-4,
+            f"ihigh_{key}": 0.0})
     return values
 
 
-def flipflop_results(energy):
+def input_edge_values(edge, energy_pj):
+    """Measures of one input edge that leaves Q, with its supply charge set for energy_pj at every slew."""
+    vdd, values = 3.3, {}
+    slews = SETTINGS.clock_slews if edge.pin == "clock" else SETTINGS.constraint_slews
+    for row in range(len(slews)):
+        key = f"{row}_0"
+        values.update({f"tin_{key}": 3e-9, f"vfrom_{key}": edge.stored * vdd, f"vend_{key}": edge.stored * vdd,
+                       f"qdd_{key}": -energy_pj * 1e-12 / vdd, f"istart_{key}": 0.0, f"iend_{key}": 0.0,
+                       f"icheck_{key}": 0.0, f"ilow_{key}": -1e-4, f"ihigh_{key}": 0.0})
+    return values
+
+
+def flipflop_results(energy, input_energy=None):
     results = [characterise.JobResult(characterise.Job(FLIPFLOP.name, TYPICAL.name, f"leakage_{n}", "", [], CASES, 1), {
         f"leak_{n}": (n + 1) * 1e-12, f"level_q_{n}": (n % 2) * 3.3}, 0) for n in range(8)]
     for arc in characterise.CLOCK_ARCS:
         job = characterise.Job(FLIPFLOP.name, TYPICAL.name, arc.name(FLIPFLOP), "", [], CASES, 25)
         results.append(characterise.JobResult(job, clock_values(arc, energy[arc]), 0))
+    for number, edge in enumerate(characterise.INPUT_EDGES):
+        job = characterise.Job(FLIPFLOP.name, TYPICAL.name, edge.name(FLIPFLOP), "", [], CASES, 5)
+        results.append(characterise.JobResult(job, input_edge_values(edge, (input_energy or {}).get(edge, 0.01)), 0))
     for number, constraint in enumerate(characterise.CONSTRAINTS):
         job = characterise.Job(FLIPFLOP.name, TYPICAL.name, constraint.name, "", [], CASES, 0)
         values = {f"passing_{row}_{column}": number + 0.1 * row + 0.01 * column for row in range(3) for column in range(3)}
@@ -641,3 +687,57 @@ def test_clock_to_q_run_writes_the_old_value_first():
     # Q settles on its load before D moves, so a heavier load waits longer
     assert heavy.sources["D"][1][0] - light.sources["D"][1][0] == pytest.approx(
         found.settle_per_pf * (found.loads[-1] - found.loads[0]))
+
+
+# INPUT EDGES THAT LEAVE Q
+
+def data_edge(edge, clock, stored):
+    return characterise.InputEdge("data", edge, clock, stored)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.02), (0.02, 0.05)])
+def test_data_pin_energy_takes_the_larger_of_the_two_stored_values(first, second):
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    inputs = {data_edge("rise", 1, 0): first, data_edge("rise", 1, 1): second}
+    view = characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, flipflop_results(energy, inputs))
+    groups = {power.when: power for power in view.pins[1].power}
+    assert sorted(groups) == ["!CLK", "CLK"]
+    assert groups["CLK"].tables["rise_power"].values == [[pytest.approx(max(first, second))] * 3]
+    assert groups["CLK"].tables["fall_power"].values == [[pytest.approx(0.01)] * 3]
+    assert groups["CLK"].related_pin == "" and groups["CLK"].tables["rise_power"].index_2 is None
+
+
+def test_clock_pin_energy_has_a_group_for_each_stored_value():
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    inputs = {characterise.InputEdge("clock", "fall", 0, 1): 0.11, characterise.InputEdge("clock", "rise", 0, 0): -0.006}
+    view = characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, flipflop_results(energy, inputs))
+    groups = {power.when: power for power in view.pins[0].power}
+    assert sorted(groups) == ["!D&!Q", "D&Q"]
+    assert groups["D&Q"].tables["fall_power"].values[0] == [pytest.approx(0.11)] * 5
+    assert groups["!D&!Q"].tables["rise_power"].values[0] == [pytest.approx(-0.006)] * 5
+
+
+def test_input_edge_that_moves_q_fails():
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    results = flipflop_results(energy)
+    edge = characterise.InputEdge("clock", "rise", 0, 1)
+    result = next(r for r in results if r.job.name == edge.name(FLIPFLOP))
+    result.values["vend_2_0"] = 1.2
+    with pytest.raises(characterise.CharacteriseError, match="CLK-rise_Q1: Q at 1.2 V, not at the stored 3.3 V"):
+        characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
+
+
+def test_flipflop_cell_without_an_input_edge_run_fails():
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    results = [r for r in flipflop_results(energy) if r.job.name != "D-fall_CLK0_Q1"]
+    with pytest.raises(characterise.CharacteriseError, match="no run of D-fall_CLK0_Q1"):
+        characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
+
+
+def test_input_edge_run_writes_the_level_it_leaves_first():
+    found = characterise.settings()
+    points = characterise.input_edge_points(FLIPFLOP, data_edge("rise", 0, 1), TYPICAL, found)
+    assert len(points) == len(found.constraint_slews)
+    data = [level for _, level in points[0].sources["D"]]
+    assert data[:5] == [TYPICAL.vdd, TYPICAL.vdd, 0.0, 0.0, TYPICAL.vdd]
+    assert {level for _, level in points[0].sources["CLK"]} == {0.0}

@@ -275,3 +275,58 @@ def test_table_group_missing_or_twice_fails():
         "rise_constraint (", "fall_constraint (", 1))
     with pytest.raises(liberty.LibertyError, match="2 fall_constraint tables"):
         liberty.table_group(library, timing, "fall_constraint", allowed, "case")
+
+
+# TABLES OF ONE INDEX
+
+CLOCK_SLEWS = [0.02, 0.3, 1.0]
+
+
+def with_pin_energy(values=(0.1, 0.2, 0.3), index=CLOCK_SLEWS):
+    templates = dict(TEMPLATES, pin_energy_3=("input_transition_time", None, CLOCK_SLEWS, None, "power_lut_template"))
+    cell = inverter()
+    cell.pins[0].power = [liberty.Power("", {
+        "rise_power": liberty.Table("pin_energy_3", index, None, [list(values)]),
+        "fall_power": liberty.Table("pin_energy_3", index, None, [[v + 1 for v in values]])}, when="Y")]
+    return liberty.Library("ebhv_typ_3p30V_27C", CORNERS[0], {"delay_pct": 50, "slew_low_pct": 20,
+                                                              "slew_high_pct": 80}, templates, [cell])
+
+
+def test_input_pin_energy_of_one_index_reads_back():
+    text = liberty.library_text(with_pin_energy())
+    parsed = liberty.parse(text)
+    power = parsed.child("cell", "ebhv_inv_1").child("pin", "A").child("internal_power")
+    assert "related_pin" not in power.attributes and power.attributes["when"] == "Y"
+    assert liberty.row(parsed, power.child("rise_power")) == (CLOCK_SLEWS, [0.1, 0.2, 0.3])
+    assert liberty.row(parsed, power.child("fall_power")) == (CLOCK_SLEWS, [1.1, 1.2, 1.3])
+    assert "variable_2" not in parsed.child("power_lut_template", "pin_energy_3").attributes
+
+
+def test_table_of_one_index_with_other_length_or_index_fails():
+    with pytest.raises(liberty.LibertyError, match="values are not one row of 3"):
+        liberty.library_text(with_pin_energy(values=(0.1, 0.2)))
+    with pytest.raises(liberty.LibertyError, match="index differs from template pin_energy_3"):
+        liberty.library_text(with_pin_energy(index=[0.02, 0.3, 1.5]))
+
+
+def test_two_index_table_read_as_one_row_fails():
+    parsed = liberty.parse(liberty.library_text(library()))
+    power = parsed.child("cell", "ebhv_inv_1").child("pin", "Y").child("internal_power")
+    with pytest.raises(liberty.LibertyError, match="has two indices"):
+        liberty.row(parsed, power.child("rise_power"))
+
+
+def test_garbled_row_fails():
+    text = liberty.library_text(with_pin_energy()).replace('values ("0.1, 0.2, 0.3")', 'values ("0.1, 0.2")')
+    parsed = liberty.parse(text)
+    power = parsed.child("cell", "ebhv_inv_1").child("pin", "A").child("internal_power")
+    with pytest.raises(liberty.LibertyError, match="2 values for 3 index points"):
+        liberty.row(parsed, power.child("rise_power"))
+
+
+def test_template_with_one_of_variable_2_and_index_2_fails():
+    found = with_pin_energy()
+    found.templates["pin_energy_3"] = ("input_transition_time", "total_output_net_capacitance", CLOCK_SLEWS, None,
+                                       "power_lut_template")
+    with pytest.raises(liberty.LibertyError, match="variable_2 and index_2 must come together"):
+        liberty.library_text(found)
