@@ -26,6 +26,7 @@ class Cell:
     netlist: Path
     clock: str = ""                 # flip-flops: the pin whose every edge stores next_state
     next_state: str = ""
+    dont_use: bool = False          # dont_use : true in every Liberty file
 
     @property
     def pins(self):
@@ -83,8 +84,14 @@ def load(path=TABLE, cells_dir=None):
                 raise CellTableError(f"{where}: a flip-flop's outputs are IQ or IQN")
         elif clock or next_state:
             raise CellTableError(f"{where}: only a flip-flop has a clock or next_state")
+        dont_use = entry.get("dont_use", False)
+        if not isinstance(dont_use, bool):
+            raise CellTableError(f"{where}: dont_use must be true or false, not {dont_use!r}")
+        # Every flip-flop of the family stores on both edges, which dfflibmap cannot tell from a posedge one.
+        if kind == "flipflop" and not dont_use:
+            raise CellTableError(f"{where}: a double-edge flip-flop needs dont_use = true")
         cells[name] = Cell(name, kind, inputs, outputs, dict(function), engine, reason,
-                           cells_dir / f"{name}.cdl", clock, next_state)
+                           cells_dir / f"{name}.cdl", clock, next_state, dont_use)
     if not cells:
         raise CellTableError(f"{path}: no cells")
     return cells

@@ -1180,7 +1180,7 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
         states=[(stored_when(cell, state), power) for state, power in states],
         pins=[pins[pin] for pin in cell.inputs + cell.outputs],
         ff={"next_state": cell.next_state, "clocked_on": cell.clock, "clocked_on_also": f"!{cell.clock}"},
-        dont_use=True)
+        dont_use=cell.dont_use)
 
 
 def cell_view(cell, corner, area, settings, results):
@@ -1241,7 +1241,7 @@ def cell_view(cell, corner, area, settings, results):
     return liberty.Cell(
         cell.name, area, sum(values) / len(values),
         states=[(when(state), power) for state, power in states] if cell.inputs else [],
-        pins=[pins[pin] for pin in cell.inputs + cell.outputs])
+        pins=[pins[pin] for pin in cell.inputs + cell.outputs], dont_use=cell.dont_use)
 
 
 def templates(settings):

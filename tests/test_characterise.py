@@ -505,7 +505,7 @@ def test_constraint_start_makes_passing_take_a_write(constraint, start):
 # STORED STATES OF A FLIP-FLOP
 
 FLIPFLOP = celltable.Cell("ebhv_detff_cfi_1", "flipflop", ["CLK", "D"], ["Q"], {"Q": "IQ"}, "auto", "",
-                          CASES / "ebhv_detff_cfi_1.spice", "CLK", "D")
+                          CASES / "ebhv_detff_cfi_1.spice", "CLK", "D", dont_use=True)
 OTHER_VALUE = {node: text.replace("IQ", "!IQ") for node, text in characterise.INNER_NODES["ebhv_detff_cfi_1"].items()}
 
 
@@ -611,6 +611,12 @@ def test_flipflop_cell_takes_the_larger_energy_of_the_two_clock_edges():
     assert setup.tables["fall_constraint"].values[0][0] == pytest.approx(1.002)
     assert view.leakage == pytest.approx(4.5)
     assert [when for when, _ in view.states][-1] == "CLK&D&Q"
+
+
+def test_flipflop_cell_takes_dont_use_from_the_cell_table():
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    cell = dataclasses.replace(FLIPFLOP, dont_use=False)
+    assert not characterise.cell_view(cell, TYPICAL, 20.0, SETTINGS, flipflop_results(energy)).dont_use
 
 
 def test_flipflop_cell_without_a_constraint_search_fails():

@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -76,3 +77,35 @@ def test_function_must_cover_outputs(tmp_path):
     table.write_text(table.read_text().replace('function = { Y = "!A" }', "function = {}"))
     with pytest.raises(celltable.CellTableError, match="every output"):
         celltable.load(table)
+
+
+def test_flipflop_carries_dont_use():
+    assert {name: cell.dont_use for name, cell in celltable.load().items() if cell.kind == "flipflop"} == {
+        "ebhv_detff_cfi_1": True}
+    assert not celltable.load()["ebhv_inv_1"].dont_use
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "a double-edge flip-flop needs dont_use = true"),
+    ("dont_use = false\n", "a double-edge flip-flop needs dont_use = true"),
+    ('dont_use = "true"\n', "dont_use must be true or false"),
+    ("dont_use = 1\n", "dont_use must be true or false"),
+])
+def test_flipflop_without_dont_use_fails(tmp_path, line, message):
+    folder = copy_cells(tmp_path)
+    table = folder / "cells.toml"
+    text = table.read_text()
+    table.write_text(re.sub(r"^dont_use = true.*\n", line, text, count=1, flags=re.M))
+    assert table.read_text() != text
+    with pytest.raises(celltable.CellTableError, match=f"ebhv_detff_cfi_1'?: {message}"):
+        celltable.load(table)
+
+
+def test_garbled_dont_use_on_another_kind_fails(tmp_path):
+    folder = copy_cells(tmp_path)
+    table = folder / "cells.toml"
+    table.write_text(table.read_text().replace('function = { Y = "!A" }', 'function = { Y = "!A" }\ndont_use = "yes"'))
+    with pytest.raises(celltable.CellTableError, match="ebhv_inv_1'?: dont_use must be true or false"):
+        celltable.load(table)
+    table.write_text(table.read_text().replace('dont_use = "yes"', "dont_use = true"))
+    assert celltable.load(table)["ebhv_inv_1"].dont_use
