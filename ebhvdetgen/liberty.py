@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import spice
 from .lef import write_atomic
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -442,3 +443,197 @@ def attribute(group, name, where=""):
 def number(group, name, where=""):
     text = attribute(group, name, where)
     return numbers(text, f"{where or group.kind} {name}")[0]
+
+
+# LOADER
+
+def _text(value, where):
+    return value
+
+
+def _flag(value, where):
+    if value not in ("true", "false"):
+        raise LibertyError(f"{where}: {value!r} is neither true nor false")
+    return value == "true"
+
+
+def _value(value, where):
+    found = numbers(value, where)
+    if len(found) != 1:
+        raise LibertyError(f"{where}: {value!r} is not one number")
+    return found[0]
+
+
+# Simple attributes taken over by the dataclass field of the same name. A new field of the writer needs its
+# line here too, because load() refuses an attribute it would drop.
+CELL_FIELDS = {"area": _value, "cell_leakage_power": _value}
+FF_FIELDS = {"next_state": _text, "clocked_on": _text, "clocked_on_also": _text}
+PIN_FIELDS = {
+    "direction": _text,
+    "clock": _flag,
+    "function": _text,
+    "capacitance": _value,
+    "rise_capacitance": _value,
+    "fall_capacitance": _value,
+    "max_transition": _value,
+    "max_capacitance": _value,
+}
+TIMING_FIELDS = {"related_pin": _text, "timing_type": _text, "timing_sense": _text, "when": _text}
+POWER_FIELDS = {"related_pin": _text, "when": _text}
+LEAKAGE_FIELDS = {"value": _value, "when": _text}
+TEMPLATE_FIELDS = {"variable_1": _text, "variable_2": _text}
+RENAMED = {"cell_leakage_power": "leakage"}
+
+# Library attributes that the writer fixes, and those it writes twice from one value
+FIXED = dict({name: value.strip('"') for name, value in UNITS.items()},
+             delay_model="table_lookup", nom_process="1", slew_derate_from_library="1")
+THRESHOLDS = {
+    "delay_pct": ("input_threshold_pct_rise", "output_threshold_pct_rise",
+                  "input_threshold_pct_fall", "output_threshold_pct_fall"),
+    "slew_low_pct": ("slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
+    "slew_high_pct": ("slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"),
+}
+TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
+
+
+def _fields(group, readers, where, required=(), groups=(), complex=(), ignored=()):
+    """Simple attributes of group read by readers, keyed by field name, after refusing anything load() drops."""
+    unknown = [name for name in group.attributes if name not in readers and name not in ignored]
+    unknown += [name for name in group.complex if name not in complex]
+    unknown += [child.kind for child in group.groups if child.kind not in groups]
+    if unknown:
+        raise LibertyError(f"{where}: load() does not read {', '.join(dict.fromkeys(unknown))}")
+    missing = [name for name in required if name not in group.attributes]
+    if missing:
+        raise LibertyError(f"{where}: no {', '.join(missing)}")
+    return {RENAMED.get(name, name): read(group.attributes[name], f"{where} {name}")
+            for name, read in readers.items() if name in group.attributes}
+
+
+def _one(group, key, where):
+    found = group.complex.get(key, [])
+    if len(found) != 1 or len(found[0]) != 1:
+        raise LibertyError(f"{where}: {key} must be given once as one quoted list")
+    return numbers(found[0][0], f"{where} {key}")
+
+
+def _index(group, where):
+    """index_1 and, where given, index_2 of a table or template."""
+    return _one(group, "index_1", where), _one(group, "index_2", where) if "index_2" in group.complex else []
+
+
+def _load_table(group, where):
+    where = f"{where} {group.kind}"
+    _fields(group, {}, where, complex=("index_1", "index_2", "values"))
+    if len(group.args) != 1:
+        raise LibertyError(f"{where}: a table names one template")
+    index_1, index_2 = _index(group, where)
+    rows = group.complex.get("values", [])
+    if len(rows) != 1 or not rows[0]:
+        raise LibertyError(f"{where}: no values")
+    return Table(group.args[0], index_1, index_2, [numbers(row, f"{where} values") for row in rows[0]])
+
+
+def _load_tables(group, where):
+    tables = {}
+    for child in group.groups:
+        if child.kind in tables:
+            raise LibertyError(f"{where}: two {child.kind} tables")
+        tables[child.kind] = _load_table(child, where)
+    return tables
+
+
+def _load_pin(group, where):
+    where = f"{where} pin {group.args[0]}"
+    fields = _fields(group, PIN_FIELDS, where, required=("direction",), groups=("timing", "internal_power"))
+    pin = Pin(group.args[0], **fields)
+    for child in group.children("timing"):
+        arc = f"{where} timing"
+        fields = _fields(child, TIMING_FIELDS, arc, required=("related_pin", "timing_type"),
+                         groups=TIMING_TABLES + CONSTRAINT_TABLES)
+        pin.timing.append(Timing(tables=_load_tables(child, arc), **fields))
+    for child in group.children("internal_power"):
+        arc = f"{where} internal_power"
+        fields = _fields(child, POWER_FIELDS, arc, required=("related_pin",), groups=POWER_TABLES)
+        pin.power.append(Power(tables=_load_tables(child, arc), **fields))
+    return pin
+
+
+def _load_cell(group, where):
+    where = f"{where} cell {group.args[0]}"
+    # dont_use comes from the cell table, not from the file.
+    fields = _fields(group, CELL_FIELDS, where, required=("area", "cell_leakage_power"),
+                     groups=("leakage_power", "ff", "pin"), ignored=("dont_use",))
+    cell = Cell(group.args[0], **fields)
+    for child in group.children("leakage_power"):
+        state = _fields(child, LEAKAGE_FIELDS, f"{where} leakage_power", required=tuple(LEAKAGE_FIELDS))
+        cell.states.append((state["when"], state["value"]))
+    for child in group.children("ff"):
+        if cell.ff is not None or child.args != ["IQ", "IQN"]:
+            raise LibertyError(f"{where}: the writer gives one ff (IQ, IQN), not ff ({', '.join(child.args)})")
+        cell.ff = _fields(child, FF_FIELDS, f"{where} ff", required=("next_state", "clocked_on"))
+    cell.pins = [_load_pin(child, where) for child in group.children("pin")]
+    return cell
+
+
+def _corner(root, where):
+    conditions = root.child("operating_conditions")
+    found = _fields(conditions, {"process": _text, "voltage": _value, "temperature": _value},
+                    f"{where} operating_conditions", required=("process", "voltage", "temperature"))
+    name = conditions.args[0] if conditions.args else ""
+    corner = {corner.name: corner for corner in spice.corners()}.get(name)
+    if corner is None:
+        raise LibertyError(f"{where}: operating_conditions {name!r} is not a sign-off corner")
+    checks = [("default_operating_conditions", attribute(root, "default_operating_conditions", where), name),
+              ("process", found["process"], "1"),
+              ("voltage", found["voltage"], corner.vdd),
+              ("nom_voltage", number(root, "nom_voltage", where), corner.vdd),
+              ("temperature", found["temperature"], corner.temp),
+              ("nom_temperature", number(root, "nom_temperature", where), corner.temp)]
+    wrong = [f"{key} {value}" for key, value, expected in checks if value != expected]
+    if wrong:
+        raise LibertyError(f"{where}: {', '.join(wrong)} do not fit corner {name} of the corner table")
+    return corner
+
+
+def load(source):
+    """The Library that library_text() wrote into a file or text, with dont_use left for the caller to set."""
+    if isinstance(source, Path) or "{" not in source:
+        root, where = read(source), Path(source).name
+    else:
+        root, where = parse(source), "Liberty"
+
+    header = [*FIXED, *(name for names in THRESHOLDS.values() for name in names),
+              "nom_voltage", "nom_temperature", "default_operating_conditions"]
+    fields = _fields(root, dict.fromkeys(header, _text), where, required=header, complex=("capacitive_load_unit",),
+                     groups=("operating_conditions", "cell") + TEMPLATE_KINDS)
+    wrong = [f"{name} {fields[name]}" for name, value in FIXED.items() if fields[name] != value]
+    if root.complex["capacitive_load_unit"] != [["1", "pf"]]:
+        wrong.append("capacitive_load_unit")
+    if wrong:
+        raise LibertyError(f"{where}: {', '.join(wrong)} differ from what the writer gives")
+
+    thresholds = {}
+    for key, names in THRESHOLDS.items():
+        values = {_value(fields[name], f"{where} {name}") for name in names}
+        if len(values) != 1:
+            raise LibertyError(f"{where}: {' and '.join(names)} differ")
+        thresholds[key] = values.pop()
+
+    templates = {}
+    for group in root.groups:
+        if group.kind in TEMPLATE_KINDS:
+            template_where = f"{where} {group.kind} {' '.join(group.args)}"
+            variables = _fields(group, TEMPLATE_FIELDS, template_where, required=("variable_1",),
+                                complex=("index_1", "index_2"))
+            if len(group.args) != 1 or group.args[0] in templates:
+                raise LibertyError(f"{template_where}: a template has one name, used once")
+            templates[group.args[0]] = (variables["variable_1"], variables.get("variable_2"),
+                                        *_index(group, template_where), group.kind)
+
+    library = Library(root.args[0], _corner(root, where), thresholds, templates,
+                      [_load_cell(group, where) for group in root.children("cell")])
+
+    # The writer's checks (templates, table shapes, what each pin needs) also hold for what was read.
+    library_text(library)
+    return library

@@ -1,9 +1,10 @@
 import dataclasses
+import re
 
 import pytest
 
 from conftest import ROOT
-from ebhvdetgen import liberty, spice
+from ebhvdetgen import celltable, liberty, spice
 
 SLEWS = [0.02, 0.08, 0.3, 1.0, 3.0]
 LOADS = [0.001, 0.005, 0.02, 0.06, 0.15]
@@ -275,3 +276,77 @@ def test_table_group_missing_or_twice_fails():
         "rise_constraint (", "fall_constraint (", 1))
     with pytest.raises(liberty.LibertyError, match="2 fall_constraint tables"):
         liberty.table_group(library, timing, "fall_constraint", allowed, "case")
+
+
+# LOADING A WRITTEN FILE
+
+def with_dont_use(library):
+    table = celltable.load()
+    for cell in library.cells:
+        cell.dont_use = table[cell.name].dont_use
+    return library
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "lib").glob("ebhv_*.lib")), ids=lambda path: path.stem)
+def test_committed_liberty_loads_and_writes_back_the_same(path):
+    assert liberty.library_text(with_dont_use(liberty.load(path))) == path.read_text()
+
+
+def test_load_leaves_dont_use_to_the_caller():
+    text = liberty.library_text(ff_library())
+    assert "dont_use : true;" in text
+    loaded = liberty.load(text)
+    assert not loaded.cells[0].dont_use
+    loaded.cells[0].dont_use = True
+    assert liberty.library_text(loaded) == text
+
+
+def test_loaded_library_keeps_every_field():
+    written = ff_library(flipflop())
+    written.cells.insert(0, inverter())
+    text = liberty.library_text(written)
+    loaded = liberty.load(text)
+    inv, ff = loaded.cells
+    assert loaded.corner == CORNERS[0] and loaded.templates == FF_TEMPLATES
+    assert loaded.thresholds == {"delay_pct": 50, "slew_low_pct": 20, "slew_high_pct": 80}
+    assert inv.states == [("!A", 0.4), ("A", 0.6)] and inv.pins[0].fall_capacitance == 0.0051
+    assert inv.pins[1].timing[0].timing_sense == "negative_unate"
+    assert inv.pins[1].power[0].tables["fall_power"] == written.cells[0].pins[1].power[0].tables["fall_power"]
+    assert ff.ff == {"next_state": "D", "clocked_on": "CLK", "clocked_on_also": "!CLK"} and ff.pins[0].clock
+    assert [timing.timing_type for timing in ff.pins[1].timing] == list(CONSTRAINT_TYPES)
+    ff.dont_use = True
+    assert liberty.library_text(loaded) == text
+
+
+LOADED = liberty.library_text(ff_library())
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda t: t.replace("    area : 55;\n", ""), "cell ebhv_detff_cfi_1: no area"),
+    (lambda t: t.replace("    cell_leakage_power : 4.5;\n", ""), "no cell_leakage_power"),
+    (lambda t: re.sub(r"          values \( \\\n(.*\n){3}          \);\n", "", t, count=1), "rise_constraint: no values"),
+    (lambda t: t.replace('          index_2 ("0.05, 0.3, 1.5");\n', "", 1), "index differs from template"),
+    (lambda t: t.replace('"-0.5, -0.49, -0.48"', '"-0.5, -0.49"', 1), "not 3 x 3"),
+    (lambda t: t.replace('"-0.5, -0.49, -0.48"', '"-0.5, -0.49, x"', 1), "cannot read numbers"),
+    (lambda t: t.replace("      direction : input;\n", "", 1), "pin CLK: no direction"),
+    (lambda t: t.replace("      clock : true;\n", "      clock : yes;\n"), "neither true nor false"),
+    (lambda t: t.replace("      clock : true;\n", "      clock : true;\n      min_pulse_width_high : 0.2;\n"),
+     "pin CLK: load\\(\\) does not read min_pulse_width_high"),
+    (lambda t: t.replace("        timing_type : hold_rising;\n", ""), "timing: no timing_type"),
+    (lambda t: t.replace('    ff (IQ, IQN) {', '    ff (IQ) {'), "one ff \\(IQ, IQN\\)"),
+    (lambda t: t.replace('time_unit : "1ns";', 'time_unit : "1ps";'), "time_unit 1ps differ"),
+    (lambda t: t.replace("output_threshold_pct_fall : 50;", "output_threshold_pct_fall : 40;"), "differ"),
+    (lambda t: t.replace("    voltage : 3.3;", "    voltage : 3;"), "voltage 3.0 do not fit corner typ_3p30V_27C"),
+    (lambda t: t.replace("typ_3p30V_27C", "typ_3p30V_50C"), "'typ_3p30V_50C' is not a sign-off corner"),
+    (lambda t: t.rstrip().rstrip("}"), "ends inside a group"),
+])
+def test_garbled_or_incomplete_file_fails_to_load(damage, message):
+    text = damage(LOADED)
+    assert text != LOADED
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.load(text)
+
+
+def test_load_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="not found"):
+        liberty.load(tmp_path / "ebhv_typ_3p30V_27C.lib")
