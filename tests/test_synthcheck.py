@@ -1,3 +1,9 @@
+import shlex
+import shutil
+import subprocess
+import sys
+import tomllib
+
 import pytest
 
 from conftest import ROOT
@@ -84,3 +90,29 @@ def test_garbled_statistics_fail(text, message):
 def test_statistics_read():
     text = '{"modules": {"\\\\reg1": {"num_cells": 3, "num_cells_by_type": {"ebhv_inv_1": 2, "$_DFF_P_": 1}}}}'
     assert synthcheck.cells_used(text) == {"ebhv_inv_1": 2, "$_DFF_P_": 1}
+
+
+# PLANTED FAULT
+
+def test_writer_without_dont_use_fault_is_caught(tmp_path):
+    faults = {fault["name"]: fault for fault in tomllib.loads((ROOT / "signoff" / "ebhv.toml").read_text())["fault"]}
+    fault = faults["liberty_no_dont_use"]
+    copy = tmp_path / "copy"
+    for folder in ("ebhvdetgen", "cells", "lib", "signoff", "tech", "tests/faults"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("conftest.py", "test_synthcheck.py"):
+        shutil.copy(ROOT / "tests" / name, copy / "tests" / name)
+
+    def intact_test():
+        command = [sys.executable, *shlex.split(fault["command"])[1:]]
+        return subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=300)
+
+    clean = intact_test()
+    assert clean.returncode == 0 and fault["says"] not in clean.stdout, clean.stdout + clean.stderr
+
+    patched = subprocess.run(["patch", "-p1", "--batch", "--input", str(ROOT / fault["patch"])], cwd=copy,
+                             capture_output=True, text=True, timeout=60)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    assert "dont_use : true" not in (copy / "ebhvdetgen" / "liberty.py").read_text()
+    caught = intact_test()
+    assert caught.returncode == 1 and fault["says"] in caught.stdout, caught.stdout + caught.stderr
