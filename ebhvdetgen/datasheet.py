@@ -261,16 +261,20 @@ def _summary(cell, width, height, sites, site_width, engine):
 
 
 def _use(cell, found, corners):
-    """How a double-edge flip-flop is used, and what the Liberty files do to keep synthesis off it."""
-    marked = {found[corner.name, "dont_use", ""] for corner in corners}
-    lines = [f"The cell is meant to be instantiated by hand. Yosys's dfflibmap reads clocked_on and ignores "
-             f"clocked_on_also, so a posedge register mapped to {cell.name} would also store on the falling edge."]
-    if marked == {1}:
-        lines[0] += " Every Liberty file marks it dont_use."
-    else:
-        lines[0] += (" The Liberty files do not set dont_use on it yet (pending row plan:case:synthesis_dont_use), "
-                     "so a synthesis script must leave it out by name.")
-    return lines
+    """The paragraph on a dont_use cell, after checking the Liberty files against the cell table."""
+    in_liberty = all(found[corner.name, "dont_use", ""] for corner in corners)
+    if cell.dont_use != in_liberty:
+        raise DatasheetError(f"{cell.name}: dont_use is {str(cell.dont_use).lower()} in the cell table and "
+                             f"{str(in_liberty).lower()} in the Liberty files")
+    if not cell.dont_use:
+        return []
+    what = "a register" if cell.kind == "flipflop" else "any logic"
+    text = (f"{cell.name} carries dont_use in every Liberty file, so synthesis never maps {what} onto it, and it "
+            f"is instantiated by hand.")
+    if cell.kind == "flipflop":
+        text += (" Yosys's dfflibmap reads clocked_on and ignores clocked_on_also. Without dont_use it would map a "
+                 "posedge register onto the cell, which also stores on the falling edge.")
+    return [text]
 
 
 def _table(header, rows):
@@ -457,8 +461,9 @@ def write(cell, corners, lib_dir, lef_path, gds_path, engine, run, out_dir, pict
         raise DatasheetError(f"{lef_path}: width {width:g} um is not a whole number of {site_width:g} um sites")
 
     lines = [f"# {cell.name}", "", _summary(cell, width, height, round(sites), site_width, engine), ""]
-    if cell.kind == "flipflop":
-        lines += _use(cell, found, corners) + [""]
+    use = _use(cell, found, corners)
+    if use:
+        lines += use + [""]
     if picture:
         render(cell.name, gds_path, out_dir / f"{cell.name}.png")
         lines += [f"![{cell.name} layout]({cell.name}.png)", ""]

@@ -1,3 +1,4 @@
+import dataclasses
 import struct
 from pathlib import Path
 
@@ -21,7 +22,7 @@ INV = Cell("ebhv_inv_1", "logic", ["A"], ["Y"], {"Y": "!A"}, "auto", "", Path("e
 TAP = Cell("ebhv_tap_1", "tap", [], [], {}, "fallback", "no transistor", Path("ebhv_tap_1.cdl"))
 FILL = Cell("ebhv_fill_4", "fill", [], [], {}, "fallback", "no transistor", Path("ebhv_fill_4.cdl"))
 FLIPFLOP = Cell("ebhv_detff_cfi_1", "flipflop", ["CLK", "D"], ["Q"], {"Q": "IQ"}, "auto", "",
-                Path("ebhv_detff_cfi_1.cdl"), clock="CLK", next_state="D")
+                Path("ebhv_detff_cfi_1.cdl"), clock="CLK", next_state="D", dont_use=True)
 FIXTURES = [ROOT / "tests" / "cases" / "verilog" / "ebhv_typ_3p30V_27C.lib",
             ROOT / "tests" / "cases" / "datasheet" / "ebhv_slow_3p00V_125C.lib"]
 
@@ -154,11 +155,15 @@ def test_picture_is_small(views):
 
 # FLIP-FLOP
 
+AREA = "    area : 62.8992;\n"
+DONT_USE = "    dont_use : true;\n"
+
+
 @pytest.fixture
 def flipflop_views(tmp_path):
     (tmp_path / "lib").mkdir()
     for fixture in FIXTURES:
-        (tmp_path / "lib" / fixture.name).write_text(fixture.read_text())
+        (tmp_path / "lib" / fixture.name).write_text(fixture.read_text().replace(AREA, AREA + DONT_USE))
     (tmp_path / "ebhv_detff_cfi_1.lef").write_text("MACRO ebhv_detff_cfi_1\n  CLASS CORE ;\n  SIZE 12.48 BY 5.04 ;\n"
                                                   "  SITE ebhvSite ;\nEND ebhv_detff_cfi_1\n\nEND LIBRARY\n")
     return tmp_path
@@ -208,23 +213,47 @@ def test_flipflop_page_gives_both_clock_edges(flipflop_views):
     assert pins[typical] == {"Corner": typical, "CLK capacitance (fF)": "7.42", "D capacitance (fF)": "3.18",
                              "Leakage (pW)": "21.5"}
     assert "Q takes the value of D on every rising and every falling edge of CLK" in text
-    assert "instantiated by hand" in text and "do not set dont_use on it yet" in text
+    assert ("ebhv_detff_cfi_1 carries dont_use in every Liberty file, so synthesis never maps a register onto it, "
+            "and it is instantiated by hand.") in text
     assert "a D slew of 300 ps and a CLK slew of 300 ps" in text and "26 sites of 0.48 um" in text
     assert "| CLK | input | clock, both edges | 7.42 |" in text
     assert "| Q | output | IQ (D at the last CLK edge) |  |" in text
 
 
-def test_flipflop_marked_dont_use_says_so(flipflop_views):
-    for corner in CORNERS:
-        edit(flipflop_views, corner.name, lambda text: text.replace("    area : 62.8992;\n",
-                                                                     "    area : 62.8992;\n    dont_use : true;\n"))
+def test_flipflop_page_says_why_it_carries_dont_use(flipflop_views):
     text = page(FLIPFLOP, flipflop_views)
-    assert "Every Liberty file marks it dont_use." in text and "not set dont_use" not in text
+    paragraph = text.split("\n\n")[2]
+    assert paragraph.startswith("ebhv_detff_cfi_1 carries dont_use in every Liberty file")
+    assert "Without dont_use it would map a posedge register onto the cell" in paragraph
+
+
+def test_dont_use_missing_from_the_liberty_fails(flipflop_views):
+    for corner in CORNERS:
+        edit(flipflop_views, corner.name, lambda text: text.replace(DONT_USE, ""))
+    with pytest.raises(datasheet.DatasheetError, match="dont_use is true in the cell table and false in the Liberty"):
+        page(FLIPFLOP, flipflop_views)
+    assert not (flipflop_views / "out").exists()
+
+
+def test_dont_use_missing_from_the_cell_table_fails(flipflop_views):
+    with pytest.raises(datasheet.DatasheetError, match="dont_use is false in the cell table and true in the Liberty"):
+        page(dataclasses.replace(FLIPFLOP, dont_use=False), flipflop_views)
+
+
+def test_logic_cell_page_says_dont_use_only_when_the_table_gives_it(views):
+    assert "dont_use" not in page(INV, views)
+    with pytest.raises(datasheet.DatasheetError, match="dont_use is true in the cell table and false"):
+        page(dataclasses.replace(INV, dont_use=True), views)
+    for corner in CORNERS:
+        path = views / "lib" / f"ebhv_{corner.name}.lib"
+        path.write_text(path.read_text().replace("    area : 9.6768;\n", "    area : 9.6768;\n" + DONT_USE, 1))
+    text = page(dataclasses.replace(INV, dont_use=True), views)
+    assert ("ebhv_inv_1 carries dont_use in every Liberty file, so synthesis never maps any logic onto it, and it "
+            "is instantiated by hand.\n") in text
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("    area : 62.8992;\n", "    area : 62.8992;\n    dont_use : true;\n"),
-     "differ in dont_use"),
+    (lambda text: text.replace(DONT_USE, ""), "differ in dont_use"),
     (lambda text: drop_group(text, "    ff (IQ, IQN) {"), "0 ff groups"),
     (lambda text: text.replace('clocked_on_also : "!CLK"', 'clocked_on_also : "CLK"'), "ff group"),
     (lambda text: text.replace("      clock : true;\n", ""), "pin CLK is not marked clock"),

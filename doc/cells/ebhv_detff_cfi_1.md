@@ -2,7 +2,7 @@
 
 ebhv_detff_cfi_1 is a double-edge flip-flop. Q takes the value of D on every rising and every falling edge of CLK. It is 13.44 um wide and 5.04 um high (28 sites of 0.48 um), and its layout is drawn by klayout.db.
 
-The cell is meant to be instantiated by hand. Yosys's dfflibmap reads clocked_on and ignores clocked_on_also, so a posedge register mapped to ebhv_detff_cfi_1 would also store on the falling edge. Every Liberty file marks it dont_use.
+ebhv_detff_cfi_1 carries dont_use in every Liberty file, so synthesis never maps a register onto it, and it is instantiated by hand. Yosys's dfflibmap reads clocked_on and ignores clocked_on_also. Without dont_use it would map a posedge register onto the cell, which also stores on the falling edge.
 
 ![ebhv_detff_cfi_1 layout](ebhv_detff_cfi_1.png)
 
