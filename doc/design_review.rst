@@ -387,11 +387,14 @@ not built yet, so its rule is written here and into its pending row.
        "!CLK") mapped ``always @(posedge clk)`` onto it; with ``dont_use : true`` on the cell the
        register stayed unmapped as $_DFF_P_.
      - serious
-     - Every double-edge flip-flop will carry ``dont_use : true`` in all Liberty files, and its
-       datasheet will say that it is instantiated by name only.
-     - Not built yet: the Liberty of the flip-flops. A test will synthesise a posedge register
-       against every ebhv Liberty and fail if it maps onto an ebhv_detff cell. Row
-       ``plan:case:synthesis_dont_use``.
+     - Every double-edge flip-flop carries ``dont_use : true`` in all Liberty files, taken from
+       the cell table, which refuses a flip-flop without it. Its datasheet says that it is
+       instantiated by hand.
+     - tests/test_synthcheck.py synthesises a posedge register with
+       ``python -m ebhvdetgen.synthcheck`` against the typical 27 C Liberty as the writer
+       remakes it and against every committed Liberty, and fails on an ebhv_detff cell. Fault
+       ``liberty_no_dont_use``. Row ``plan:case:synthesis_dont_use`` for the two flip-flops not
+       built yet.
    * - R2-2
      - Liberty with only delay, setup and hold accepts a 0.2 ns clock pulse after which a2 (or
        a1) has not charged, so the stored value is lost with both constraints met.

@@ -227,6 +227,16 @@ falling, at the middle table point, for the datasheet and the study. It then run
 benches/detff_clock_to_q.sp through `signoff sim` at that corner and requires each of the four
 clock-to-Q arcs there within 10 % of its table. Both checks are stages of `make test`.
 
+Every flip-flop has `dont_use = true` in cells/cells.toml, which the cell table requires of the
+kind flipflop, and the Liberty writer puts dont_use on it in every file.
+`python -m ebhvdetgen.synthcheck LIB...` synthesises a posedge register with Yosys against each
+file, in a run folder under build/synthcheck/ named after the file, and fails on any ebhv_detff
+cell in the result. dfflibmap runs there with -map-only, because its legalisation stops Yosys when
+the library offers no flip-flop it may use, and the register is then left as $_DFF_P_.
+tests/test_synthcheck.py runs the check on the typical 27 C Liberty as liberty.load and the writer
+remake it. The fault tests/faults/liberty_no_dont_use.patch removes dont_use from the writer and
+must make that test fail.
+
 The Liberty files build/lib/ebhv_CORNER.lib are whole libraries (units ns, pF, V, pW, energy in
 pJ). The Verilog specify delays are the typical 27 C tables at their middle point, and each
 datasheet gives delay, slew, energy, capacitance and leakage at the six corners with the run that
