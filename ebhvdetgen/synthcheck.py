@@ -90,7 +90,7 @@ def check(lib, run_dir):
     found = sorted(name for name in cells if name.startswith(FORBIDDEN))
     if found:
         raise SynthCheckError(f"{lib}: posedge register mapped onto {', '.join(found)}, which also stores on "
-                              f"the falling edge; the cell must carry dont_use")
+                              f"the falling edge (the cell must carry dont_use)")
     return cells
 
 
@@ -110,7 +110,7 @@ def main(argv=None):
             failed += 1
             continue
         used = ", ".join(f"{name} x{count}" for name, count in sorted(cells.items()))
-        print(f"synthcheck: pass {lib}: {TOP} uses {used}")
+        print(f"synthcheck: pass {lib}: {TOP} uses {used}, no {FORBIDDEN} cell")
     print(f"synthcheck: {len(arguments.libs) - failed} of {len(arguments.libs)} Liberty files pass")
     return 1 if failed else 0
 
