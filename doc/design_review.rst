@@ -96,9 +96,12 @@ First review
        common-feedback design cannot show.
      - serious
      - The study reports the crowbar as its own component at 1, 10 and 100 MHz and carries a
-       level-restorer variant.
-     - Not built yet: the study. Its table of power by component, and a hand check of C_clk
-       V^2 per cycle.
+       level-restorer variant. The clocked power bench now measures it against the Liberty
+       prediction (DR-14).
+     - ``signoff sim`` of the power bench at RUN: 9.94 uW at 1 MHz and 14.1 uW at 10 MHz at
+       typ_3p30V_27C, where Liberty predicts 0.63 and 4.04 uW. tests/test_clock_energy.py holds
+       the CLK energy of a cycle within 0.7 to 1.4 times C V^2 of clkb. Not built yet: the
+       study's table of power by component.
    * - DR-9
      - A retention transient at ngspice's default step costs close to an hour, and sign-off's own
        re-simulation had no budget line.
@@ -170,7 +173,8 @@ of the plan's own review. The rows below give how this project covers them.
      - serious
      - Liberty energy stays on the settled window that ``arcs`` repeats, and a clocked bench at 1
        and 10 MHz holds the Liberty prediction within 15 % (row power_prediction).
-     - Not built yet: the flip-flop power step. Row ``plan:case:crowbar_energy_window``.
+     - ``arcs`` energy items of ebhv_detff_cfi_1 pass. The bench runs at every corner and the
+       row misses (R2-3), so ``ebhv:spec:power_prediction`` stands pending with its ratios.
    * - DR-15
      - Icarus ignores timing checks, so a $width check lets a 0.1 ns CLK pulse store D with no
        message, and Yosys's read_verilog -specify stops on $width.
@@ -393,8 +397,8 @@ not built yet, so its rule is written here and into its pending row.
      - tests/test_synthcheck.py synthesises a posedge register with
        ``python -m ebhvdetgen.synthcheck`` against the typical 27 C Liberty as the writer
        remakes it and against every committed Liberty, and fails on an ebhv_detff cell. Fault
-       ``liberty_no_dont_use``. Row ``plan:case:synthesis_dont_use`` for the two flip-flops not
-       built yet.
+       ``liberty_no_dont_use``. The two flip-flops not built yet meet the same cell-table rule
+       and the same test.
    * - R2-2
      - Liberty with only delay, setup and hold accepts a 0.2 ns clock pulse after which a2 (or
        a1) has not charged, so the stored value is lost with both constraints met.
@@ -410,11 +414,16 @@ not built yet, so its rule is written here and into its pending row.
        and an energy window of a few ns around the edge misses a current that lasts the whole
        half period.
      - serious
-     - The plan changed after this case (DR-14). CLK-edge energy stays on the settled window that
-       ``arcs`` repeats, and a clocked bench at 1 and 10 MHz holds the Liberty prediction within
-       15 % in the row power_prediction. The datasheet will print the 1, 10 and 100 MHz
-       energies.
-     - Not built yet: the flip-flop characterisation. Row ``plan:case:crowbar_energy_window``.
+     - The plan changed after this case (DR-14). Every energy window ends at a settled supply
+       current (it moves by at most 1 % of its peak over the last 0.2 ns, keys ``energy_check``
+       and ``energy_settled_share``), and the current that the states hold on either side of the
+       edge, read in the run, is taken off. The clocked bench benches/detff_power.sp and the row
+       power_prediction compare the Liberty prediction with the supply power at 1 and 10 MHz, and
+       the datasheet gives the energy of a clock period at 1, 10 and 100 MHz.
+     - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners (the run of RUN). The
+       prediction is 6 to 20 % of the bench at 1 MHz and 29 to 45 % at 10 MHz, so the row
+       ``ebhv:spec:power_prediction`` stands pending until the keepers remove the held crowbar.
+       tests/test_power.py (the prediction by hand), tests/test_clock_energy.py.
 
 Review of the characteriser
 ---------------------------
@@ -477,11 +486,14 @@ yet or a second machine.
        settled window (at the slow corner and -40 C, 153 fJ on the present window, 236 fJ at 10 ns
        and 4.96 pJ at 1 us).
      - serious
-     - Not built yet: input-pin internal_power with ``when`` for such edges, and for the flip-flops
-       a window that ends when the supply current has settled to the DC current of the new state.
-     - Not built yet: ``arcs`` energy items of each flip-flop, the power bench and the row
-       power_prediction. Rows ``plan:case:input_edge_energy`` and
-       ``plan:case:crowbar_energy_window``.
+     - The flip-flop has input-pin internal_power for a CLK edge with D equal to Q (``when`` D&Q
+       and !D&!Q) and for a D edge at each CLK level (``when`` CLK and !CLK, the larger of the two
+       stored values). Its windows end when the supply current has settled, and the current still
+       held at the end is taken off in place of the DC leakage, which follows DR-14 rather than
+       this case's first fix: a window run to the DC current lasts microseconds and would hold
+       the crowbar that the power bench measures apart.
+     - ``arcs`` energy items from CLK, D and CLK to Q of ebhv_detff_cfi_1 pass at all six
+       corners (the run of RUN). Row ``plan:case:input_edge_energy`` for ebhv_mux2_1.
    * - R3-6
      - The Verilog delays are rounded to 1 ps and must equal the committed ones, while ``rebuilt``
        lets Liberty move by 1 %. The rise delay of ebhv_inv_1 at the typical 27 C middle point is
@@ -590,9 +602,12 @@ runs are named in each row; the sizing probes were decks outside the repository.
      - signoff's energy item passed although the table's rise plus fall from CLK to Q (508 fJ at
        typ_3p30V_m40C, 20 ps, 1 fF) is 1.9 times the 268 fJ that its own run reports.
      - moderate
-     - None here; how signoff forms that comparison was not read. The table takes the larger of
-       the two clock edges at each point.
-     - ``arcs`` energy items; named in the closing note of this step.
+     - None needed. With the settled window of R2-3 the rising CLK edge alone gives 34.5 fJ (Q
+       rising) plus 218.1 fJ (Q falling), 252.6 fJ against signoff's 268.3 fJ, and the falling
+       edge gives 153.2 plus 318.3 fJ. The table keeps the larger edge at each point, so its sum
+       is that of the falling edge (471.6 fJ), and signoff's item is the rising edge (run of RUN,
+       typ_3p30V_m40C, 20 ps, 1 fF). How signoff forms its comparison was not read.
+     - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners.
    * - R4-10
      - The setup and hold searches start each run from .ic, with x at the rail, while a cell in use
        has x at the degraded level that the last write left (as R4-6 for clock to Q). The hold
@@ -668,8 +683,12 @@ slow 27 C and the 125 C corners, push-out at other points, CLK-only energy, the 
      - A CLK edge that leaves Q unchanged carries no energy in Liberty, so a register with idle
        data is seen as 11.8 fF of pin capacitance only. Not measured.
      - moderate
-     - None yet. CLK needs internal_power with ``when`` for D equal to Q.
-     - Row ``plan:case:input_edge_energy`` now names CLK.
+     - CLK carries internal_power with ``when`` D&Q and !D&!Q, from runs in which the first CLK
+       edge writes the stored value and the second is measured. At typ_3p30V_27C and 20 ps a
+       rising edge takes -6.5 fJ and a falling one 107 fJ with Q = 0, close to C V^2 of clkb
+       (111 fJ by hand from the extracted netlist and the kit's oxide and junction parameters).
+     - ``arcs`` energy items from CLK at all six corners (the run of RUN);
+       tests/test_clock_energy.py.
    * - R5-5
      - At the 1 ns end of the CLK index the rising-edge cell_rise is -15.75 ps at
        typ_3p30V_m40C, and cell_rise falls as CLK slows while cell_fall grows fourfold, because

@@ -3,7 +3,7 @@ import os
 import tempfile
 from pathlib import Path
 
-from . import characterise, clocktoq, kit, lef, liberty, rules as rules_module
+from . import characterise, clocktoq, kit, lef, liberty, power, rules as rules_module
 from .lef import write_atomic
 
 KIT = "ihp-sg13g2"
@@ -142,6 +142,24 @@ def _flipflop_figures(library, cell, view, pins, corner, where):
     return found
 
 
+def _input_energies(library, cell, pin, name, corner, where):
+    """Energy of a flip-flop's input edge that leaves Q, at the middle of its slew index, for each when."""
+    found = {}
+    for group in pin.children("internal_power"):
+        if "related_pin" in group.attributes:
+            raise DatasheetError(f"{where}: internal_power on input pin {name} names a related pin")
+        condition = liberty.attribute(group, "when", f"{where} pin {name} internal_power")
+        for edge in EDGES:
+            tables = group.children(f"{edge}_power")
+            if len(tables) != 1:
+                raise DatasheetError(f"{where} pin {name} when {condition}: {len(tables)} {edge}_power tables")
+            index, values = liberty.row(library, tables[0])
+            middle = (len(index) - 1) // 2
+            found[corner, f"pin_energy_{edge}_fj", f"{name} when {condition}"] = values[middle] * 1000
+            found[corner, f"pin_slew_ps", name] = index[middle] * 1000
+    return found
+
+
 def _corner_figures(cell, corner, lib_dir):
     path = Path(lib_dir) / f"ebhv_{corner.name}.lib"
     library = liberty.read(path)
@@ -162,7 +180,9 @@ def _corner_figures(cell, corner, lib_dir):
             raise DatasheetError(f"{where}: pin {name} is not an input")
         figures[corner.name, "capacitance_ff", name] = liberty.number(pin, "capacitance", where) * 1000
         if pin.children("internal_power"):
-            raise DatasheetError(f"{where}: the page has no place for internal_power on input pin {name}")
+            if cell.kind != "flipflop":
+                raise DatasheetError(f"{where}: the page has no place for internal_power on input pin {name}")
+            figures.update(_input_energies(library, cell, pin, name, corner.name, where))
         if pin.children("timing") and not (cell.kind == "flipflop" and name == cell.next_state):
             raise DatasheetError(f"{where}: the page has no place for timing on input pin {name}")
     if cell.kind == "flipflop":
@@ -320,15 +340,17 @@ def _columns(found, corner):
             for edge in EDGES:
                 constraints.append((f"{data} {edge} {check} at {clock_edge} (ps)", (f"{check}_{edge}_ps", subject)))
 
+    inputs = [(f"{subject} {edge} energy (fJ)", (f"pin_energy_{edge}_fj", subject))
+              for subject in _subjects(found, corner, {"pin_energy_rise_fj"}) for edge in EDGES]
     pins = [(f"{pin} capacitance (fF)", ("capacitance_ff", pin))
             for pin in _subjects(found, corner, {"capacitance_ff"})]
     pins.append(("Leakage (pW)", ("leakage_pw", "")))
-    return arcs, constraints, pins
+    return arcs, constraints, inputs, pins
 
 
 def _characterisation_section(cell, corners, found, run):
     first = corners[0].name
-    arcs, constraints, pins = _columns(found, first)
+    arcs, constraints, inputs, pins = _columns(found, first)
     files = ", ".join(f"ebhv_{corner.name}.lib" for corner in corners)
     lines = ["## Characterisation", "",
              f"The figures below come from the characterisation run {run} and are read from the "
@@ -355,8 +377,10 @@ def _characterisation_section(cell, corners, found, run):
                      "capacitance, so one edge can show a negative energy, and the sum of the two is the "
                      "energy of a whole cycle.")
     if cell.kind == "flipflop":
-        lines.append(f"A {cell.clock} edge that leaves the output unchanged also draws energy, which these "
-                     f"Liberty files do not hold.")
+        lines.append(f"An input edge that leaves the output unchanged has internal energy on its own pin: a "
+                     f"{cell.clock} edge with {cell.next_state} equal to the stored value, for each stored value, "
+                     f"and a {cell.next_state} edge at each level of {cell.clock}. These are taken at the middle "
+                     f"of each pin's slew index.")
         lines.append(f"Leakage is the cell_leakage_power, the mean of the power of all sources over every "
                      f"state of the inputs and the stored bit, each held with its inputs still for "
                      f"{characterise.settings().leakage_hold:g} s from its logic levels.")
@@ -369,8 +393,9 @@ def _characterisation_section(cell, corners, found, run):
                      f"resolution of the DC solution.")
 
     # A flip-flop has too many columns for one table, so its arcs, checks and pins get one table each.
-    groups = [arcs, constraints, pins] if cell.kind == "flipflop" else [arcs + pins]
-    for columns in groups:
+    groups = [arcs, constraints, inputs[:len(inputs) // 2], inputs[len(inputs) // 2:], pins] \
+        if cell.kind == "flipflop" else [arcs + pins]
+    for columns in filter(None, groups):
         header = ["Corner"] + [heading for heading, _ in columns]
         rows = [[corner.name] + [_format(found[(corner.name, *key)]) for _, key in columns] for corner in corners]
         lines += [""] + _table(header, rows)
@@ -399,6 +424,37 @@ def _worst_section(cell, corners, lib_dir):
              f"output edges, at the middle point of the tables ({cell.clock} slew {slew * 1000:g} ps, output "
              f"load {load * 1000:g} fF).", ""]
     return lines + _table(["Arc", "Delay (ps)", "Output edge", "Corner"], rows)
+
+
+def _power_section(cell, corners, lib_dir, pending=power.PENDING):
+    """Energy of a clock period at 1, 10 and 100 MHz, predicted from Liberty for the clocked bench's pattern."""
+    rows = []
+    for corner in corners:
+        try:
+            found = power.energies(Path(lib_dir) / f"ebhv_{corner.name}.lib", power.CLOCK_SLEW, power.DATA_SLEW,
+                                   power.LOAD, cell.name)
+        except power.PowerError as err:
+            raise DatasheetError(f"{cell.name}: {err}") from err
+        rows.append([corner.name] + [_format(found.cycle_pj(mhz)) for mhz in power.FREQUENCIES_MHZ])
+    lines = ["## Power", "",
+             f"The energy of one {cell.clock} period is predicted from the Liberty files for the pattern of the "
+             f"clocked power bench: {cell.next_state} toggles at half the clock rate, so that {cell.outputs[0]} "
+             f"rises at a rising {cell.clock} edge and falls at a falling one, and the two other edges find "
+             f"{cell.next_state} equal to the stored value. The {cell.clock} slew is {power.CLOCK_SLEW * 1000:g} ps, "
+             f"the {cell.next_state} slew {power.DATA_SLEW * 1000:g} ps and the load {power.LOAD * 1000:g} fF. The "
+             f"figure holds the internal energy of every edge, the C V^2 that charges the load and the leakage of "
+             f"the states held. Liberty leakage is the DC value of each held state, so a current that a state "
+             f"draws for a while after each write is not in it.", ""]
+    lines += _table(["Corner"] + [f"{mhz} MHz (pJ)" for mhz in power.FREQUENCIES_MHZ], rows)
+    reason = power.pending_reason(pending)
+    lines.append("")
+    if reason is None:
+        lines.append("The row power_prediction of the sign-off holds this prediction within 15 % of the supply "
+                     "power that the bench measures at 1 and 10 MHz, at every corner.")
+    else:
+        lines.append(f"The row power_prediction, which compares this prediction with the supply power that the "
+                     f"bench measures at 1 and 10 MHz, is open: {reason}")
+    return lines
 
 
 def _size(cell, lef_path):
@@ -471,6 +527,8 @@ def write(cell, corners, lib_dir, lef_path, gds_path, engine, run, out_dir, pict
     if cell.kind == "flipflop":
         lines += _worst_section(cell, corners, lib_dir) + [""]
     lines += _characterisation_section(cell, corners, found, run) + [""]
+    if cell.kind == "flipflop":
+        lines += _power_section(cell, corners, lib_dir) + [""]
     lines.append("This page is generated by ebhvdetgen.datasheet from the Liberty files.")
     return write_atomic(out_dir / f"{cell.name}.md", "\n".join(lines) + "\n")
 

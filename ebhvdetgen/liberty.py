@@ -555,8 +555,8 @@ def _one(group, key, where):
 
 
 def _index(group, where):
-    """index_1 and, where given, index_2 of a table or template."""
-    return _one(group, "index_1", where), _one(group, "index_2", where) if "index_2" in group.complex else []
+    """index_1 and index_2 of a table or template; index_2 is None in one of a single index."""
+    return _one(group, "index_1", where), _one(group, "index_2", where) if "index_2" in group.complex else None
 
 
 def _load_table(group, where):
@@ -591,7 +591,7 @@ def _load_pin(group, where):
         pin.timing.append(Timing(tables=_load_tables(child, arc), **fields))
     for child in group.children("internal_power"):
         arc = f"{where} internal_power"
-        fields = _fields(child, POWER_FIELDS, arc, required=("related_pin",), groups=POWER_TABLES)
+        fields = {"related_pin": "", **_fields(child, POWER_FIELDS, arc, groups=POWER_TABLES)}
         pin.power.append(Power(tables=_load_tables(child, arc), **fields))
     return pin
 

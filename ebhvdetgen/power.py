@@ -13,6 +13,10 @@ CLOCK, DATA, OUTPUT = "CLK", "D", "Q"
 LIB_DIR = ROOT / "build" / "lib"
 FIGURES = ("power_1mhz_uw", "power_10mhz_uw", "clk_slew_ps", "d_slew_ps", "load_ff", "slow_ns", "fast_ns")
 FREQUENCIES_MHZ = (1, 10, 100)
+BENCH = ROOT / "benches" / "detff_power.sp"
+CLOCK_SLEW, DATA_SLEW, LOAD = 0.08, 0.3, 0.005   # ns, ns and pF, as the bench's .param line sets them
+PENDING = ROOT / "signoff" / "pending"
+ROW = "ebhv:spec:power_prediction"
 
 
 class PowerError(Exception):
@@ -136,6 +140,18 @@ def _state(condition, where):
     if len(levels) != 3:
         raise PowerError(f"{where}: when {condition!r} does not name {CLOCK}, {DATA} and {OUTPUT}")
     return levels[CLOCK], levels[DATA], levels[OUTPUT]
+
+
+def pending_reason(path=PENDING, row=ROW):
+    """The reason of the row in the pending list, or None when it is not there."""
+    path = Path(path)
+    if not path.is_file():
+        raise PowerError(f"{path}: pending list not found")
+    for line in path.read_text().splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key == row:
+            return reason.strip()
+    return None
 
 
 # THE BENCH'S OUTPUT

@@ -404,3 +404,8 @@ def test_garbled_or_incomplete_file_fails_to_load(damage, message):
 def test_load_of_a_missing_file_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="not found"):
         liberty.load(tmp_path / "ebhv_typ_3p30V_27C.lib")
+
+
+def test_input_pin_energy_of_one_index_loads_back_as_written():
+    text = liberty.library_text(with_pin_energy())
+    assert liberty.library_text(liberty.load(text)) == text
