@@ -61,6 +61,8 @@ class Pin:
     fall_capacitance: float = None
     max_transition: float = None    # ns
     max_capacitance: float = None   # pF
+    min_pulse_width_high: float = None  # ns, on a clock pin
+    min_pulse_width_low: float = None
     timing: list = field(default_factory=list)
     power: list = field(default_factory=list)
 
@@ -177,6 +179,16 @@ def _pin_lines(pin, templates, where):
         for name in ("rise_capacitance", "fall_capacitance", "max_transition"):
             if getattr(pin, name) is not None:
                 lines.append(f"      {name} : {_number(getattr(pin, name), where)};")
+        for name in ("min_pulse_width_high", "min_pulse_width_low"):
+            value = getattr(pin, name)
+            if value is None:
+                continue
+            if not pin.clock:
+                raise LibertyError(f"{where}: {name} on a pin that is not a clock")
+            text = _number(value, where)
+            if value <= 0:
+                raise LibertyError(f"{where}: {name} must be positive")
+            lines.append(f"      {name} : {text};")
     else:
         if not pin.function:
             raise LibertyError(f"{where}: an output needs its function")

@@ -245,6 +245,29 @@ def test_constraint_off_its_template_fails():
         liberty.library_text(ff_library(cell))
 
 
+def test_pulse_widths_are_written_on_the_clock_pin():
+    cell = flipflop()
+    cell.pins[0].min_pulse_width_high, cell.pins[0].min_pulse_width_low = 0.155, 0.43
+    text = liberty.library_text(ff_library(cell))
+    assert "      max_transition" not in text.split("pin (CLK)")[1].split("pin (D)")[0]
+    assert "      capacitance : 0.008;\n      min_pulse_width_high : 0.155;\n      min_pulse_width_low : 0.43;\n" in text
+    clock = liberty.parse(text).child("cell", "ebhv_detff_cfi_1").child("pin", "CLK")
+    assert liberty.number(clock, "min_pulse_width_low") == 0.43
+    assert "min_pulse_width" not in liberty.library_text(ff_library())
+
+
+@pytest.mark.parametrize("pin, value, message", [
+    (1, 0.2, "pin D: min_pulse_width_high on a pin that is not a clock"),
+    (0, 0.0, "min_pulse_width_high must be positive"),
+    (0, float("nan"), "is not a finite number"),
+])
+def test_pulse_width_off_a_clock_or_not_positive_fails(pin, value, message):
+    cell = flipflop()
+    cell.pins[pin].min_pulse_width_high = value
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.library_text(ff_library(cell))
+
+
 # TABLES CHECKED AGAINST THEIR TEMPLATE
 
 CONSTRAINT_CASE = ROOT / "tests" / "cases" / "constcheck" / "ebhv_typ_3p30V_27C.lib"
