@@ -67,6 +67,11 @@ class Settings:
     data_lead: float
     write_gap: float
     leakage_hold: float             # seconds
+    pulse_shortest: float           # ends of a CLK pulse search, 50 % to 50 %
+    pulse_longest: float
+    pulse_resolution: float
+    pulse_steps: int
+    pulse_max_step: float
 
     @property
     def ramp_share(self):
@@ -145,6 +150,11 @@ def settings(path=RULE_TABLE):
         data_lead=_positive(data, "data_lead", where),
         write_gap=_positive(data, "write_gap", where),
         leakage_hold=_positive(data, "leakage_hold", where),
+        pulse_shortest=_positive(data, "pulse_shortest", where),
+        pulse_longest=_positive(data, "pulse_longest", where),
+        pulse_resolution=_positive(data, "pulse_resolution", where),
+        pulse_steps=_positive(data, "pulse_steps", where, int),
+        pulse_max_step=_positive(data, "pulse_max_step", where),
     )
     if not found.slew_low_pct < found.delay_pct < found.slew_high_pct < 100:
         raise CharacteriseError(f"{where}: thresholds must lie 0 < slew_low_pct < delay_pct < slew_high_pct < 100")
@@ -157,6 +167,12 @@ def settings(path=RULE_TABLE):
     if found.constraint_clock_slews[-1] > found.clock_slews[-1]:
         raise CharacteriseError(f"{where}: constraint_clock_slews must end within clock_slews, "
                                 f"whose last value is CLK's max_transition")
+    if reached(found.pulse_longest - found.pulse_shortest, found.pulse_resolution):
+        raise CharacteriseError(f"{where}: pulse_longest must lie more than pulse_resolution above pulse_shortest")
+    needed = pulse_runs(found)
+    if found.pulse_steps < needed:
+        raise CharacteriseError(f"{where}: pulse_steps must be at least {needed}, the two bracket ends and "
+                                f"{needed - 2} halvings down to pulse_resolution")
     if not isinstance(found.verilog_corner, str) or not found.verilog_corner:
         raise CharacteriseError(f"{where}: verilog_corner must name a corner")
     unknown = set(data) - set(Settings.__dataclass_fields__)
@@ -924,14 +940,19 @@ def constraint_deck(title, cell, corner, netlist, constraint, settings, nodes=No
     Q starts on the other value, so that the first edge really writes the old one."""
     clock, _, stored, _ = constraint.start()
     state = {cell.clock: 1 - clock, cell.next_state: stored, STORED: 1 - stored}
+    return session_deck(title, cell, corner, netlist, state, settings, nodes)
+
+
+def session_deck(title, cell, corner, netlist, state, settings, nodes=None):
+    """The cell with its supplies, the Q load, CLK and D at the levels of state and the .ic of state."""
     levels = inner_levels(cell, netlist, nodes)[stored_states(cell).index(state)]
     output = stored_output(cell)
     lines = header(title, corner, netlist) + [
         f"xdut {' '.join(pin.lower() for pin in cell.pins)} {cell.name}",
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",
-        f"v{cell.clock.lower()} {cell.clock.lower()} 0 {(1 - clock) * corner.vdd:g}",
-        f"v{cell.next_state.lower()} {cell.next_state.lower()} 0 {stored * corner.vdd:g}",
+        f"v{cell.clock.lower()} {cell.clock.lower()} 0 {state[cell.clock] * corner.vdd:g}",
+        f"v{cell.next_state.lower()} {cell.next_state.lower()} 0 {state[cell.next_state] * corner.vdd:g}",
         f"c{output.lower()} {output.lower()} 0 {settings.constraint_load * PF:.6g}"]
     lines += initial_conditions("xdut", levels, cell.outputs, corner.vdd)
     return "\n".join(lines + [".end"]) + "\n"
@@ -1028,6 +1049,177 @@ class SearchJob:
         return JobResult(self, values, time.monotonic() - started, self.points)
 
 
+# MINIMUM PULSE WIDTH
+
+@dataclass(frozen=True)
+class Pulse:
+    level: str                      # high or low, CLK's level inside the pulse
+    value: int                      # the D value that the pulse has to store
+
+    @property
+    def name(self):
+        return f"min_pulse_width_{self.level}_D{self.value}"
+
+    def start(self):
+        """CLK, D and stored value of the .ic: CLK at the pulse level, D at the old value and the new one
+        stored, so that the first edge really writes the old value."""
+        return (1 if self.level == "high" else 0), 1 - self.value, self.value
+
+
+PULSES = [Pulse(level, value) for level in ("high", "low") for value in (0, 1)]
+
+
+def pulse_slews(settings):
+    """CLK slews of the pulse searches: both ends of the constraint tables' CLK index."""
+    return settings.constraint_clock_slews[0], settings.constraint_clock_slews[-1]
+
+
+def pulse_runs(settings):
+    """Runs that one search takes: both bracket ends, then halvings down to pulse_resolution."""
+    width, runs = settings.pulse_longest - settings.pulse_shortest, 2
+    while not reached(width, settings.pulse_resolution):
+        width, runs = width / 2, runs + 1
+    return runs
+
+
+def reached(width, resolution):
+    # Widths are halved in floating point, so a bracket within a millionth of the resolution counts.
+    return width <= resolution * (1 + 1e-6)
+
+
+def pulse_pairs(begin, width, ramp, base, peak):
+    """PWL pairs of one pulse from base to peak and back on straight ramps, its 50 % crossings width apart.
+
+    A pulse no longer than its ramp is a triangle that stops short of peak."""
+    end = begin + width + ramp
+    if width > ramp:
+        return [(begin, base), (begin + ramp, peak), (begin + width, peak), (end, base)]
+    rise = (width + ramp) / 2
+    return [(begin, base), (begin + rise, base + (peak - base) * rise / ramp), (end, base)]
+
+
+def pulse_sources(pulse, width, clock_slew, settings, vdd):
+    """PWL pairs of CLK and D for one run, with the start of the pulse and the judging time (ns).
+
+    A first edge leaves the pulse level and writes the old value, D then moves to the new value, and
+    the pulse follows data_lead after the D ramp, so that nothing but the pulse decides."""
+    clock, old, new = pulse.start()
+    ramp_in, ramp = write_ramp(settings), clock_slew / settings.ramp_share
+    written = settings.lead + ramp_in
+    moved = written + write_gap(settings, settings.constraint_load)
+    begin = moved + ramp_in + settings.data_lead
+    judged = begin + width + ramp + settings.constraint_check
+    stop = (judged + 2 * settings.pulse_max_step) * 10
+    clock_pairs = ([(0, clock * vdd), (settings.lead, clock * vdd), (written, (1 - clock) * vdd)]
+                   + pulse_pairs(begin, width, ramp, (1 - clock) * vdd, clock * vdd)
+                   + [(stop, (1 - clock) * vdd)])
+    data_pairs = [(0, old * vdd), (moved, old * vdd), (moved + ramp_in, new * vdd), (stop, new * vdd)]
+    return clock_pairs, data_pairs, begin, judged
+
+
+def bisect(stores, shortest, longest, steps, resolution, where):
+    """Least storing width between a shortest width and a longest one that must store.
+
+    Returns the least storing and the greatest failing width, or the shortest width and None where that
+    already stores. Every run counts against steps, and a bracket still wider than resolution after steps
+    runs fails."""
+    if steps < 2:
+        raise CharacteriseError(f"{where}: {steps} runs cannot try both ends of the bracket")
+    if not stores(longest):
+        raise CharacteriseError(f"{where}: no bracket, the longest pulse of {longest:g} ns does not store")
+    if stores(shortest):
+        return shortest, None
+    storing, failing, runs = longest, shortest, 2
+    while not reached(storing - failing, resolution):
+        if runs == steps:
+            raise CharacteriseError(f"{where}: bracket {failing:.4g} to {storing:.4g} ns still wider than "
+                                    f"{resolution:g} ns after {steps} runs")
+        width = (storing + failing) / 2
+        runs += 1
+        if stores(width):
+            storing = width
+        else:
+            failing = width
+    return storing, failing
+
+
+def pulse_width(brackets, where):
+    """The Liberty value: the largest least storing width of the cases, because every case must store.
+
+    brackets holds (storing, failing) of each case, failing None where the shortest pulse already stored.
+    Such a case cannot set the value, so a level where every case stored at the shortest pulse has no
+    bracket at all and fails. The value is rounded up to 1 fs."""
+    if not brackets:
+        raise CharacteriseError(f"{where}: no pulse search")
+    for storing, failing in brackets:
+        if failing is not None and not failing < storing:
+            raise CharacteriseError(f"{where}: bracket {failing:.4g} to {storing:.4g} ns is not a search result")
+    if all(failing is None for _, failing in brackets):
+        raise CharacteriseError(f"{where}: every case stored at the shortest pulse, so no search saw the bit lost")
+    return max(math.ceil(round(storing * 1e6, 3)) / 1e6 for storing, _ in brackets)
+
+
+@dataclass
+class PulseJob:
+    """The searches of one pulse level and D value at both CLK slews, in one ngspice session."""
+    cell: object
+    corner: object
+    name: str
+    deck: str
+    folder: Path
+    pulse: Pulse
+    settings: Settings
+    points: int = 0
+
+    def stores(self, session, width, clock_slew):
+        """Whether Q ends at the new value after one pulse, once the first edge has written the old one."""
+        settings, vdd = self.settings, self.corner.vdd
+        _, old, new = self.pulse.start()
+        clock_pairs, data_pairs, begin, judged = pulse_sources(self.pulse, width, clock_slew, settings, vdd)
+        step = settings.pulse_max_step
+        output = stored_output(self.cell).lower()
+        reply = session.ask([
+            f"alter @v{self.cell.clock.lower()}[pwl] = [ {_pwl(clock_pairs)} ]",
+            f"alter @v{self.cell.next_state.lower()}[pwl] = [ {_pwl(data_pairs)} ]",
+            f"tran {step * NS:.6g} {(judged + 2 * step) * NS:.9g} 0 {step * NS:.6g}",
+            f"meas tran vstart find v({output}) at={settings.lead / 2 * NS:.9g}",
+            f"meas tran vfrom find v({output}) at={begin * NS:.9g}",
+            f"meas tran vjudged find v({output}) at={judged * NS:.9g}",
+            "destroy all"])
+        self.points += 1
+        values = spice.read_measures(reply, ["vstart", "vfrom", "vjudged"], f"{self.folder}/ngspice.log")
+        for name, level, moment in (("vstart", new, "starts"), ("vfrom", old, "is before the pulse")):
+            if abs(values[name] - level * vdd) > MARGIN_SHARE * vdd:
+                raise CharacteriseError(f"{self.cell.name} {self.name} at {self.corner.name}: Q {moment} at "
+                                        f"{values[name]:.4g} V, not at {level * vdd:g} V")
+        return abs(values["vjudged"] - new * vdd) <= settings.constraint_margin * vdd
+
+    def run(self):
+        started = time.monotonic()
+        settings = self.settings
+        session = Session(self.deck, self.folder)
+        values = {}
+        try:
+            for number, clock_slew in enumerate(pulse_slews(settings)):
+                where = f"{self.cell.name} {self.name} at {self.corner.name} at CLK slew {clock_slew:g} ns"
+                storing, failing = bisect(lambda width: self.stores(session, width, clock_slew),
+                                          settings.pulse_shortest, settings.pulse_longest, settings.pulse_steps,
+                                          settings.pulse_resolution, where)
+                values[f"storing_{number}"] = storing
+                if failing is not None:
+                    values[f"failing_{number}"] = failing
+        finally:
+            session.close()
+        return JobResult(self, values, time.monotonic() - started, self.points)
+
+
+def pulse_job(cell, corner, netlist, pulse, settings, folder, nodes=None):
+    clock, old, new = pulse.start()
+    state = {cell.clock: clock, cell.next_state: old, STORED: new}
+    deck = session_deck(f"{cell.name} {pulse.name}", cell, corner, netlist, state, settings, nodes)
+    return PulseJob(cell, corner, pulse.name, deck, folder / pulse.name, pulse, settings)
+
+
 def flipflop_jobs(cell, corner, netlist, settings, folder, nodes=None):
     states = stored_states(cell)
     jobs = []
@@ -1049,6 +1241,7 @@ def flipflop_jobs(cell, corner, netlist, settings, folder, nodes=None):
     for constraint in CONSTRAINTS:
         deck = constraint_deck(f"{cell.name} {constraint.name}", cell, corner, netlist, constraint, settings, nodes)
         jobs.append(SearchJob(cell, corner, constraint.name, deck, folder / constraint.name, constraint, settings))
+    jobs += [pulse_job(cell, corner, netlist, pulse, settings, folder, nodes) for pulse in PULSES]
     return jobs
 
 
@@ -1173,6 +1366,20 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
                           for column in range(columns)] for row in range(rows)]
                 tables[constraint.table] = _constraint_table(settings, found)
             pins[cell.next_state].timing.append(liberty.Timing(cell.clock, constraint.timing_type, tables))
+
+    for level in ("high", "low"):
+        brackets = []
+        for pulse in (pulse for pulse in PULSES if pulse.level == level):
+            if pulse.name not in by_name:
+                raise CharacteriseError(f"{where}: no search of {pulse.name}")
+            values = by_name[pulse.name]
+            for number in range(len(pulse_slews(settings))):
+                if f"storing_{number}" not in values:
+                    raise CharacteriseError(f"{where} {pulse.name}: no least storing width at CLK slew "
+                                            f"{pulse_slews(settings)[number]:g} ns")
+                brackets.append((values[f"storing_{number}"], values.get(f"failing_{number}")))
+        setattr(pins[cell.clock], f"min_pulse_width_{level}",
+                pulse_width(brackets, f"{where} min_pulse_width_{level}"))
 
     values = [power for _, power in states]
     return liberty.Cell(
@@ -1356,6 +1563,17 @@ def characterise(out_dir=ROOT / "build", table=celltable.TABLE, corners=None, lo
         if widest:
             lines.append(f"{corner.name}: widest setup or hold bracket {widest[0] * 1000:.2f} ps "
                          f"({widest[1]} {widest[2]})")
+        for view in views:
+            for pin in view.pins:
+                if pin.min_pulse_width_high is not None:
+                    lines.append(f"{corner.name}: {view.name} min_pulse_width_high {pin.min_pulse_width_high:g} ns, "
+                                 f"min_pulse_width_low {pin.min_pulse_width_low:g} ns")
+        unbracketed = [f"{_name(r.job.cell)} {r.job.name} at CLK slew {slew:g} ns" for r in mine
+                       if isinstance(r.job, PulseJob)
+                       for number, slew in enumerate(pulse_slews(rules_settings))
+                       if f"failing_{number}" not in r.values]
+        if unbracketed:
+            lines.append(f"{corner.name}: stored at the shortest pulse: {', '.join(unbracketed)}")
     lines.append(f"{len(jobs)} ngspice runs on {cores()} cores in {wall:.1f} s")
     for line in lines:
         log(line)

@@ -213,6 +213,11 @@ def test_rule_table_settings_read():
     ({"constraint_pushout": 0}, "positive"),
     ({"constraint_resolution": None}, "constraint_resolution must be a positive number"),
     ({"constraint_max_step": -0.01}, "positive"),
+    ({"pulse_steps": 9}, "pulse_steps must be at least 10"),
+    ({"pulse_steps": 10.5}, "whole number"),
+    ({"pulse_longest": 0.025}, "more than pulse_resolution above pulse_shortest"),
+    ({"pulse_shortest": 0}, "pulse_shortest must be a positive number"),
+    ({"pulse_max_step": None}, "pulse_max_step must be a positive number"),
 ])
 def test_settings_just_past_a_limit_fail(tmp_path, changes, message):
     with pytest.raises(characterise.CharacteriseError, match=message):
@@ -224,6 +229,8 @@ def test_settings_at_the_limits_pass(tmp_path):
     assert found.slew_low_pct == 49.9
     found = characterise.settings(table(tmp_path, constraint_short=0.999, constraint_clock_slews="[0.05, 0.3, 1.0]"))
     assert found.constraint_short == 0.999 and found.constraint_clock_slews[-1] == found.clock_slews[-1]
+    found = characterise.settings(table(tmp_path, pulse_longest=0.0251))
+    assert found.pulse_steps == 10 and characterise.pulse_runs(found) == 3
 
 
 def test_missing_settings_fail(tmp_path):
@@ -587,6 +594,11 @@ def flipflop_results(energy):
         values.update({f"failing_{row}_{column}": number + 0.1 * row + 0.01 * column - 0.002
                        for row in range(3) for column in range(3)})
         results.append(characterise.JobResult(job, values, 0, 54))
+    for number, pulse in enumerate(characterise.PULSES):
+        job = characterise.Job(FLIPFLOP.name, TYPICAL.name, pulse.name, "", [], CASES, 0)
+        values = {"storing_0": 0.1 + 0.01 * number, "failing_0": 0.095 + 0.01 * number,
+                  "storing_1": 0.3 + 0.01 * number, "failing_1": 0.295 + 0.01 * number}
+        results.append(characterise.JobResult(job, values, 0, 20))
     return results
 
 
@@ -611,12 +623,27 @@ def test_flipflop_cell_takes_the_larger_energy_of_the_two_clock_edges():
     assert setup.tables["fall_constraint"].values[0][0] == pytest.approx(1.002)
     assert view.leakage == pytest.approx(4.5)
     assert [when for when, _ in view.states][-1] == "CLK&D&Q"
+    # PULSES holds high D0, high D1, low D0, low D1; the largest CLK slew of D1 sets each level
+    assert view.pins[0].min_pulse_width_high == pytest.approx(0.31)
+    assert view.pins[0].min_pulse_width_low == pytest.approx(0.33)
 
 
 def test_flipflop_cell_without_a_constraint_search_fails():
     energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
     results = [r for r in flipflop_results(energy) if r.job.name != "hold_falling_Drise"]
     with pytest.raises(characterise.CharacteriseError, match="no search of hold_falling_Drise"):
+        characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
+
+
+def test_flipflop_cell_without_a_pulse_search_or_its_width_fails():
+    energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
+    results = [r for r in flipflop_results(energy) if r.job.name != "min_pulse_width_low_D1"]
+    with pytest.raises(characterise.CharacteriseError, match="no search of min_pulse_width_low_D1"):
+        characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
+    results = flipflop_results(energy)
+    del next(r for r in results if r.job.name == "min_pulse_width_high_D0").values["storing_1"]
+    with pytest.raises(characterise.CharacteriseError, match="min_pulse_width_high_D0: no least storing width at "
+                                                             "CLK slew 1 ns"):
         characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
 
 
@@ -641,3 +668,118 @@ def test_clock_to_q_run_writes_the_old_value_first():
     # Q settles on its load before D moves, so a heavier load waits longer
     assert heavy.sources["D"][1][0] - light.sources["D"][1][0] == pytest.approx(
         found.settle_per_pf * (found.loads[-1] - found.loads[0]))
+
+
+# MINIMUM PULSE WIDTH
+
+def test_pulse_search_brackets_a_known_boundary():
+    calls = []
+    storing, failing = characterise.bisect(boundary(0.2337, calls), 0.02, 1.30, 10, 0.005, "stub")
+    assert failing < 0.2337 <= storing and storing - failing == pytest.approx(0.005)
+    assert calls[:3] == [1.30, 0.02, 0.66] and len(calls) == 10
+
+
+def test_pulse_search_that_stores_at_its_shortest_pulse_gives_that_pulse():
+    calls = []
+    assert characterise.bisect(boundary(0.0, calls), 0.02, 1.30, 10, 0.005, "stub") == (0.02, None)
+    assert calls == [1.30, 0.02]
+
+
+def test_pulse_search_that_does_not_store_at_its_longest_pulse_fails():
+    with pytest.raises(characterise.CharacteriseError, match="the longest pulse of 1.3 ns does not store"):
+        characterise.bisect(boundary(1.31), 0.02, 1.30, 10, 0.005, "stub")
+
+
+def test_pulse_search_that_runs_out_of_steps_fails():
+    calls = []
+    with pytest.raises(characterise.CharacteriseError, match="still wider than 0.005 ns after 9 runs"):
+        characterise.bisect(boundary(0.2337, calls), 0.02, 1.30, 9, 0.005, "stub")
+    assert len(calls) == 9
+
+
+def test_largest_of_unequal_pulse_widths_is_picked_in_either_order():
+    cases = [(0.155, 0.15), (0.43, 0.425), (0.02, None), (0.1, 0.095)]
+    for order in (cases, cases[::-1]):
+        assert characterise.pulse_width(order, "stub") == 0.43
+    assert characterise.pulse_width([(0.2000004, 0.195)], "stub") == 0.200001
+    assert characterise.pulse_width([(0.02 + 82 * 0.005, 0.425)], "stub") == 0.43
+
+
+@pytest.mark.parametrize("brackets, message", [
+    ([(0.02, None), (0.02, None)], "every case stored at the shortest pulse"),
+    ([(0.1, 0.1), (0.2, 0.15)], "not a search result"),
+    ([], "no pulse search"),
+])
+def test_pulse_width_without_a_real_bracket_fails(brackets, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.pulse_width(brackets, "stub")
+
+
+@pytest.mark.parametrize("width, ramp", [(0.4, 0.083), (0.1, 1.667), (1.667, 1.667)])
+def test_pulse_crossings_lie_width_apart_at_half_the_swing(width, ramp):
+    pairs = characterise.pulse_pairs(2.0, width, ramp, 0.0, 3.3)
+    times = [t for t, _ in pairs]
+    assert times == sorted(times) and len(set(times)) == len(times) == (4 if width > ramp else 3)
+    assert pwl_level(pairs, 2.0 + ramp / 2) == pytest.approx(1.65)
+    assert pwl_level(pairs, 2.0 + ramp / 2 + width) == pytest.approx(1.65)
+    assert max(level for _, level in pairs) <= 3.3 and pairs[-1] == (2.0 + width + ramp, 0.0)
+
+
+@pytest.mark.parametrize("pulse", characterise.PULSES, ids=lambda pulse: pulse.name)
+def test_pulse_run_writes_the_old_value_then_moves_d_well_before_the_pulse(pulse):
+    clock, old, new = pulse.start()
+    assert (clock == 1) is (pulse.level == "high") and old == 1 - pulse.value and new == pulse.value
+    clock_pairs, data_pairs, begin, judged = characterise.pulse_sources(pulse, 0.2, 1.0, SETTINGS, 3.3)
+    assert [t for t, _ in clock_pairs] == sorted(t for t, _ in clock_pairs)
+    written = SETTINGS.lead + characterise.write_ramp(SETTINGS)
+    assert pwl_level(clock_pairs, 0) == clock * 3.3 and pwl_level(clock_pairs, written) == (1 - clock) * 3.3
+    assert pwl_level(data_pairs, written) == old * 3.3
+    assert pwl_level(data_pairs, begin - SETTINGS.data_lead) == new * 3.3
+    assert pwl_level(data_pairs, begin - SETTINGS.data_lead - 1e-6) != new * 3.3
+    ramp = 1.0 / SETTINGS.ramp_share
+    assert pwl_level(clock_pairs, begin + ramp / 2) == pytest.approx(1.65)
+    assert pwl_level(clock_pairs, begin + ramp / 2 + 0.2) == pytest.approx(1.65)
+    assert judged == pytest.approx(begin + 0.2 + ramp + SETTINGS.constraint_check)
+
+
+class Reply:
+    """A session that answers every run with the text given."""
+
+    def __init__(self, text):
+        self.text = text
+
+    def ask(self, commands, may_fail=()):
+        return self.text
+
+
+def pulse_job():
+    pulse = characterise.Pulse("high", 1)
+    return characterise.PulseJob(FLIPFLOP, TYPICAL, pulse.name, "", CASES, pulse, SETTINGS)
+
+
+@pytest.mark.parametrize("judged, stores", [(2.98, True), (2.96, False)])
+def test_pulse_run_stores_within_the_margin_of_the_new_value(judged, stores):
+    reply = Reply(f"vstart = 3.3\nvfrom = 0.001\nvjudged = {judged}\n")
+    assert pulse_job().stores(reply, 0.2, 0.05) is stores
+
+
+@pytest.mark.parametrize("text, error, message", [
+    ("vstart = 3.3\nvfrom = 0.001\n", spice.SpiceError, "measure vjudged is missing"),
+    ("vstart = 3.3\nvfrom = 0.001\nvjudged = failed\n", spice.SpiceError, "cannot read"),
+    ("vstart = 3.3\nvfrom = 3.3\nvjudged = 3.3\n", characterise.CharacteriseError, "before the pulse at 3.3 V"),
+    ("vstart = 0\nvfrom = 0\nvjudged = 3.3\n", characterise.CharacteriseError, "Q starts at 0 V"),
+])
+def test_pulse_run_with_a_missing_measure_or_a_first_edge_that_did_not_write_fails(text, error, message):
+    with pytest.raises(error, match=message):
+        pulse_job().stores(Reply(text), 0.2, 0.05)
+
+
+def test_flipflop_jobs_hold_one_pulse_search_of_each_level_and_value(tmp_path):
+    jobs = characterise.flipflop_jobs(FLIPFLOP, TYPICAL, FLIPFLOP.netlist, SETTINGS, tmp_path)
+    pulses = [job for job in jobs if isinstance(job, characterise.PulseJob)]
+    assert [job.name for job in pulses] == ["min_pulse_width_high_D0", "min_pulse_width_high_D1",
+                                            "min_pulse_width_low_D0", "min_pulse_width_low_D1"]
+    assert all(job.folder == tmp_path / job.name for job in pulses)
+    # high D1: CLK high, D at the old 0 and Q holding the new 1 in the .ic
+    deck = pulses[1].deck
+    assert "vclk clk 0 3.3\n" in deck and "vd d 0 0\n" in deck and "v(q)=3.3" in deck
