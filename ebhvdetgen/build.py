@@ -188,7 +188,8 @@ def characterise_views(out_dir=ROOT / "build", table=celltable.TABLE):
         raise BuildError(f"no layout engine for {', '.join(missing)} in {out_dir / 'layout_engines.md'}")
     for cell in cells.values():
         verilog.write_cell(cell, out_dir / "verilog" / f"{cell.name}.v", verilog.specify(library, cell.name),
-                           timing_corner=settings.verilog_corner)
+                           timing_corner=settings.verilog_corner,
+                           pulse_widths=verilog.pulse_widths(library, cell.name))
         datasheet.write(cell, corners, out_dir / "lib", out_dir / "lef" / f"{cell.name}.lef",
                         out_dir / "gds" / f"{cell.name}.gds", used[cell.name], run, out_dir / "doc" / "cells")
 

@@ -1,3 +1,4 @@
+import math
 import re
 
 from . import liberty
@@ -176,15 +177,47 @@ def _check_flipflop_specify(cell, specify):
                            f"{'; '.join(found)}")
 
 
-def _flipflop_body(cell):
+def _picoseconds(value, where):
+    """A pulse width in ns as whole ps, rounded up so that a pulse the Liberty calls short stays short."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise VerilogError(f"{where}: {value!r} is not a positive width")
+    return math.ceil(round(value * 1000, 6))
+
+
+def _flipflop_body(cell, pulse_widths):
     if STATE in cell.inputs + cell.outputs:
         raise VerilogError(f"{cell.name}: a pin may not be called {STATE}, the name of the stored bit")
     if cell.clock not in cell.inputs or cell.next_state not in cell.inputs or cell.clock == cell.next_state:
         raise VerilogError(f"{cell.name}: clock {cell.clock!r} and next_state {cell.next_state!r} "
                            f"must be two of the inputs")
-    lines = [f"  reg {STATE};", "",
-             f"  always @(posedge {cell.clock} or negedge {cell.clock})",
-             f"    {STATE} <= {cell.next_state};", ""]
+    if not isinstance(pulse_widths, dict) or set(pulse_widths) != {"high", "low"}:
+        raise VerilogError(f"{cell.name}: a flip-flop model needs min_pulse_width_high and _low")
+    shortest = {level: _picoseconds(pulse_widths[level], f"{cell.name}: min_pulse_width_{level}")
+                for level in ("high", "low")}
+    clock = cell.clock
+    lines = [f"  reg {STATE};",
+             "  reg lost = 1'b0;                  // the last CLK pulse was too short to store",
+             "",
+             "`ifndef SYNTHESIS",
+             "  // A CLK pulse shorter than min_pulse_width_high or _low of the Liberty loses the stored bit in",
+             "  // the circuit, so it stores x here. Widths are compared in whole ps to keep the floating-point",
+             "  // noise of $realtime out, and Yosys, which has no $realtime, reads the model without this part.",
+             f"  localparam MIN_HIGH_PS = {shortest['high']};",
+             f"  localparam MIN_LOW_PS = {shortest['low']};",
+             "  reg clocked = 1'b0;",
+             "  reg [63:0] now_ps, last_edge_ps;",
+             "`endif",
+             "",
+             f"  always @(posedge {clock} or negedge {clock}) begin",
+             "`ifndef SYNTHESIS",
+             "    now_ps = $realtime * 1000;",
+             f"    lost = clocked && now_ps - last_edge_ps < ({clock} === 1'b0 ? MIN_HIGH_PS : MIN_LOW_PS);",
+             "    clocked = 1'b1;",
+             "    last_edge_ps = now_ps;",
+             "`endif",
+             f"    {STATE} <= lost ? 1'bx : {cell.next_state};",
+             "  end",
+             ""]
     for output in cell.outputs:
         function = cell.function.get(output)
         if function not in POLARITIES:
@@ -193,7 +226,8 @@ def _flipflop_body(cell):
     return lines
 
 
-def module_text(cell, specify=None, timing_corner=None):
+def module_text(cell, specify=None, timing_corner=None, pulse_widths=None):
+    """The model of one cell; a flip-flop takes its CLK pulse widths in ns as {"high": ..., "low": ...}."""
     for name in [cell.name, *cell.inputs, *cell.outputs]:
         if not IDENTIFIER.fullmatch(name):
             raise VerilogError(f"{cell.name}: {name!r} is not a plain Verilog identifier")
@@ -201,7 +235,7 @@ def module_text(cell, specify=None, timing_corner=None):
         raise VerilogError(f"{cell.name}: a {cell.kind} cell has no signal pins")
 
     if cell.kind == "flipflop":
-        body = _flipflop_body(cell)
+        body = _flipflop_body(cell, pulse_widths)
         if specify is not None:
             _check_flipflop_specify(cell, specify)
     else:
@@ -240,8 +274,8 @@ def module_text(cell, specify=None, timing_corner=None):
     return "\n".join(lines) + "\n"
 
 
-def write_cell(cell, path, specify=None, timing_corner=None):
-    return write_atomic(path, module_text(cell, specify, timing_corner))
+def write_cell(cell, path, specify=None, timing_corner=None, pulse_widths=None):
+    return write_atomic(path, module_text(cell, specify, timing_corner, pulse_widths))
 
 
 # SPECIFY FROM LIBERTY
@@ -351,12 +385,38 @@ def _flipflop_specify(library, cell, name):
     return lines
 
 
-def specify(library, name):
-    """Specify lines of one cell from the middle of its tables, in ns."""
+def _cell(library, name):
     cells = [group for group in library.children("cell") if group.args and group.args[0] == name]
     if len(cells) != 1:
         raise VerilogError(f"{name}: {len(cells)} cell groups in the {library.args[0]} Liberty, expected one")
-    cell = cells[0]
+    return cells[0]
+
+
+def pulse_widths(library, name):
+    """min_pulse_width_high and _low (ns) of a flip-flop's clock pin, or None for a cell without an ff group."""
+    cell = _cell(library, name)
+    groups = cell.children("ff")
+    if not groups:
+        return None
+    clock = _attribute(groups[0], "clocked_on", f"{name} ff").strip()
+    pins = [pin for pin in cell.children("pin") if pin.args and pin.args[0] == clock]
+    if len(pins) != 1:
+        raise VerilogError(f"{name}: no single pin {clock}, which the ff group names")
+    found = {}
+    for level in ("high", "low"):
+        where = f"{name} pin {clock}"
+        try:
+            found[level] = liberty.number(pins[0], f"min_pulse_width_{level}", where)
+        except liberty.LibertyError as err:
+            raise VerilogError(f"{err}; the model needs it to give x after a shorter pulse") from None
+        if not found[level] > 0:
+            raise VerilogError(f"{where}: min_pulse_width_{level} {found[level]:g} is not positive")
+    return found
+
+
+def specify(library, name):
+    """Specify lines of one cell from the middle of its tables, in ns."""
+    cell = _cell(library, name)
     if cell.children("ff"):
         return _flipflop_specify(library, cell, name)
 

@@ -1,5 +1,6 @@
 import dataclasses
 import itertools
+import math
 import re
 import shutil
 import subprocess
@@ -137,9 +138,47 @@ def flipflop_specify(text):
     return verilog.specify(liberty.parse(text, "fixture"), FLIPFLOP.name)
 
 
+def flipflop_pulses(text):
+    return verilog.pulse_widths(liberty.parse(text, "fixture"), FLIPFLOP.name)
+
+
+WIDTHS = {"high": 0.155, "low": 0.4302}             # the fixture's, so 155 and 431 ps in the model
+
+
 def test_flipflop_model_is_the_expected_text():
-    lines = flipflop_specify(fixture_text())
-    assert verilog.module_text(FLIPFLOP, lines, CORNER) == (CASES / "ebhv_detff_cfi_1.v").read_text()
+    text = fixture_text()
+    assert flipflop_pulses(text) == WIDTHS
+    model = verilog.module_text(FLIPFLOP, flipflop_specify(text), CORNER, flipflop_pulses(text))
+    assert model == (CASES / "ebhv_detff_cfi_1.v").read_text()
+    assert "MIN_HIGH_PS = 155;" in model and "MIN_LOW_PS = 431;" in model
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("      min_pulse_width_low : 0.4302;\n", ""), "pin CLK: no min_pulse_width_low"),
+    (lambda text: text.replace("min_pulse_width_high : 0.155", "min_pulse_width_high : 0"),
+     "min_pulse_width_high 0 is not positive"),
+    (lambda text: text.replace("min_pulse_width_high : 0.155", "min_pulse_width_high : fast"),
+     "cannot read numbers"),
+])
+def test_flipflop_liberty_without_its_pulse_widths_fails(change, message):
+    with pytest.raises(verilog.VerilogError, match=message):
+        flipflop_pulses(change(fixture_text()))
+
+
+def test_pulse_widths_of_a_cell_without_ff_group_are_none():
+    from test_liberty import library
+
+    assert verilog.pulse_widths(liberty.parse(liberty.library_text(library())), "ebhv_inv_1") is None
+
+
+@pytest.mark.parametrize("widths, message", [
+    (None, "needs min_pulse_width_high and _low"),
+    ({"high": 0.155}, "needs min_pulse_width_high and _low"),
+    ({"high": 0.155, "low": -0.1}, "min_pulse_width_low: -0.1 is not a positive width"),
+])
+def test_flipflop_model_without_pulse_widths_fails(widths, message):
+    with pytest.raises(verilog.VerilogError, match=message):
+        verilog.module_text(FLIPFLOP, flipflop_specify(fixture_text()), CORNER, widths)
 
 
 def middles(text, timing_type):
@@ -206,7 +245,8 @@ def test_rounding_never_leaves_the_table_range(flat, written):
 def test_broken_flipflop_liberty_fails_and_writes_nothing(change, message, tmp_path):
     text = change(fixture_text())
     with pytest.raises(verilog.VerilogError, match=message):
-        verilog.write_cell(FLIPFLOP, tmp_path / "ebhv_detff_cfi_1.v", flipflop_specify(text), timing_corner=CORNER)
+        verilog.write_cell(FLIPFLOP, tmp_path / "ebhv_detff_cfi_1.v", flipflop_specify(text), timing_corner=CORNER,
+                           pulse_widths=WIDTHS)
     assert list(tmp_path.iterdir()) == []
 
 
@@ -227,17 +267,22 @@ LINES = ["(posedge CLK => (Q +: D)) = (0.4, 0.4);", "(negedge CLK => (Q +: D)) =
 ])
 def test_flipflop_model_must_fit_the_cell_table(cell, specify, message):
     with pytest.raises(verilog.VerilogError, match=message):
-        verilog.module_text(cell, specify, CORNER)
+        verilog.module_text(cell, specify, CORNER, WIDTHS)
 
 
 def flipflop_model(folder):
-    return verilog.write_cell(FLIPFLOP, folder / "ebhv_detff_cfi_1.v", flipflop_specify(fixture_text()), CORNER)
+    return verilog.write_cell(FLIPFLOP, folder / "ebhv_detff_cfi_1.v", flipflop_specify(fixture_text()), CORNER,
+                              WIDTHS)
 
 
 def test_flipflop_model_is_read_by_yosys_with_its_specify_block(tmp_path):
     path = flipflop_model(tmp_path)
     log = run("yosys", "-p", f"read_verilog -specify {path}; select -count t:$specify3; select -count t:$specrule")
     assert re.findall(r"^(\d+) objects\.$", log, re.M) == ["2", "4"]
+    # Yosys reads the model without its pulse check, so it must not meet $realtime or an undeclared name
+    assert "implicitly declared" not in log and "realtime" not in log
+    run("yosys", "-q", "-p", f"read_verilog {path}")
+    run("iverilog", "-g2005", "-o", "/dev/null", str(path))
 
 
 # D moves halfway between edges and CLK toggles every 9 ns. Q is read 0.1 ns after each edge, before the
@@ -279,3 +324,41 @@ def test_flipflop_stores_on_both_clock_edges_in_icarus(tmp_path):
         seen.add((clock, stored, str(value)))
         stored = str(value)
     assert {("1", "0", "1"), ("1", "1", "0"), ("0", "0", "1"), ("0", "1", "0")} <= seen
+
+
+# CLOCK PULSES SHORTER THAN THE LIBERTY'S
+
+# Each case writes the other value with a long pulse, moves D, then gives a pulse of the level and width
+# named; Q is read 3 ns after the pulse ends, and again after the next long pulse stores D once more.
+PULSE_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg CLK = 1'b{start}, D = 1'b{old};
+  wire Q;
+
+  ebhv_detff_cfi_1 dut (.CLK(CLK), .D(D), .Q(Q));
+
+  initial begin
+    #5 CLK = ~CLK;
+    #5 CLK = ~CLK;
+    #2 D = 1'b{new};
+    #3 CLK = ~CLK;
+    #{width} CLK = ~CLK;
+    #3 $display("after %b", Q);
+    #5 CLK = ~CLK;
+    #3 $display("next %b", Q);
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+@pytest.mark.parametrize("new", [0, 1])
+@pytest.mark.parametrize("share, expected", [(1.0, "value"), (0.7, "x")])
+def test_flipflop_model_gives_x_after_a_short_clk_pulse_in_icarus(level, new, share, expected, tmp_path):
+    # Icarus delays are whole ps, so a pulse at the value is its width rounded up to the ps, as in the model.
+    width = math.ceil(round(WIDTHS[level] * 1000, 6)) / 1000 if share == 1.0 else round(WIDTHS[level] * share, 3)
+    start = 0 if level == "high" else 1
+    (tmp_path / "bench.v").write_text(PULSE_BENCH.format(start=start, old=1 - new, new=new, width=f"{width:.3f}"))
+    run("iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", str(flipflop_model(tmp_path)), "bench.v", cwd=tmp_path)
+    lines = run("vvp", "-n", "bench.vvp", cwd=tmp_path).splitlines()
+    assert lines == [f"after {new if expected == 'value' else 'x'}", f"next {new}"]

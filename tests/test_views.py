@@ -29,8 +29,10 @@ def require_published(name, paths, corners):
 def test_committed_verilog_is_what_the_committed_liberty_gives(name):
     path = ROOT / "verilog" / f"{name}.v"
     require_published(name, [path], [SETTINGS.verilog_corner])
-    lines = verilog.specify(committed_library(SETTINGS.verilog_corner), name)
-    assert path.read_text() == verilog.module_text(CELLS[name], lines, SETTINGS.verilog_corner)
+    library = committed_library(SETTINGS.verilog_corner)
+    lines = verilog.specify(library, name)
+    assert path.read_text() == verilog.module_text(CELLS[name], lines, SETTINGS.verilog_corner,
+                                                   verilog.pulse_widths(library, name))
 
 
 @pytest.mark.parametrize("name", CELLS)

@@ -87,6 +87,8 @@ library (ebhv_typ_3p30V_27C) {
       clock : true;
       capacitance : 0.00742;
       max_transition : 3;
+      min_pulse_width_high : 0.155;
+      min_pulse_width_low : 0.4302;
     }
     pin (D) {
       direction : input;
