@@ -17,7 +17,7 @@ test: $(VENV)/.installed
 	scripts/stage characterise $(PYTHON) -m ebhvdetgen characterise
 	scripts/stage block env PYTHON=$(PYTHON) blocks/shiftreg16/run
 	scripts/stage pytest $(PYTHON) -m pytest -q -p no:cacheprovider
-	scripts/stage constcheck $(PYTHON) -m ebhvdetgen.constcheck
+	scripts/stage constcheck sh -c '$(PYTHON) -m ebhvdetgen.constcheck && $(PYTHON) -m ebhvdetgen.pulsecheck'
 	scripts/stage clocktoq $(PYTHON) -m ebhvdetgen.clocktoq
 	scripts/stage fallback signoff run signoff/ebhv.toml -D layouts=gds_fallback -D lefs=build/lef_fallback \
 		--only drc,lvs,lef,abutment --out build/signoff/ebhv-fallback
