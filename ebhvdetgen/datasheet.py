@@ -16,6 +16,7 @@ EDGES = ("rise", "fall")
 CLOCK_EDGES = ("rising", "falling")
 CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 CHECKS = ("setup", "hold")
+PULSE_LEVELS = ("high", "low")
 STORED = {"IQ": ("the value", "D at the last CLK edge"), "IQN": ("the inverse", "inverse of D at the last CLK edge")}
 
 
@@ -135,6 +136,10 @@ def _flipflop_figures(library, cell, view, pins, corner, where):
                 points.add((point, shape))
     if len(points) > 1:
         raise DatasheetError(f"{where}: the constraint tables disagree on their middle point {sorted(points)}")
+    for level in PULSE_LEVELS:
+        name = f"min_pulse_width_{level}"
+        found[corner, f"{name}_ps", cell.clock] = liberty.number(pins[cell.clock], name,
+                                                                 f"{where} pin {cell.clock}") * 1000
     (data_slew, clock_slew), shape = points.pop()
     found[corner, "constraint_data_slew_ps", ""] = data_slew * 1000
     found[corner, "constraint_clock_slew_ps", ""] = clock_slew * 1000
@@ -315,6 +320,9 @@ def _columns(found, corner):
         for check in CHECKS:
             for edge in EDGES:
                 constraints.append((f"{data} {edge} {check} at {clock_edge} (ps)", (f"{check}_{edge}_ps", subject)))
+    for clock in _subjects(found, corner, {"min_pulse_width_high_ps"}):
+        for level in PULSE_LEVELS:
+            constraints.append((f"Minimum {clock} {level} pulse (ps)", (f"min_pulse_width_{level}_ps", clock)))
 
     pins = [(f"{pin} capacitance (fF)", ("capacitance_ff", pin))
             for pin in _subjects(found, corner, {"capacitance_ff"})]
@@ -343,6 +351,10 @@ def _characterisation_section(cell, corners, found, run):
                       f"{cell.clock} slew of {found[first, 'constraint_clock_slew_ps', '']:g} ps.")
         lines.append(f"Rise and fall name the edge of the output, and in setup and hold the edge of "
                      f"{cell.next_state}.")
+        slews = " and ".join(f"{slew * 1000:g} ps" for slew in characterise.pulse_slews(characterise.settings()))
+        lines.append(f"The minimum {cell.clock} pulses are taken from 50 % to 50 % and store either value of "
+                     f"{cell.next_state} at {cell.clock} slews of {slews}. A shorter pulse can lose the stored bit "
+                     f"even where setup and hold are met.")
     elif arcs:
         lines.append("Rise and fall name the edge of the output.")
     if arcs:

@@ -205,11 +205,17 @@ def test_flipflop_page_gives_both_clock_edges(flipflop_views):
     assert checks[typical]["D fall setup at CLK rising edge (ps)"] == "167"
     assert checks[typical]["D fall hold at CLK falling edge (ps)"] == "-6.00"
     assert checks[slow]["D rise hold at CLK rising edge (ps)"] == "26.3"
+    assert found[typical, "min_pulse_width_low_ps", "CLK"] == pytest.approx(430.2)
+    assert checks[typical]["Minimum CLK high pulse (ps)"] == "155"
+    assert checks[typical]["Minimum CLK low pulse (ps)"] == "430"
+    assert checks[slow]["Minimum CLK high pulse (ps)"] == "315"
+    assert checks[slow]["Minimum CLK low pulse (ps)"] == "560"
     assert pins[typical] == {"Corner": typical, "CLK capacitance (fF)": "7.42", "D capacitance (fF)": "3.18",
                              "Leakage (pW)": "21.5"}
     assert "Q takes the value of D on every rising and every falling edge of CLK" in text
     assert "instantiated by hand" in text and "do not set dont_use on it yet" in text
     assert "a D slew of 300 ps and a CLK slew of 300 ps" in text and "26 sites of 0.48 um" in text
+    assert "store either value of D at CLK slews of 50 ps and 1000 ps" in text
     assert "| CLK | input | clock, both edges | 7.42 |" in text
     assert "| Q | output | IQ (D at the last CLK edge) |  |" in text
 
@@ -239,6 +245,10 @@ def test_flipflop_marked_dont_use_says_so(flipflop_views):
      "no place for timing on input pin CLK"),
     (lambda text: drop_group(text, "        fall_constraint (constraint_3x3) {", after="setup_falling;"),
      "setup_falling: 0 fall_constraint tables"),
+    (lambda text: text.replace("      min_pulse_width_low : 0.56;\n", ""),
+     "slow_3p00V_125C: .*pin CLK: no min_pulse_width_low"),
+    (lambda text: text.replace("min_pulse_width_high : 0.315", "min_pulse_width_high : 0.3x5"),
+     "min_pulse_width_high: cannot read numbers"),
     (lambda text: drop_group(text, "        rise_transition (delay_5x5) {", after="falling_edge;"),
      "arc CLK falling edge-Q: 0 rise_transition tables"),
     (lambda text: drop_group(text, "      internal_power () {"), "internal_power from \\[\\]"),

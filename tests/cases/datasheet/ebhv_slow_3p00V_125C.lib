@@ -87,6 +87,8 @@ library (ebhv_slow_3p00V_125C) {
       clock : true;
       capacitance : 0.0071232;
       max_transition : 3;
+      min_pulse_width_high : 0.315;
+      min_pulse_width_low : 0.56;
     }
     pin (D) {
       direction : input;
