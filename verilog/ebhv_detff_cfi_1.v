@@ -8,9 +8,27 @@ module ebhv_detff_cfi_1 (CLK, D, Q);
   output Q;
 
   reg IQ;
+  reg lost = 1'b0;                  // the last CLK pulse was too short to store
 
-  always @(posedge CLK or negedge CLK)
-    IQ <= D;
+`ifndef SYNTHESIS
+  // A CLK pulse shorter than min_pulse_width_high or _low of the Liberty loses the stored bit in
+  // the circuit, so it stores x here. Widths are compared in whole ps to keep the floating-point
+  // noise of $realtime out, and Yosys, which has no $realtime, reads the model without this part.
+  localparam MIN_HIGH_PS = 155;
+  localparam MIN_LOW_PS = 430;
+  reg clocked = 1'b0;
+  reg [63:0] now_ps, last_edge_ps;
+`endif
+
+  always @(posedge CLK or negedge CLK) begin
+`ifndef SYNTHESIS
+    now_ps = $realtime * 1000;
+    lost = clocked && now_ps - last_edge_ps < (CLK === 1'b0 ? MIN_HIGH_PS : MIN_LOW_PS);
+    clocked = 1'b1;
+    last_edge_ps = now_ps;
+`endif
+    IQ <= lost ? 1'bx : D;
+  end
 
   assign Q = IQ;
 
