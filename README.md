@@ -211,6 +211,28 @@ build/char/characterise.log names the widest of each corner. Liberty takes the l
 plus one bracket width, so that another simulation with other time points still sees the cell work
 at it.
 
+A short CLK pulse after a long stable D can lose the bit with setup and hold met. The first edge of
+the pulse stores D through one path, and the second comes before the node behind the other path's
+pass device (a2 or a1) has charged, so it stores the old value back. Each flip-flop therefore has
+min_pulse_width_high and min_pulse_width_low on its CLK pin. A pulse run starts from .ic with the
+new value stored, a first CLK edge writes the old value, D moves to the new value, and 1 ns after
+the D ramp one pulse follows, its width taken from 50 % to 50 %. A pulse shorter than its ramp is a
+triangle that stops short of the rail. The pulse stores when Q ends within 10 % of the swing from
+the new value 2 ns after it. Each search halves a bracket from 0.02 to 1.30 ns until it is 5 ps
+wide, in at most ten runs at a 10 ps maximum step, and is made with both values of D at the
+smallest and the largest CLK slew of the constraint tables (50 ps and 1 ns). One ngspice session
+serves each pulse level and D value. Liberty takes the largest least storing width of the four
+cases of a level, because every case must store. A case that does not store at 1.30 ns, or a
+bracket still wider than 5 ps after ten runs, stops the characterisation.
+
+A case that already stores at 0.02 ns has no bracket and cannot set the value, and a level where
+no case brackets stops the characterisation too. A high pulse with D = 0 at the 1 ns slew is such a
+case at every corner. In a run at typ_3p30V_27C with a 20 ps pulse, CLK peaked at 1.67 V and clkb
+stayed above 2.41 V, yet a2 fell from 2.73 V to 0.02 V through the NMOS of TG2 while P3 still joined
+b2 to x, so Q took D. The searches of ebhv_detff_cfi_1 take 432 runs over the six corners (about
+100 s of ngspice). A 2 ps step gave the same brackets as 10 ps at typ_3p30V_27C, and a data lead of
+30 ns in place of 1 ns moved no boundary by more than 2.5 ps.
+
 ## Own checks of the flip-flops
 
 `signoff` does not simulate setup and hold of a cell with clocked_on_also, so
@@ -222,17 +244,28 @@ it, so 30 % of a hold near zero says nothing; reports/constcheck.md names the ta
 applies. `python -m ebhvdetgen.constcheck --grid` checks every point of every table the same way. tests/faults/setup_short.py, applied to a copy of the Liberty, shortens one setup value by
 30 %, and tests/test_constcheck.py requires the check to fail on it.
 
+ebhvdetgen.pulsecheck checks the pulse widths the same way, with its own deck
+benches/detff_pulse.sp, at typ_3p30V_27C. With both values of D at the 50 ps and the 1 ns CLK slew,
+the cell must store at the Liberty min_pulse_width_high and min_pulse_width_low, and with each value
+30 % short the worse case must lose the bit. It runs after the constraint check in the same stage of
+`make test` (16 ngspice runs, a few seconds) and writes build/pulsecheck/report.md, a line for
+each case.
+
 ebhvdetgen.clocktoq picks the worst clock-to-Q of each CLK edge over the corners, over Q rising and
 falling, at the middle table point, for the datasheet and the study. It then runs
 benches/detff_clock_to_q.sp through `signoff sim` at that corner and requires each of the four
-clock-to-Q arcs there within 10 % of its table. Both checks are stages of `make test`.
+clock-to-Q arcs there within 10 % of its table. All three checks run in stages of `make test`.
 
 The Liberty files build/lib/ebhv_CORNER.lib are whole libraries (units ns, pF, V, pW, energy in
-pJ). The Verilog specify delays are the typical 27 C tables at their middle point, and each
-datasheet gives delay, slew, energy, capacitance and leakage at the six corners with the run that
-made them. tests/test_crosscheck.py runs benches/inv_crosscheck.sp, a plain deck with .meas
-lines, at that point and compares its delays and rise energy with the Verilog, the datasheet and
-the Liberty.
+pJ). The Verilog specify delays are the typical 27 C tables at their middle point. A flip-flop's
+model stores x after a CLK pulse shorter than that Liberty's min_pulse_width_high or
+min_pulse_width_low, compared in whole ps from $realtime, because Icarus ignores $width and Yosys's
+read_verilog -specify refuses it. Yosys has no $realtime either, so that part sits inside `ifndef
+SYNTHESIS` and Yosys reads the plain double-edge model. Each datasheet gives delay, slew, energy,
+capacitance and leakage, and for a flip-flop its setup, hold and minimum CLK pulses, at the six
+corners with the run that made them. tests/test_crosscheck.py runs benches/inv_crosscheck.sp, a
+plain deck with .meas lines, at that point and compares its delays and rise energy with the
+Verilog, the datasheet and the Liberty.
 
 ## Template
 
