@@ -177,7 +177,9 @@ of the plan's own review. The rows below give how this project covers them.
      - moderate
      - Pulse widths go into Liberty, where OpenSTA checks them, and the model gives x after a
        short pulse in plain behavioural code.
-     - Not built yet: the flip-flop Liberty step. Row ``plan:case:min_pulse_width``.
+     - tests/test_verilog.py: Icarus gives x after a high or low pulse 30 % short and D after one
+       at the value, and Yosys reads the model with and without -specify. ``signoff run --only
+       liberty,logic`` passed on a copy of the tree whose Liberty files held the measured widths.
    * - DR-16
      - OpenROAD-flow-scripts builds its KLayout technology with the map files of its own
        platforms folder, which a platform reached through PLATFORM_DIR does not have, so a
@@ -396,12 +398,18 @@ not built yet, so its rule is written here and into its pending row.
      - Liberty with only delay, setup and hold accepts a 0.2 ns clock pulse after which a2 (or
        a1) has not charged, so the stored value is lost with both constraints met.
      - serious
-     - Each flip-flop will get min_pulse_width_high and min_pulse_width_low at all six corners,
-       found with both data values, in Liberty. The Verilog model will give x after a shorter
-       pulse in plain behavioural code, because Icarus ignores $width and Yosys refuses it
-       (DR-15).
-     - Not built yet: the flip-flop characterisation. ``arcs`` simulates pulse width at one grid
-       point. Row ``plan:case:min_pulse_width``.
+     - Each flip-flop has min_pulse_width_high and min_pulse_width_low at all six corners in
+       Liberty, the largest least storing width over both data values at CLK slews of 50 ps and
+       1 ns. A high pulse with D = 0 at 1 ns stores at any width tried, because TG2's NMOS
+       passes the low while clkb stays high, so such a case has no bracket and cannot set the value.
+       The Verilog model gives x after a shorter pulse in plain behavioural code, because Icarus
+       ignores $width and Yosys refuses it (DR-15).
+     - ebhvdetgen.pulsecheck in ``make test`` at typ_3p30V_27C: the cell stores at both widths
+       with both data values and both slews, and loses the bit 30 % short.
+       tests/test_pulsecheck.py runs it on the extracted netlist, with a case that must fail on
+       a width 30 % short in the Liberty. ``arcs`` does not simulate pulse widths of a cell with
+       clocked_on_also. lib/ gets the widths from the next full characterisation; row
+       ``plan:case:min_pulse_width`` until then.
    * - R2-3
      - The crowbar behind a degraded high is absent from Liberty power: DC leakage is tens of nA,
        and an energy window of a few ns around the edge misses a current that lasts the whole
