@@ -401,11 +401,11 @@ not built yet, so its rule is written here and into its pending row.
      - Each flip-flop has min_pulse_width_high and min_pulse_width_low at all six corners in
        Liberty, the largest least storing width over both data values at CLK slews of 50 ps and
        1 ns. A high pulse with D = 0 at 1 ns stores at any width tried, because TG2's NMOS
-       passes the low while clkb stays high, so such a case has no bracket and cannot set the value.
-       The Verilog model gives x after a shorter pulse in plain behavioural code, because Icarus
-       ignores $width and Yosys refuses it (DR-15).
-     - ebhvdetgen.pulsecheck in ``make test`` at typ_3p30V_27C: the cell stores at both widths
-       with both data values and both slews, and loses the bit 30 % short.
+       passes the low while clkb stays high, so such a case has no bracket and cannot set the
+       value. The Verilog model gives x after a shorter pulse in plain behavioural code, because
+       Icarus ignores $width and Yosys refuses it (DR-15).
+     - ebhvdetgen.pulsecheck in ``make test`` at typ_3p30V_27C, where the cell stores at both
+       widths with both data values and both slews, and loses the bit 30 % short.
        tests/test_pulsecheck.py runs it on the extracted netlist, with a case that must fail on
        a width 30 % short in the Liberty. ``arcs`` does not simulate pulse widths of a cell with
        clocked_on_also. lib/ gets the widths from the next full characterisation; row
