@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from conftest import ROOT
