@@ -783,3 +783,12 @@ def test_flipflop_jobs_hold_one_pulse_search_of_each_level_and_value(tmp_path):
     # high D1: CLK high, D at the old 0 and Q holding the new 1 in the .ic
     deck = pulses[1].deck
     assert "vclk clk 0 3.3\n" in deck and "vd d 0 0\n" in deck and "v(q)=3.3" in deck
+
+
+def test_pulse_search_in_a_session_that_ngspice_refuses_fails(tmp_path):
+    job = characterise.pulse_job(FLIPFLOP, TYPICAL, FLIPFLOP.netlist, characterise.Pulse("low", 1), SETTINGS, tmp_path)
+    job.deck = job.deck.replace(" ebhv_detff_cfi_1\n", " ebhv_nosuch_1\n", 1)
+    assert "ebhv_nosuch_1" in job.deck
+    with pytest.raises(spice.SpiceError):
+        job.run()
+    assert (tmp_path / job.name / "ngspice.log").is_file()
