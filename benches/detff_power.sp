@@ -2,7 +2,7 @@
 * One copy runs at each clock rate from a supply of its own. CLK starts low and rises at period / 2. In every two
 * periods D rises in the middle of a low phase and falls in the middle of a high phase, so that Q rises at a
 * rising CLK edge and falls at a falling one, and the two other CLK edges find D equal to Q. The edges use the
-* Liberty index points that benches/power_prediction.py reads (CLK 80 ps and D 300 ps, 20 to 80 %, Q on 5 fF).
+* Liberty index points that ebhvdetgen.power reads (CLK 80 ps and D 300 ps, 20 to 80 %, Q on 5 fF).
 * Power is averaged over two data periods after one data period of warm-up. The time step is free up to
 * 0.5 ns between edges (at 1 ns ngspice stopped on a time step too small at a 10 MHz edge), and the source breakpoints and the truncation error control shorten it at every edge.
 .param vdd={vdd} clk_slew=0.08n d_slew=0.3n load=5f

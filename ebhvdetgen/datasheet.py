@@ -458,14 +458,17 @@ def _power_section(cell, corners, lib_dir, pending=power.PENDING):
              f"the states held. Liberty leakage is the DC value of each held state, so a current that a state "
              f"draws for a while after each write is not in it.", ""]
     lines += _table(["Corner"] + [f"{mhz} MHz (pJ)" for mhz in power.FREQUENCIES_MHZ], rows)
-    reason = power.pending_reason(pending)
+    try:
+        reason = power.pending_reason(pending)
+    except power.PowerError as err:
+        raise DatasheetError(f"{cell.name}: {err}") from err
     lines.append("")
     if reason is None:
         lines.append("The row power_prediction of the sign-off holds this prediction within 15 % of the supply "
                      "power that the bench measures at 1 and 10 MHz, at every corner.")
     else:
         lines.append(f"The row power_prediction, which compares this prediction with the supply power that the "
-                     f"bench measures at 1 and 10 MHz, is open: {reason}")
+                     f"bench measures at 1 and 10 MHz, is open: {reason.rstrip('.')}.")
     return lines
 
 

@@ -526,6 +526,8 @@ PIN_FIELDS = {
     "fall_capacitance": _value,
     "max_transition": _value,
     "max_capacitance": _value,
+    "min_pulse_width_high": _value,
+    "min_pulse_width_low": _value,
 }
 TIMING_FIELDS = {"related_pin": _text, "timing_type": _text, "timing_sense": _text, "when": _text}
 POWER_FIELDS = {"related_pin": _text, "when": _text}

@@ -177,7 +177,7 @@ def edit(folder, corner, change):
 def tables(text):
     """Every table of the characterisation section as {corner: {heading: cell}}."""
     found, current = [], None
-    for line in text.split("## Characterisation")[1].splitlines():
+    for line in text.split("## Characterisation")[1].split("## Power")[0].splitlines():
         if not line.startswith("|"):
             current = None
             continue
@@ -202,7 +202,7 @@ def test_flipflop_page_gives_both_clock_edges(flipflop_views):
     assert found[typical, "constraint_data_slew_ps", ""] == pytest.approx(300)
 
     text = page(FLIPFLOP, flipflop_views)
-    arcs, checks, pins = tables(text)
+    arcs, checks, clock_pin, data_pin, pins = tables(text)
     assert arcs[typical]["CLK rising edge to Q rise delay (ps)"] == "422"
     assert arcs[typical]["CLK falling edge to Q fall delay (ps)"] == "351"
     assert arcs[slow]["CLK falling edge to Q rise output slew (ps)"] == "255"
@@ -217,6 +217,11 @@ def test_flipflop_page_gives_both_clock_edges(flipflop_views):
     assert checks[slow]["Minimum CLK low pulse (ps)"] == "560"
     assert pins[typical] == {"Corner": typical, "CLK capacitance (fF)": "7.42", "D capacitance (fF)": "3.18",
                              "Leakage (pW)": "21.5"}
+    assert clock_pin[typical]["CLK when D&Q fall energy (fJ)"] == "133"
+    assert clock_pin[slow]["CLK when !D&!Q rise energy (fJ)"] == "1.18"
+    assert data_pin[typical]["D when CLK rise energy (fJ)"] == "16.7"
+    assert data_pin[slow]["D when !CLK rise energy (fJ)"] == "-17.5"
+    assert "These are taken at the middle of each pin's slew index." in text
     assert "Q takes the value of D on every rising and every falling edge of CLK" in text
     assert ("ebhv_detff_cfi_1 carries dont_use in every Liberty file, so synthesis never maps a register onto it, "
             "and it is instantiated by hand.") in text
@@ -280,7 +285,12 @@ def test_logic_cell_page_says_dont_use_only_when_the_table_gives_it(views):
      "min_pulse_width_high: cannot read numbers"),
     (lambda text: drop_group(text, "        rise_transition (delay_5x5) {", after="falling_edge;"),
      "arc CLK falling edge-Q: 0 rise_transition tables"),
-    (lambda text: drop_group(text, "      internal_power () {"), "internal_power from \\[\\]"),
+    (lambda text: drop_group(text, "      internal_power () {", containing='related_pin : "CLK"'),
+     "internal_power from \\[\\]"),
+    (lambda text: drop_group(text, "      internal_power () {", containing='when : "D&Q"'),
+     "different figures"),
+    (lambda text: text.replace('when : "CLK";', 'when : "CLK";\n        related_pin : "CLK";'),
+     "internal_power on input pin D names a related pin"),
     (lambda text: text.replace("variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
                                "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;"),
      "template constraint_3x3 has variables"),
@@ -313,3 +323,37 @@ def test_flipflop_page_gives_worst_clock_to_q_of_each_edge(flipflop_views):
     assert "| CLK rising edge to Q | 615 | rise | slow_3p00V_125C |" in section
     assert "| CLK falling edge to Q | 701 | fall | typ_3p30V_27C |" in section
 
+
+
+# POWER
+
+def power_rows(text):
+    table = [line for line in text.split("## Power")[1].splitlines() if line.startswith("|")]
+    return {line.strip("|").split("|")[0].strip(): [word.strip() for word in line.strip("|").split("|")[1:]]
+            for line in table[2:]}
+
+
+def test_flipflop_page_gives_the_energy_of_a_clock_period(flipflop_views, tmp_path):
+    text = page(FLIPFLOP, flipflop_views)
+    rows = power_rows(text)
+    assert list(rows) == [corner.name for corner in CORNERS]
+    # The fixture's typical leakage (21.5 pW) adds under 0.01 pJ a period even at 1 MHz.
+    assert rows["typ_3p30V_27C"] == ["0.204", "0.204", "0.204"]
+    assert "Liberty leakage is the DC value of each held state" in text
+
+    pending = tmp_path / "pending"
+    pending.write_text("ebhv:spec:power_prediction  the prediction is 10 % of the bench\n")
+    lines = datasheet._power_section(FLIPFLOP, CORNERS, flipflop_views / "lib", pending)
+    assert lines[-1].endswith("is open: the prediction is 10 % of the bench.")
+    pending.write_text("ebhv:spec:other_row  open\n")
+    lines = datasheet._power_section(FLIPFLOP, CORNERS, flipflop_views / "lib", pending)
+    assert "holds this prediction within 15 %" in lines[-1]
+
+
+def test_power_section_without_a_pending_list_or_input_energy_fails(flipflop_views, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="pending list not found"):
+        datasheet._power_section(FLIPFLOP, CORNERS, flipflop_views / "lib", tmp_path / "none")
+    edit(flipflop_views, "typ_3p30V_27C",
+         lambda text: drop_group(text, "      internal_power () {", containing='when : "!CLK"'))
+    with pytest.raises(datasheet.DatasheetError, match="0 internal_power groups with related_pin '' and when '!CLK'"):
+        datasheet._power_section(FLIPFLOP, CORNERS, flipflop_views / "lib")

@@ -255,6 +255,9 @@ def test_pulse_widths_are_written_on_the_clock_pin():
     clock = liberty.parse(text).child("cell", "ebhv_detff_cfi_1").child("pin", "CLK")
     assert liberty.number(clock, "min_pulse_width_low") == 0.43
     assert "min_pulse_width" not in liberty.library_text(ff_library())
+    loaded = liberty.load(text)
+    loaded.cells[0].dont_use = cell.dont_use
+    assert liberty.library_text(loaded) == text
 
 
 @pytest.mark.parametrize("pin, value, message", [
@@ -407,8 +410,8 @@ LOADED = liberty.library_text(ff_library())
     (lambda t: t.replace('"-0.5, -0.49, -0.48"', '"-0.5, -0.49, x"', 1), "cannot read numbers"),
     (lambda t: t.replace("      direction : input;\n", "", 1), "pin CLK: no direction"),
     (lambda t: t.replace("      clock : true;\n", "      clock : yes;\n"), "neither true nor false"),
-    (lambda t: t.replace("      clock : true;\n", "      clock : true;\n      min_pulse_width_high : 0.2;\n"),
-     "pin CLK: load\\(\\) does not read min_pulse_width_high"),
+    (lambda t: t.replace("      clock : true;\n", "      clock : true;\n      min_period : 0.2;\n"),
+     "pin CLK: load\\(\\) does not read min_period"),
     (lambda t: t.replace("        timing_type : hold_rising;\n", ""), "timing: no timing_type"),
     (lambda t: t.replace('    ff (IQ, IQN) {', '    ff (IQ) {'), "one ff \\(IQ, IQN\\)"),
     (lambda t: t.replace('time_unit : "1ns";', 'time_unit : "1ps";'), "time_unit 1ps differ"),

@@ -1,3 +1,6 @@
+/* ebhv_detff_cfi_1 only. The tables are from earlier characterisation runs, edited for these tests; the
+   input-pin internal_power groups and their templates are those that ebhvdetgen.characterise wrote on main
+   after b74bb21, with its settled energy windows. */
 library (ebhv_slow_3p00V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -41,6 +44,14 @@ library (ebhv_slow_3p00V_125C) {
     variable_2 : related_pin_transition;
     index_1 ("0.05, 0.3, 1.5");
     index_2 ("0.05, 0.3, 1.5");
+  }
+  power_lut_template (clock_pin_energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+  }
+  power_lut_template (data_pin_energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.05, 0.3, 1.5");
   }
   cell (ebhv_detff_cfi_1) {
     area : 62.8992;
@@ -89,6 +100,28 @@ library (ebhv_slow_3p00V_125C) {
       max_transition : 3;
       min_pulse_width_high : 0.315;
       min_pulse_width_low : 0.56;
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (clock_pin_energy_5) {
+          index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+          values ("-0.00353498, -0.00501719, 0.00117567, 0.0148185, 0.035085");
+        }
+        fall_power (clock_pin_energy_5) {
+          index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+          values ("0.0881066, 0.0866049, 0.093215, 0.106818, 0.126857");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (clock_pin_energy_5) {
+          index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+          values ("-0.00270018, -0.00381661, 0.00285582, 0.0164286, 0.036378");
+        }
+        fall_power (clock_pin_energy_5) {
+          index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+          values ("0.0913554, 0.0898225, 0.0968005, 0.110704, 0.130923");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -180,6 +213,28 @@ library (ebhv_slow_3p00V_125C) {
             "-0.02701, -0.00876, 0.07884", \
             "-0.09709, -0.07884, 0.00876" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (data_pin_energy_3) {
+          index_1 ("0.05, 0.3, 1.5");
+          values ("-0.033534, -0.0174851, 0.0858577");
+        }
+        fall_power (data_pin_energy_3) {
+          index_1 ("0.05, 0.3, 1.5");
+          values ("0.0816094, 0.0924942, 0.178135");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (data_pin_energy_3) {
+          index_1 ("0.05, 0.3, 1.5");
+          values ("-0.0197361, -0.00481979, 0.0991636");
+        }
+        fall_power (data_pin_energy_3) {
+          index_1 ("0.05, 0.3, 1.5");
+          values ("0.0720729, 0.0828369, 0.167998");
         }
       }
     }

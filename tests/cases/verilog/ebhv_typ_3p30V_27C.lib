@@ -1,3 +1,6 @@
+/* ebhv_detff_cfi_1 only. The tables are from earlier characterisation runs, edited for these tests; the
+   input-pin internal_power groups and their templates are those that ebhvdetgen.characterise wrote on main
+   after b74bb21, with its settled energy windows. */
 library (ebhv_typ_3p30V_27C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -41,6 +44,14 @@ library (ebhv_typ_3p30V_27C) {
     variable_2 : related_pin_transition;
     index_1 ("0.05, 0.3, 1.5");
     index_2 ("0.05, 0.3, 1.5");
+  }
+  power_lut_template (clock_pin_energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+  }
+  power_lut_template (data_pin_energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.05, 0.3, 1.5");
   }
   cell (ebhv_detff_cfi_1) {
     area : 62.8992;
@@ -89,6 +100,28 @@ library (ebhv_typ_3p30V_27C) {
       max_transition : 3;
       min_pulse_width_high : 0.155;
       min_pulse_width_low : 0.4302;
+      internal_power () {
+        when : "!D&!Q";
+        rise_power (clock_pin_energy_5) {
+          index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+          values ("-0.006512, -0.00644171, 0.0119773, 0.0440969, 0.0895354");
+        }
+        fall_power (clock_pin_energy_5) {
+          index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+          values ("0.107242, 0.107504, 0.127017, 0.15927, 0.204653");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power (clock_pin_energy_5) {
+          index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+          values ("-0.00574176, -0.00507739, 0.0136157, 0.0452543, 0.0901691");
+        }
+        fall_power (clock_pin_energy_5) {
+          index_1 ("0.02, 0.08, 0.3, 0.6, 1");
+          values ("0.11219, 0.112478, 0.132525, 0.165015, 0.210553");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -180,6 +213,28 @@ library (ebhv_typ_3p30V_27C) {
             "-0.0185, -0.006, 0.054", \
             "-0.0665, -0.054, 0.006" \
           );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (data_pin_energy_3) {
+          index_1 ("0.05, 0.3, 1.5");
+          values ("-0.0420608, 0.000377317, 0.20537");
+        }
+        fall_power (data_pin_energy_3) {
+          index_1 ("0.05, 0.3, 1.5");
+          values ("0.103593, 0.132538, 0.324486");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (data_pin_energy_3) {
+          index_1 ("0.05, 0.3, 1.5");
+          values ("-0.0246678, 0.0166613, 0.222133");
+        }
+        fall_power (data_pin_energy_3) {
+          index_1 ("0.05, 0.3, 1.5");
+          values ("0.0914697, 0.120177, 0.311195");
         }
       }
     }
