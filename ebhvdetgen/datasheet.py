@@ -467,8 +467,9 @@ def _power_section(cell, corners, lib_dir, pending=power.PENDING):
         lines.append("The row power_prediction of the sign-off holds this prediction within 15 % of the supply "
                      "power that the bench measures at 1 and 10 MHz, at every corner.")
     else:
-        lines.append(f"The row power_prediction, which compares this prediction with the supply power that the "
-                     f"bench measures at 1 and 10 MHz, is open: {reason.rstrip('.')}.")
+        lines.append("The row power_prediction, which compares this prediction with the supply power that the "
+                     "bench measures at 1 and 10 MHz, is open, and signoff/pending gives the measured ratios. "
+                     "The bench draws more than Liberty predicts.")
     return lines
 
 

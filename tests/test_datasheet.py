@@ -344,7 +344,7 @@ def test_flipflop_page_gives_the_energy_of_a_clock_period(flipflop_views, tmp_pa
     pending = tmp_path / "pending"
     pending.write_text("ebhv:spec:power_prediction  the prediction is 10 % of the bench\n")
     lines = datasheet._power_section(FLIPFLOP, CORNERS, flipflop_views / "lib", pending)
-    assert lines[-1].endswith("is open: the prediction is 10 % of the bench.")
+    assert "is open, and signoff/pending gives the measured ratios" in lines[-1]
     pending.write_text("ebhv:spec:other_row  open\n")
     lines = datasheet._power_section(FLIPFLOP, CORNERS, flipflop_views / "lib", pending)
     assert "holds this prediction within 15 %" in lines[-1]
