@@ -468,8 +468,7 @@ def _power_section(cell, corners, lib_dir, pending=power.PENDING):
                      "power that the bench measures at 1 and 10 MHz, at every corner.")
     else:
         lines.append("The row power_prediction, which compares this prediction with the supply power that the "
-                     "bench measures at 1 and 10 MHz, is open, and signoff/pending gives the measured ratios. "
-                     "The bench draws more than Liberty predicts.")
+                     "bench measures at 1 and 10 MHz, is open, and signoff/pending gives the measured ratios.")
     return lines
 
 
