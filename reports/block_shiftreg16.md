@@ -1,6 +1,6 @@
 # Routed block shiftreg16
 
-shiftreg16 is the 16-bit double-edge shift register of blocks/shiftreg16, placed and routed by blocks/shiftreg16/run (`make block`) with the OpenROAD script pnr.tcl and the platform platform/ebhv, without resizing or clock tree synthesis. All figures are from make at d12af68, read from the files in build/block.
+shiftreg16 is the 16-bit double-edge shift register of blocks/shiftreg16, placed and routed by blocks/shiftreg16/run (`make block`) with the OpenROAD script pnr.tcl and the platform platform/ebhv, without resizing or clock tree synthesis. All figures are from make at 0724407, read from the files in build/block.
 
 ## Area and wiring
 
@@ -34,27 +34,27 @@ OpenSTA (in OpenROAD) times the routed block at the SDC's period of 20 ns with t
 
 | Corner | Check | Capture edge | Worst slack (ns) | Startpoint | Endpoint |
 |---|---|---|---|---|---|
-| typ_3p30V_m40C | setup | rise | 7.0824 | u_bit12 | q[12] |
+| typ_3p30V_m40C | setup | rise | 7.0823 | u_bit12 | q[12] |
 | typ_3p30V_m40C | setup | fall | 7.1067 | u_bit6 | q[6] |
 | typ_3p30V_m40C | hold | rise | 0.2249 | u_bit11 | u_bit12 |
 | typ_3p30V_m40C | hold | fall | 0.3264 | u_bit11 | u_bit12 |
-| typ_3p30V_27C | setup | rise | 6.9592 | u_bit12 | q[12] |
+| typ_3p30V_27C | setup | rise | 6.9591 | u_bit12 | q[12] |
 | typ_3p30V_27C | setup | fall | 6.9767 | u_bit6 | q[6] |
 | typ_3p30V_27C | hold | rise | 0.2682 | u_bit11 | u_bit12 |
-| typ_3p30V_27C | hold | fall | 0.3859 | u_bit11 | u_bit12 |
-| typ_3p30V_125C | setup | rise | 6.7492 | u_bit12 | q[12] |
+| typ_3p30V_27C | hold | fall | 0.3860 | u_bit11 | u_bit12 |
+| typ_3p30V_125C | setup | rise | 6.7491 | u_bit12 | q[12] |
 | typ_3p30V_125C | setup | fall | 6.7608 | u_bit6 | q[6] |
 | typ_3p30V_125C | hold | rise | 0.3331 | u_bit11 | u_bit12 |
 | typ_3p30V_125C | hold | fall | 0.4739 | u_bit11 | u_bit12 |
-| slow_3p00V_m40C | setup | rise | 6.8155 | u_bit12 | q[12] |
+| slow_3p00V_m40C | setup | rise | 6.8154 | u_bit12 | q[12] |
 | slow_3p00V_m40C | setup | fall | 6.8231 | u_bit6 | q[6] |
 | slow_3p00V_m40C | hold | rise | 0.2895 | u_bit11 | u_bit12 |
 | slow_3p00V_m40C | hold | fall | 0.4202 | u_bit11 | u_bit12 |
-| slow_3p00V_27C | setup | rise | 6.6508 | u_bit12 | q[12] |
+| slow_3p00V_27C | setup | rise | 6.6507 | u_bit12 | q[12] |
 | slow_3p00V_27C | setup | fall | 6.6508 | u_bit6 | q[6] |
 | slow_3p00V_27C | hold | rise | 0.3468 | u_bit11 | u_bit12 |
 | slow_3p00V_27C | hold | fall | 0.4831 | u_bit11 | u_bit12 |
-| slow_3p00V_125C | setup | rise | 6.3774 | u_bit12 | q[12] |
+| slow_3p00V_125C | setup | rise | 6.3772 | u_bit12 | q[12] |
 | slow_3p00V_125C | setup | fall | 6.3731 | u_bit0 | q[0] |
 | slow_3p00V_125C | hold | rise | 0.4363 | u_bit11 | u_bit12 |
 | slow_3p00V_125C | hold | fall | 0.5834 | u_bit11 | u_bit12 |
@@ -68,7 +68,7 @@ The pin of least slack against each Liberty limit (max_transition on inputs, max
 | typ_3p30V_27C | max slew | u_bit6/CLK | 1.0000 ns | 0.3453 ns | 0.6547 ns |
 | typ_3p30V_27C | max capacitance | u_clk_leaf1/Y | 0.1500 pF | 0.0529 pF | 0.0971 pF |
 | typ_3p30V_125C | max slew | u_bit6/CLK | 1.0000 ns | 0.4129 ns | 0.5871 ns |
-| typ_3p30V_125C | max capacitance | u_clk_leaf1/Y | 0.1500 pF | 0.0530 pF | 0.0970 pF |
+| typ_3p30V_125C | max capacitance | u_clk_leaf1/Y | 0.1500 pF | 0.0531 pF | 0.0969 pF |
 | slow_3p00V_m40C | max slew | u_bit6/CLK | 1.0000 ns | 0.3896 ns | 0.6104 ns |
 | slow_3p00V_m40C | max capacitance | u_clk_leaf1/Y | 0.1500 pF | 0.0509 pF | 0.0991 pF |
 | slow_3p00V_27C | max slew | u_bit6/CLK | 1.0000 ns | 0.4406 ns | 0.5594 ns |

@@ -1,6 +1,6 @@
 # Layout engines
 
-Written by ebhvdetgen.build from the run: make at e6af548.
+Written by ebhvdetgen.build from the run: make at 0724407.
 
 | Cell | Engine | Why | Size (um) |
 |---|---|---|---|
