@@ -98,7 +98,7 @@ First review
      - The study reports the crowbar as its own component at 1, 10 and 100 MHz and carries a
        level-restorer variant. The clocked power bench now measures it against the Liberty
        prediction (DR-14).
-     - ``signoff sim`` of the power bench at RUN: 9.94 uW at 1 MHz and 14.1 uW at 10 MHz at
+     - ``signoff run`` spec on the build of make at 0724407: 9.94 uW at 1 MHz and 14.1 uW at 10 MHz at
        typ_3p30V_27C, where Liberty predicts 0.63 and 4.04 uW. tests/test_clock_energy.py holds
        the CLK energy of a cycle within 0.7 to 1.4 times C V^2 of clkb. Not built yet: the
        study's table of power by component.
@@ -183,7 +183,8 @@ of the plan's own review. The rows below give how this project covers them.
        short pulse in plain behavioural code.
      - tests/test_verilog.py: Icarus gives x after a high or low pulse 30 % short and D after one
        at the value, and Yosys reads the model with and without -specify. ``signoff run --only
-       liberty,logic`` passed on a copy of the tree whose Liberty files held the measured widths.
+       liberty,logic`` passed on a copy of the tree whose Liberty files held the measured widths,
+       and again on the build of make at 0724407 (``signoff run --only liberty,logic,arcs,spec,faults,rebuilt``).
    * - DR-16
      - OpenROAD-flow-scripts builds its KLayout technology with the map files of its own
        platforms folder, which a platform reached through PLATFORM_DIR does not have, so a
@@ -415,8 +416,9 @@ not built yet, so its rule is written here and into its pending row.
        widths with both data values and both slews, and loses the bit 30 % short.
        tests/test_pulsecheck.py runs it on the extracted netlist, with a case that must fail on
        a width 30 % short in the Liberty. ``arcs`` does not simulate pulse widths of a cell with
-       clocked_on_also. lib/ gets the widths from the next full characterisation; row
-       ``plan:case:min_pulse_width`` until then.
+       clocked_on_also. The widths are in lib/ from make at 0724407 (0.155 and 0.43 ns at
+       typ_3p30V_27C, 0.315 and 0.56 ns at slow_3p00V_125C), and the row
+       ``plan:case:min_pulse_width`` has left signoff/pending.
    * - R2-3
      - The crowbar behind a degraded high is absent from Liberty power: DC leakage is tens of nA,
        and an energy window of a few ns around the edge misses a current that lasts the whole
@@ -428,7 +430,7 @@ not built yet, so its rule is written here and into its pending row.
        edge, read in the run, is taken off. The clocked bench benches/detff_power.sp and the row
        power_prediction compare the Liberty prediction with the supply power at 1 and 10 MHz, and
        the datasheet gives the energy of a clock period at 1, 10 and 100 MHz.
-     - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners (the run of RUN). The
+     - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners (``signoff run`` on the build of make at 0724407). The
        prediction is 6 to 20 % of the bench at 1 MHz and 29 to 45 % at 10 MHz, so the row
        ``ebhv:spec:power_prediction`` stands pending until the keepers remove the held crowbar.
        tests/test_power.py (the prediction by hand), tests/test_clock_energy.py.
@@ -501,7 +503,7 @@ yet or a second machine.
        this case's first fix: a window run to the DC current lasts microseconds and would hold
        the crowbar that the power bench measures apart.
      - ``arcs`` energy items from CLK, D and CLK to Q of ebhv_detff_cfi_1 pass at all six
-       corners (the run of RUN). Row ``plan:case:input_edge_energy`` for ebhv_mux2_1.
+       corners (``signoff run`` on the build of make at 0724407). Row ``plan:case:input_edge_energy`` for ebhv_mux2_1.
    * - R3-6
      - The Verilog delays are rounded to 1 ps and must equal the committed ones, while ``rebuilt``
        lets Liberty move by 1 %. The rise delay of ebhv_inv_1 at the typical 27 C middle point is
@@ -613,7 +615,7 @@ runs are named in each row; the sizing probes were decks outside the repository.
      - None needed. With the settled window of R2-3 the rising CLK edge alone gives 34.5 fJ (Q
        rising) plus 218.1 fJ (Q falling), 252.6 fJ against signoff's 268.3 fJ, and the falling
        edge gives 153.2 plus 318.3 fJ. The table keeps the larger edge at each point, so its sum
-       is that of the falling edge (471.6 fJ), and signoff's item is the rising edge (run of RUN,
+       is that of the falling edge (471.6 fJ), and signoff's item is the rising edge (``signoff run`` on the build of make at 0724407,
        typ_3p30V_m40C, 20 ps, 1 fF). How signoff forms its comparison was not read.
      - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners.
    * - R4-10
@@ -695,7 +697,7 @@ slow 27 C and the 125 C corners, push-out at other points, CLK-only energy, the 
        edge writes the stored value and the second is measured. At typ_3p30V_27C and 20 ps a
        rising edge takes -6.5 fJ and a falling one 107 fJ with Q = 0, close to C V^2 of clkb
        (111 fJ by hand from the extracted netlist and the kit's oxide and junction parameters).
-     - ``arcs`` energy items from CLK at all six corners (the run of RUN);
+     - ``arcs`` energy items from CLK at all six corners (``signoff run`` on the build of make at 0724407);
        tests/test_clock_energy.py.
    * - R5-5
      - At the 1 ns end of the CLK index the rising-edge cell_rise is -15.75 ps at

@@ -178,7 +178,7 @@ table of tech/sg13g2_hv.toml.
 |---|---|
 | delay, output slew | 5 x 5 tables, input slew (20 to 80 %) by load, on a straight input ramp; delay at 50 %; an output that has not settled within 1 % of its rail stops the run |
 | input capacitance | charge drawn from the input source over the whole edge, divided by VDD, at the middle table point |
-| internal energy | VDD times the charge from VDD, less the leakage over the window and, for a rising output, the load's C V^2; per output edge |
+| internal energy | VDD times the charge from VDD over the window, less the current held before the edge (up to the output's 50 % crossing) and at the window's end (after it), both read in the run, and for a rising output the load's C V^2; per output edge. The window ends 1.5 ns plus 40 ns per pF after the input ramp, and a run whose supply current still moves by more than 1 % of its peak over the last 0.2 ns stops the characterisation |
 | leakage | power of all sources at the DC operating point of every input state, after checking that each output sits where the function puts it; below 1e-4 pW it is written as 0 |
 
 The arcs of a cell come from its function in cells/cells.toml: every input that some state of the
@@ -199,6 +199,13 @@ Each clock-to-Q run first writes the old value with the opposite clock edge, so 
 the degraded level that a write leaves. Leakage of each stored state is the power after the state
 has been held for 10 s from .ic, with its inputs still, because no DC operating point of this loop
 could be trusted (doc/design_review.rst, R4-4).
+
+A flip-flop's input edges that leave Q have internal_power on their own pin, in tables of one
+index: CLK with D equal to Q, a group for each stored value (when D&Q and !D&!Q), and D at each
+level of CLK (when CLK and !CLK), the larger of the two stored values. The first move of the pin
+in each run writes the level that the measured edge leaves. Behind a degraded high the held current
+is a crowbar of microamps that decays over microseconds, so taking it off keeps that current out of
+the edge energy. Liberty has no form for it, and the power bench below measures it.
 
 Setup and hold runs start the same way, with Q on the other value and a first edge that writes the
 old one. A run works when Q ends within 10 % of the target rail 2 ns after the edge and its 50 %
@@ -250,6 +257,15 @@ the cell must store at the Liberty min_pulse_width_high and min_pulse_width_low,
 30 % short the worse case must lose the bit. It runs after the constraint check in the same stage of
 `make test` (16 ngspice runs, a few seconds) and writes build/pulsecheck/report.md, a line for
 each case.
+
+benches/detff_power.sp clocks one ebhv_detff_cfi_1 at 1 MHz and one at 10 MHz, each from its own
+supply, with D toggling at half the clock rate, and averages the supply power over two data
+periods. Its post script, `python -m ebhvdetgen.power`, reads the corner's Liberty and predicts
+the same power from the energies of the edges in the pattern, the load's C V^2 and the leakage of
+the states held, and the row power_prediction of signoff/ebhv.toml holds the prediction within 15 %
+of the bench. The datasheet gives the predicted energy of a clock period at 1, 10 and 100 MHz.
+tests/test_clock_energy.py checks the CLK energy by hand against C V^2 of clkb, from the extracted
+netlist and the kit's oxide and junction parameters.
 
 ebhvdetgen.clocktoq picks the worst clock-to-Q of each CLK edge over the corners, over Q rising and
 falling, at the middle table point, for the datasheet and the study. It then runs
