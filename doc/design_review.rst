@@ -433,7 +433,7 @@ not built yet, so its rule is written here and into its pending row.
      - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners (``signoff run`` on the build of make at 0724407). The
        prediction is 6 to 20 % of the bench at 1 MHz and 29 to 45 % at 10 MHz, so the row
        ``ebhv:spec:power_prediction`` stands pending until the keepers remove the held crowbar.
-       tests/test_power.py (the prediction by hand), tests/test_clock_energy.py.
+       tests/test_power.py (the prediction in closed form), tests/test_clock_energy.py.
 
 Review of the characteriser
 ---------------------------
@@ -696,7 +696,7 @@ slow 27 C and the 125 C corners, push-out at other points, CLK-only energy, the 
      - CLK carries internal_power with ``when`` D&Q and !D&!Q, from runs in which the first CLK
        edge writes the stored value and the second is measured. At typ_3p30V_27C and 20 ps a
        rising edge takes -6.5 fJ and a falling one 107 fJ with Q = 0, close to C V^2 of clkb
-       (111 fJ by hand from the extracted netlist and the kit's oxide and junction parameters).
+       (111 fJ in closed form from the extracted netlist and the kit's oxide and junction parameters).
      - ``arcs`` energy items from CLK at all six corners (``signoff run`` on the build of make at 0724407);
        tests/test_clock_energy.py.
    * - R5-5

@@ -157,11 +157,12 @@ def plan(table, value, point, settings):
 TIMES = ("twrite", "wramp", "tedge", "cramp", "tearly", "tdata", "dramp", "tjudge", "tstop", "tstep")
 
 
-def deck(title, corner, netlist, parameters, load, bench=BENCH):
+def deck(title, corner, netlist, parameters, load, bench=BENCH, times=TIMES):
+    """The bench with its parameters; those named in times are in ns and written in seconds."""
     lines = characterise.header(title, corner, netlist)
     lines.append(f".param vdd={corner.vdd:g} cload={load * PF:.6g}")
     for name, number in parameters.items():
-        text = f"{number * NS:.9g}" if name in TIMES else f"{number:g}"
+        text = f"{number * NS:.9g}" if name in times else f"{number:g}"
         lines.append(f".param {name}={text}")
     lines += [f'.include "{Path(bench).resolve()}"', ".end"]
     return "\n".join(lines) + "\n"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import celltable, characterise, constcheck, kit, liberty, spice
 from .build import run_name
-from .constcheck import CELL, CLOCK, NETLIST, LIB_DIR, NS, PF
+from .constcheck import CELL, CLOCK, NETLIST, LIB_DIR
 from .lef import write_atomic
 from .rules import ROOT
 
@@ -69,13 +69,7 @@ def plan(level, value, width, clock_slew, settings):
 
 
 def deck(title, corner, netlist, parameters, load, bench=BENCH):
-    lines = characterise.header(title, corner, netlist)
-    lines.append(f".param vdd={corner.vdd:g} cload={load * PF:.6g}")
-    for name, number in parameters.items():
-        text = f"{number * NS:.9g}" if name in TIMES else f"{number:g}"
-        lines.append(f".param {name}={text}")
-    lines += [f'.include "{Path(bench).resolve()}"', ".end"]
-    return "\n".join(lines) + "\n"
+    return constcheck.deck(title, corner, netlist, parameters, load, bench, TIMES)
 
 
 # JUDGING
@@ -138,10 +132,6 @@ class Level:
 
 # RUNS
 
-def simulate(text, folder):
-    return spice.converged(spice.run(text, folder), f"{folder}/ngspice.log")
-
-
 def judge(case, logs, runs, vdd, settings, where):
     for name, log in logs.items():
         try:
@@ -186,7 +176,7 @@ def check(corners, lib_dir=LIB_DIR, netlist=NETLIST, out=OUT, workers=None, sett
 
     with ThreadPoolExecutor(max_workers=workers or characterise.cores()) as pool:
         futures = [(case, corner, runs,
-                    {name: pool.submit(simulate, text, out / corner.name / case.name / name)
+                    {name: pool.submit(constcheck.simulate, text, out / corner.name / case.name / name)
                      for name, text in decks.items()})
                    for case, corner, runs, decks in work]
         for case, corner, runs, started in futures:

@@ -61,7 +61,7 @@ def bench_output(tmp_path, figures=FIGURES, extra=""):
     return tmp_path
 
 
-# PREDICTION BY HAND
+# PREDICTION IN CLOSED FORM
 
 def test_prediction_adds_every_edge_of_a_data_period_and_the_leakage_of_its_states(tmp_path):
     found = power.energies(write(tmp_path), CLOCK_SLEW, DATA_SLEW, LOAD)

@@ -264,8 +264,8 @@ periods. Its post script, `python -m ebhvdetgen.power`, reads the corner's Liber
 the same power from the energies of the edges in the pattern, the load's C V^2 and the leakage of
 the states held, and the row power_prediction of signoff/ebhv.toml holds the prediction within 15 %
 of the bench. The datasheet gives the predicted energy of a clock period at 1, 10 and 100 MHz.
-tests/test_clock_energy.py checks the CLK energy by hand against C V^2 of clkb, from the extracted
-netlist and the kit's oxide and junction parameters.
+tests/test_clock_energy.py checks the CLK energy against C V^2 of clkb, worked out in closed form from
+the extracted netlist and the kit's oxide and junction parameters.
 
 ebhvdetgen.clocktoq picks the worst clock-to-Q of each CLK edge over the corners, over Q rising and
 falling, at the middle table point, for the datasheet and the study. It then runs
