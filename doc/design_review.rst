@@ -612,11 +612,12 @@ runs are named in each row; the sizing probes were decks outside the repository.
      - signoff's energy item passed although the table's rise plus fall from CLK to Q (508 fJ at
        typ_3p30V_m40C, 20 ps, 1 fF) is 1.9 times the 268 fJ that its own run reports.
      - moderate
-     - None needed. With the settled window of R2-3 the rising CLK edge alone gives 34.5 fJ (Q
-       rising) plus 218.1 fJ (Q falling), 252.6 fJ against signoff's 268.3 fJ, and the falling
-       edge gives 153.2 plus 318.3 fJ. The table keeps the larger edge at each point, so its sum
-       is that of the falling edge (471.6 fJ), and signoff's item is the rising edge (``signoff run`` on the build of make at 0724407,
-       typ_3p30V_m40C, 20 ps, 1 fF). How signoff forms its comparison was not read.
+     - With the settled window of R2-3 the rising CLK edge alone gives 34.5 fJ (Q rising) plus
+       218.1 fJ (Q falling), 252.6 fJ against signoff's 268.3 fJ, and the falling edge gives
+       153.2 plus 318.3 fJ (characterisation of make at 0724407, typ_3p30V_m40C, 20 ps, 1 fF).
+       The table then kept the larger edge at each point, so its sum was that of the falling edge
+       (471.6 fJ), while signoff's item is the rising edge. Since R8-3 each edge has its own group
+       (``when`` CLK and !CLK). How signoff forms its comparison was not read.
      - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners.
    * - R4-10
      - The setup and hold searches start each run from .ic, with x at the rail, while a cell in use
@@ -660,9 +661,9 @@ slow 27 C and the 125 C corners, push-out at other points, CLK-only energy, the 
      - None yet. Liberty keeps the value that signoff's DC point repeats (within 1 % where it
        holds the state), as the plan asks. The standing current after a write is the crowbar of
        DR-2 and DR-8, which holds for seconds at -40 C; the level restorer of the study is the
-       fix in the circuit, and row power_prediction will hold the Liberty prediction against a
+       fix in the circuit, and row power_prediction holds the Liberty prediction against a
        clocked bench.
-     - Rows ``plan:case:x_high_hold_leakage`` and ``plan:case:crowbar_energy_window``;
+     - Rows ``plan:case:x_high_hold_leakage`` and ``ebhv:spec:power_prediction``;
        tests/test_hold_leakage.py, a listed miss.
    * - R5-2
      - The setup and hold searches pass a run when Q is within 10 % of its rail 2 ns after the
@@ -913,3 +914,94 @@ closed every gap of 1 to 11 sites; check_power_grid found every rail connected; 
 pin without an access point, and routing was clean at 80 and 85 % utilisation (90 % failed in
 detailed placement); a path launched on one clock edge is captured on the other and hold is checked
 on the same edge.
+
+Review of the flip-flop Liberty step
+------------------------------------
+
+After dont_use, the minimum pulse widths, the settled energy windows and the power bench were built,
+one fresh reviewer read the plan, its reviews and the change, and ran small probes with the
+characteriser's and the pulse check's own decks on the extracted ebhv_detff_cfi_1 (20 devices, no
+keepers), and with OpenSTA, Yosys and Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R8-1
+     - The pulse searches ran at 50 ps and 1 ns of CLK slew only. At typ_3p30V_27C the least
+       storing width of a high pulse with D = 1 is 0.155 ns at both ends and 0.165 ns from 500
+       to 700 ps, so the Liberty value lost the bit there by 5 to 10 ps (0.17 ns at the ends and
+       0.18 ns inside at slow_3p00V_m40C).
+     - moderate
+     - The searches run at every point of ``clock_slews`` (20, 80, 300, 600 and 1000 ps), and the
+       pulse check at the same points.
+     - ebhvdetgen.pulsecheck at 600 ps, which fails on the 0.155 ns of make at 0724407.
+       tests/test_pulsecheck.py.
+   * - R8-2
+     - The settled check compares the supply current's move over the last 0.2 ns with its peak,
+       so a crowbar of microamps that decays over tens of ns passes and is taken off as held. The
+       energy of Q falling moves with ``settle``: 220, 247 and 320 fJ at 1.5, 5 and 20 ns for a
+       rising CLK edge at typ_3p30V_27C (20 ps, 1 fF). Q rising, the input edges and ebhv_inv_1
+       move by 1 fJ or less.
+     - moderate
+     - None yet. A check in energy terms (the current's slope times the window against the edge
+       energy) would refuse the Q-fall arcs of the cell without keepers, and the keepers remove the
+       tail. The decaying part is in neither the table nor the leakage, and the power bench holds
+       it (row ``ebhv:spec:power_prediction``).
+     - tests/test_characterise.py, a stub whose current decays over 50 ns must be refused; a
+       listed miss (strict xfail).
+   * - R8-3
+     - The prediction read the one table from CLK to Q, which held the larger of the two clock
+       edges. The bench raises Q at a rising edge (35.7 fJ at typ_3p30V_27C, 80 ps, 5 fF) and
+       Liberty held 155.3 fJ, the falling edge's, so the prediction was about 15 % high at 10 MHz
+       before any crowbar.
+     - moderate
+     - The energy from CLK to Q has a group for each edge (``when`` CLK and !CLK), and the
+       prediction reads the group of the edge that moves Q. ``signoff run`` liberty (OpenSTA with no
+       warning) and arcs passed on a copy of the Liberty with the two groups. The ``!D&!Q`` group
+       of CLK is not used by the bench's pattern.
+     - tests/test_characterise.py, tests/test_power.py (the other edge's entries hold 3 pJ); the
+       ``arcs`` energy items pass with the two groups.
+   * - R8-4
+     - The commit under review failed ``make test``, because lib/ had no pulse widths or input-pin
+       energies yet, and R5-1 still named the removed row ``plan:case:crowbar_energy_window``.
+     - moderate
+     - The views from the full characterisation are committed with the step, and R5-1 names the
+       row that replaced it.
+     - ``.ci/run`` on a clean clone.
+   * - R8-5
+     - In Icarus the model took CLK's move from x to 0 at time zero as an edge, so a first rise
+       0.3 ns later gave x, and two edges in one time step (a pulse of no width) woke its one
+       block once and stored D.
+     - minor
+     - Each edge has a block of its own in the simulation model, and only a pulse between two
+       edges from rail to rail is measured. Yosys reads the plain one-block form.
+     - tests/test_verilog.py, both cases (they fail on the earlier model).
+   * - R8-6
+     - The states with Q = 1 and D = 0 carry 1.36 uW of Liberty leakage at typ_3p30V_27C from the
+       10 s hold, which the bench's states, held for 12.5 to 125 ns, never reach. Not measured.
+     - minor
+     - None. The keepers of the held-level rule take the creep away.
+     - Row ``ebhv:spec:power_prediction``.
+   * - R8-7
+     - liberty.load drops dont_use, so a load and a write lose it unless the caller sets it.
+     - minor
+     - None. The cell table is the source of dont_use, and the synthesis test sets it from there
+       on purpose, so that the writer's line is what it tests.
+     - tests/test_synthcheck.py.
+
+Checked and found sound by the same review: OpenSTA 3.1.0 reads the tables of one index, a ``when``
+naming Q on an input pin and min_pulse_width without a warning, reports a short pulse as a
+violation and gives 4.33 uW for the bench at 10 MHz against 4.04 uW from ebhvdetgen.power; the
+synthesis check and its planted fault behave as they should; the prediction counts each edge of
+the pattern once with the right ``when``, and its state shares are right; the bench moved by 0.02 %
+and 0.07 % with a 0.1 ns step; the negative input-pin energies come from the supply charge itself;
+the runt pulse that stores at every width needs no Liberty or model change; storing was monotonic
+in width in every case on a 20 ps grid. Not checked by the review: ``signoff run``, the pulse
+widths at the other four corners at interior slews, the full characterisation and the effect of Q
+load on the pulse width.

@@ -1186,8 +1186,10 @@ PULSES = [Pulse(level, value) for level in ("high", "low") for value in (0, 1)]
 
 
 def pulse_slews(settings):
-    """CLK slews of the pulse searches: both ends of the constraint tables' CLK index."""
-    return settings.constraint_clock_slews[0], settings.constraint_clock_slews[-1]
+    """CLK slews of the pulse searches: every point of the clock-to-Q index, because the least storing
+    width of a high pulse peaks inside the range (0.165 ns at 0.5 to 0.7 ns against 0.155 ns at both ends,
+    typ_3p30V_27C)."""
+    return tuple(settings.clock_slews)
 
 
 def pulse_runs(settings):
@@ -1444,8 +1446,9 @@ def input_powers(cell, corner, settings, by_name, where):
 def flipflop_view(cell, corner, area, settings, by_name, where):
     """The Liberty cell of a double-edge flip-flop.
 
-    Liberty keeps one internal_power group from CLK to Q for both clock edges, so each entry is the larger
-    of the two edges' energies, which keeps a power estimate on the safe side whichever edge stores."""
+    The energy from CLK to Q has a group for each clock edge, told apart by CLK's level while Q moves
+    (when CLK after a rising edge, !CLK after a falling one), because the falling edge draws about
+    twice the rising one."""
     output = stored_output(cell)
     leakage = {}
     for number in range(len(stored_states(cell))):
@@ -1499,13 +1502,11 @@ def flipflop_view(cell, corner, area, settings, by_name, where):
             cell.clock, timing_type,
             {k: _table(CLOCK_DELAY_TEMPLATE, settings, v, settings.clock_slews) for k, v in tables.items()}))
 
-    def larger(output_edge):
-        first, second = (edges[ClockArc(clock_edge, output_edge)].energy for clock_edge in ("rise", "fall"))
-        return [[max(a, b) for a, b in zip(row_a, row_b)] for row_a, row_b in zip(first, second)]
-
-    pins[output].power.append(liberty.Power(cell.clock, {
-        "rise_power": _table(CLOCK_ENERGY_TEMPLATE, settings, larger("rise"), settings.clock_slews),
-        "fall_power": _table(CLOCK_ENERGY_TEMPLATE, settings, larger("fall"), settings.clock_slews)}))
+    for clock_edge, condition in (("rise", cell.clock), ("fall", f"!{cell.clock}")):
+        pins[output].power.append(liberty.Power(cell.clock, {
+            f"{output_edge}_power": _table(CLOCK_ENERGY_TEMPLATE, settings,
+                                           edges[ClockArc(clock_edge, output_edge)].energy, settings.clock_slews)
+            for output_edge in ("rise", "fall")}, when=condition))
 
     rows, columns = len(settings.constraint_slews), len(settings.constraint_clock_slews)
     for kind in ("setup", "hold"):

@@ -68,6 +68,8 @@ def _groups(pin, kind, where):
         key = liberty.attribute(group, "related_pin", where)
         if kind == "timing":
             key = (key, group.attributes.get("timing_type", "combinational"))
+        elif "when" in group.attributes:
+            key = (key, group.attributes["when"])
         if key in found:
             raise DatasheetError(f"{where}: two {kind} groups {key}")
         found[key] = group
@@ -85,11 +87,14 @@ def _output_arcs(cell, name, timings, powers, where):
     """(subject, timing group) of each delay arc and (subject, power group) of each energy arc of one output."""
     if cell.kind == "flipflop":
         _expect_timings(timings, [(cell.clock, f"{edge}_edge") for edge in CLOCK_EDGES], where)
-        if set(powers) != {cell.clock}:
-            raise DatasheetError(f"{where}: internal_power from {sorted(powers)}, a flip-flop has it from "
-                                 f"{cell.clock} only")
+        conditions = {"rising": cell.clock, "falling": f"!{cell.clock}"}
+        expected = {(cell.clock, condition) for condition in conditions.values()}
+        if set(powers) != expected:
+            raise DatasheetError(f"{where}: internal_power from {sorted(map(str, powers))}, a flip-flop has it "
+                                 f"from {cell.clock} when {cell.clock} and when !{cell.clock}")
         delays = [(f"{cell.clock} {edge} edge-{name}", timings[cell.clock, f"{edge}_edge"]) for edge in CLOCK_EDGES]
-        return delays, [(f"{cell.clock}-{name}", powers[cell.clock])]
+        return delays, [(f"{cell.clock} {edge} edge-{name}", powers[cell.clock, conditions[edge]])
+                        for edge in CLOCK_EDGES]
 
     for related, kind in timings:
         if kind != "combinational":
@@ -302,6 +307,10 @@ def _use(cell, found, corners):
     return [text]
 
 
+def _listing(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def _table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
@@ -377,7 +386,7 @@ def _characterisation_section(cell, corners, found, run):
                       f"{cell.clock} slew of {found[first, 'constraint_clock_slew_ps', '']:g} ps.")
         lines.append(f"Rise and fall name the edge of the output, and in setup and hold the edge of "
                      f"{cell.next_state}.")
-        slews = " and ".join(f"{slew * 1000:g} ps" for slew in characterise.pulse_slews(characterise.settings()))
+        slews = _listing([f"{slew * 1000:g}" for slew in characterise.pulse_slews(characterise.settings())]) + " ps"
         lines.append(f"The minimum {cell.clock} pulses are taken from 50 % to 50 % and store either value of "
                      f"{cell.next_state} at {cell.clock} slews of {slews}. A shorter pulse can lose the stored bit "
                      f"even where setup and hold are met.")

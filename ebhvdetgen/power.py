@@ -97,9 +97,11 @@ def energies(path, clock_slew, data_slew, load, cell=CELL):
         pins = {name: view.child("pin", name) for name in (CLOCK, DATA, OUTPUT)}
         where = f"{path} {cell}"
 
-        arc = _power_group(pins[OUTPUT], CLOCK, "", f"{where} pin {OUTPUT}")
+        # Q rises at a rising CLK edge and falls at a falling one
+        arcs = {"rise_power": _power_group(pins[OUTPUT], CLOCK, CLOCK, f"{where} pin {OUTPUT}"),
+                "fall_power": _power_group(pins[OUTPUT], CLOCK, f"!{CLOCK}", f"{where} pin {OUTPUT}")}
         found = {}
-        for name in ("rise_power", "fall_power"):
+        for name, arc in arcs.items():
             tables = arc.children(name)
             if len(tables) != 1:
                 raise PowerError(f"{where} pin {OUTPUT}: {len(tables)} {name} tables")

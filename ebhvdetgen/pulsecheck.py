@@ -224,7 +224,8 @@ def report(levels, settings, corners, lib_dir, seconds, workers, run):
     header, body = rows(levels)
     failures = [line for result in levels for line in result.problems()]
     runs = 2 * sum(len(result.cases) for result in levels)
-    slews = " and ".join(f"{slew * 1000:g} ps" for slew in characterise.pulse_slews(settings))
+    names = [f"{slew * 1000:g}" for slew in characterise.pulse_slews(settings)]
+    slews = f"{', '.join(names[:-1])} and {names[-1]} ps" if len(names) > 1 else f"{names[0]} ps"
     lines = [
         f"# CLK pulse widths of {CELL}",
         "",

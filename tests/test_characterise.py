@@ -65,6 +65,14 @@ def test_held_current_is_taken_off_on_each_side_of_the_output_edge(tmp_path):
         assert result.energy[row][column] == pytest.approx(PULSE_PJ, abs=2e-4)
 
 
+@pytest.mark.xfail(strict=True, reason="design review R8-2: the settled check compares the current's last move "
+                                       "with its peak, so a tail that decays over tens of ns passes as held")
+def test_supply_current_decaying_over_tens_of_ns_is_not_taken_as_settled(tmp_path):
+    # Most of the tail's 500 fC comes after any window of a few ns, so no energy read there is the edge's own.
+    with pytest.raises(characterise.CharacteriseError, match="still moves"):
+        edge(stub("ebhv_stubtail_1", "!A"), tmp_path)
+
+
 def settled_values(moved_share):
     """Measures of a falling edge whose supply current moves by moved_share of its 100 uA peak at the end."""
     values = {f"{m}_{r}_{c}": 1e-9 for m in characterise.EDGE_MEASURES for r in range(5) for c in range(5)}
@@ -642,21 +650,28 @@ def flipflop_results(energy, input_energy=None):
         results.append(characterise.JobResult(job, values, 0, 54))
     for number, pulse in enumerate(characterise.PULSES):
         job = characterise.Job(FLIPFLOP.name, TYPICAL.name, pulse.name, "", [], CASES, 0)
-        values = {"storing_0": 0.1 + 0.01 * number, "failing_0": 0.095 + 0.01 * number,
-                  "storing_1": 0.3 + 0.01 * number, "failing_1": 0.295 + 0.01 * number}
+        values = {}
+        for slew in range(len(characterise.pulse_slews(SETTINGS))):
+            values.update({f"storing_{slew}": 0.1 + 0.05 * slew + 0.01 * number,
+                           f"failing_{slew}": 0.095 + 0.05 * slew + 0.01 * number})
         results.append(characterise.JobResult(job, values, 0, 20))
     return results
 
 
-def test_flipflop_cell_takes_the_larger_energy_of_the_two_clock_edges():
+def test_flipflop_cell_keeps_the_energy_of_each_clock_edge_apart():
     energy = {arc: [[1.0] * 5 for _ in range(5)] for arc in characterise.CLOCK_ARCS}
-    rising, falling = characterise.ClockArc("rise", "rise"), characterise.ClockArc("fall", "rise")
-    energy[rising][0][0], energy[falling][0][0] = 0.3, 0.2
-    energy[rising][4][4], energy[falling][4][4] = 0.2, 0.4
+    energy[characterise.ClockArc("rise", "rise")][0][0] = 0.03
+    energy[characterise.ClockArc("fall", "rise")][0][0] = 0.15
+    energy[characterise.ClockArc("rise", "fall")][4][4] = 0.22
+    energy[characterise.ClockArc("fall", "fall")][4][4] = 0.32
     view = characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, flipflop_results(energy))
-    power = view.pins[2].power[0]
-    assert power.tables["rise_power"].values[0][0] == pytest.approx(0.3, rel=1e-6)
-    assert power.tables["rise_power"].values[4][4] == pytest.approx(0.4, rel=1e-6)
+    groups = {power.when: power for power in view.pins[2].power}
+    assert sorted(groups) == ["!CLK", "CLK"] and {power.related_pin for power in groups.values()} == {"CLK"}
+    # After a rising edge CLK is high while Q moves, after a falling one it is low
+    assert groups["CLK"].tables["rise_power"].values[0][0] == pytest.approx(0.03, rel=1e-6)
+    assert groups["!CLK"].tables["rise_power"].values[0][0] == pytest.approx(0.15, rel=1e-6)
+    assert groups["CLK"].tables["fall_power"].values[4][4] == pytest.approx(0.22, rel=1e-6)
+    assert groups["!CLK"].tables["fall_power"].values[4][4] == pytest.approx(0.32, rel=1e-6)
     assert view.ff == {"next_state": "D", "clocked_on": "CLK", "clocked_on_also": "!CLK"} and view.dont_use
     assert [pin.name for pin in view.pins] == ["CLK", "D", "Q"] and view.pins[0].clock
     assert view.pins[0].rise_capacitance == pytest.approx(2e-14 / 3.3 / 1e-12)
@@ -693,7 +708,7 @@ def test_flipflop_cell_without_a_pulse_search_or_its_width_fails():
     with pytest.raises(characterise.CharacteriseError, match="no search of min_pulse_width_low_D1"):
         characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)
     results = flipflop_results(energy)
-    del next(r for r in results if r.job.name == "min_pulse_width_high_D0").values["storing_1"]
+    del next(r for r in results if r.job.name == "min_pulse_width_high_D0").values["storing_4"]
     with pytest.raises(characterise.CharacteriseError, match="min_pulse_width_high_D0: no least storing width at "
                                                              "CLK slew 1 ns"):
         characterise.cell_view(FLIPFLOP, TYPICAL, 20.0, SETTINGS, results)

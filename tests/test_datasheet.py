@@ -195,7 +195,8 @@ def test_flipflop_page_gives_both_clock_edges(flipflop_views):
     typical, slow = (corner.name for corner in CORNERS)
     assert found[typical, "delay_rise_ps", "CLK rising edge-Q"] == pytest.approx(421.5)
     assert found[typical, "delay_fall_ps", "CLK falling edge-Q"] == pytest.approx(351)
-    assert found[typical, "energy_rise_fj", "CLK-Q"] == pytest.approx(73.4)
+    assert found[typical, "energy_rise_fj", "CLK rising edge-Q"] == pytest.approx(73.4)
+    assert found[typical, "energy_rise_fj", "CLK falling edge-Q"] == pytest.approx(2 * 73.4)
     assert found[typical, "setup_fall_ps", "D-CLK rising edge"] == pytest.approx(167)
     assert found[typical, "hold_rise_ps", "D-CLK falling edge"] == pytest.approx(-28)
     assert found[slow, "setup_rise_ps", "D-CLK falling edge"] == pytest.approx(191 * 1.46)
@@ -206,7 +207,8 @@ def test_flipflop_page_gives_both_clock_edges(flipflop_views):
     assert arcs[typical]["CLK rising edge to Q rise delay (ps)"] == "422"
     assert arcs[typical]["CLK falling edge to Q fall delay (ps)"] == "351"
     assert arcs[slow]["CLK falling edge to Q rise output slew (ps)"] == "255"
-    assert arcs[typical]["CLK to Q fall energy (fJ)"] == "55.6"
+    assert arcs[typical]["CLK rising edge to Q fall energy (fJ)"] == "55.6"
+    assert arcs[typical]["CLK falling edge to Q fall energy (fJ)"] == "111"
     assert checks[typical]["D fall setup at CLK rising edge (ps)"] == "167"
     assert checks[typical]["D fall hold at CLK falling edge (ps)"] == "-6.00"
     assert checks[slow]["D rise hold at CLK rising edge (ps)"] == "26.3"
@@ -226,7 +228,7 @@ def test_flipflop_page_gives_both_clock_edges(flipflop_views):
     assert ("ebhv_detff_cfi_1 carries dont_use in every Liberty file, so synthesis never maps a register onto it, "
             "and it is instantiated by hand.") in text
     assert "a D slew of 300 ps and a CLK slew of 300 ps" in text and "26 sites of 0.48 um" in text
-    assert "store either value of D at CLK slews of 50 ps and 1000 ps" in text
+    assert "store either value of D at CLK slews of 20, 80, 300, 600 and 1000 ps" in text
     assert "| CLK | input | clock, both edges | 7.42 |" in text
     assert "| Q | output | IQ (D at the last CLK edge) |  |" in text
 
@@ -286,7 +288,7 @@ def test_logic_cell_page_says_dont_use_only_when_the_table_gives_it(views):
     (lambda text: drop_group(text, "        rise_transition (delay_5x5) {", after="falling_edge;"),
      "arc CLK falling edge-Q: 0 rise_transition tables"),
     (lambda text: drop_group(text, "      internal_power () {", containing='related_pin : "CLK"'),
-     "internal_power from \\[\\]"),
+     "a flip-flop has it from CLK when CLK and when !CLK"),
     (lambda text: drop_group(text, "      internal_power () {", containing='when : "D&Q"'),
      "different figures"),
     (lambda text: text.replace('when : "CLK";', 'when : "CLK";\n        related_pin : "CLK";'),
@@ -338,7 +340,7 @@ def test_flipflop_page_gives_the_energy_of_a_clock_period(flipflop_views, tmp_pa
     rows = power_rows(text)
     assert list(rows) == [corner.name for corner in CORNERS]
     # The fixture's typical leakage (21.5 pW) adds under 0.01 pJ a period even at 1 MHz.
-    assert rows["typ_3p30V_27C"] == ["0.204", "0.204", "0.204"]
+    assert rows["typ_3p30V_27C"] == ["0.231", "0.231", "0.231"]
     assert "Liberty leakage is the DC value of each held state" in text
 
     pending = tmp_path / "pending"

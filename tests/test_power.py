@@ -37,9 +37,13 @@ def flipflop(q_rise=0.06, q_fall=0.25, idle_rise=-0.006, idle_fall=0.11, data_ri
         liberty.Power("", {"rise_power": pin_table(characterise.DATA_PIN_TEMPLATE, data_slews, 2.0),
                            "fall_power": pin_table(characterise.DATA_PIN_TEMPLATE, data_slews, data_fall)},
                       when="CLK")])
-    output = liberty.Pin("Q", "output", function="IQ", power=[liberty.Power("CLK", {
-        "rise_power": liberty.Table(characterise.CLOCK_ENERGY_TEMPLATE, clock_slews, loads, grid(q_rise, 5, 5)),
-        "fall_power": liberty.Table(characterise.CLOCK_ENERGY_TEMPLATE, clock_slews, loads, grid(q_fall, 5, 5))})])
+    def clock_table(value):
+        return liberty.Table(characterise.CLOCK_ENERGY_TEMPLATE, clock_slews, loads, grid(value, 5, 5))
+
+    # The bench's Q rises at a rising CLK edge and falls at a falling one; the other entries must stay unread.
+    output = liberty.Pin("Q", "output", function="IQ", power=[
+        liberty.Power("CLK", {"rise_power": clock_table(q_rise), "fall_power": clock_table(3.0)}, when="CLK"),
+        liberty.Power("CLK", {"rise_power": clock_table(3.0), "fall_power": clock_table(q_fall)}, when="!CLK")])
     states = leakage or {state: 1000.0 * (1 + number) for number, state in enumerate(
         (c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1))}
     whens = [(f"{'' if c else '!'}CLK&{'' if d else '!'}D&{'' if q else '!'}Q", value)

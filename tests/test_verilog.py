@@ -362,3 +362,30 @@ def test_flipflop_model_gives_x_after_a_short_clk_pulse_in_icarus(level, new, sh
     run("iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", str(flipflop_model(tmp_path)), "bench.v", cwd=tmp_path)
     lines = run("vvp", "-n", "bench.vvp", cwd=tmp_path).splitlines()
     assert lines == [f"after {new if expected == 'value' else 'x'}", f"next {new}"]
+
+
+EDGE_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg CLK, D = 1'b1;
+  wire Q;
+
+  ebhv_detff_cfi_1 dut (.CLK(CLK), .D(D), .Q(Q));
+
+  initial begin
+{steps}
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("steps, expected", [
+    # CLK leaves x at time zero, so the first edge from a rail comes 0.3 ns later and must store D.
+    ("    CLK = 1'b0;\n    #0.3 CLK = 1'b1;\n    #3 $display(\"after %b\", Q);", ["after 1"]),
+    # A pulse of no width, two edges in one time step, loses the bit.
+    ("    CLK = 1'b0;\n    #5 CLK = 1'b1;\n    #5 CLK = 1'b0;\n    #2 D = 1'b0;\n    #3 CLK = 1'b1; CLK = 1'b0;\n"
+     "    #3 $display(\"after %b\", Q);", ["after x"]),
+])
+def test_flipflop_model_at_time_zero_and_on_a_pulse_of_no_width(steps, expected, tmp_path):
+    (tmp_path / "bench.v").write_text(EDGE_BENCH.format(steps=steps))
+    run("iverilog", "-g2012", "-gspecify", "-o", "bench.vvp", str(flipflop_model(tmp_path)), "bench.v", cwd=tmp_path)
+    assert run("vvp", "-n", "bench.vvp", cwd=tmp_path).splitlines() == expected

@@ -1,6 +1,7 @@
 /* ebhv_detff_cfi_1 only. The tables are from earlier characterisation runs, edited for these tests; the
    input-pin internal_power groups and their templates are those that ebhvdetgen.characterise wrote on main
-   after b74bb21, with its settled energy windows. */
+   after b74bb21, with its settled energy windows. The group from CLK to Q when !CLK is the one when CLK with
+   its entries doubled, so that a page that swaps the two edges shows. */
 library (ebhv_slow_3p00V_125C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -341,6 +342,7 @@ library (ebhv_slow_3p00V_125C) {
       }
       internal_power () {
         related_pin : "CLK";
+        when : "CLK";
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
@@ -361,6 +363,32 @@ library (ebhv_slow_3p00V_125C) {
             "0.04481, 0.04485, 0.04504, 0.04552, 0.04662", \
             "0.04764, 0.04769, 0.04787, 0.04836, 0.04945", \
             "0.05574, 0.05579, 0.05597, 0.05646, 0.05755" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        when : "!CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.11558, 0.1157, 0.11618, 0.11748, 0.1204", \
+            "0.11616, 0.11628, 0.11676, 0.11806, 0.12098", \
+            "0.1183, 0.11842, 0.1189, 0.1202, 0.12312", \
+            "0.1251, 0.12522, 0.12572, 0.127, 0.12992", \
+            "0.14454, 0.14466, 0.14516, 0.14644, 0.14936" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.08734, 0.08744, 0.0878, 0.08878, 0.09096", \
+            "0.08782, 0.08792, 0.0883, 0.08926, 0.09144", \
+            "0.08962, 0.0897, 0.09008, 0.09104, 0.09324", \
+            "0.09528, 0.09538, 0.09574, 0.09672, 0.0989", \
+            "0.11148, 0.11158, 0.11194, 0.11292, 0.1151" \
           );
         }
       }

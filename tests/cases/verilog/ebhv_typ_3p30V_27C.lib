@@ -1,6 +1,7 @@
 /* ebhv_detff_cfi_1 only. The tables are from earlier characterisation runs, edited for these tests; the
    input-pin internal_power groups and their templates are those that ebhvdetgen.characterise wrote on main
-   after b74bb21, with its settled energy windows. */
+   after b74bb21, with its settled energy windows. The group from CLK to Q when !CLK is the one when CLK with
+   its entries doubled, so that a page that swaps the two edges shows. */
 library (ebhv_typ_3p30V_27C) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -341,6 +342,7 @@ library (ebhv_typ_3p30V_27C) {
       }
       internal_power () {
         related_pin : "CLK";
+        when : "CLK";
         rise_power (energy_5x5) {
           index_1 ("0.02, 0.08, 0.3, 1, 3");
           index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
@@ -361,6 +363,32 @@ library (ebhv_typ_3p30V_27C) {
             "0.05532, 0.05538, 0.0556, 0.0562, 0.05755", \
             "0.05881, 0.05887, 0.0591, 0.0597, 0.06105", \
             "0.06882, 0.06888, 0.0691, 0.0697, 0.07105" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        when : "!CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.14268, 0.14284, 0.14344, 0.14504, 0.14864", \
+            "0.1434, 0.14356, 0.14416, 0.14576, 0.14936", \
+            "0.14604, 0.1462, 0.1468, 0.1484, 0.152", \
+            "0.15444, 0.1546, 0.1552, 0.1568, 0.1604", \
+            "0.17844, 0.1786, 0.1792, 0.1808, 0.1844" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.08, 0.3, 1, 3");
+          index_2 ("0.001, 0.005, 0.02, 0.06, 0.15");
+          values ( \
+            "0.10784, 0.10796, 0.1084, 0.1096, 0.1123", \
+            "0.10842, 0.10854, 0.109, 0.1102, 0.1129", \
+            "0.11064, 0.11076, 0.1112, 0.1124, 0.1151", \
+            "0.11762, 0.11774, 0.1182, 0.1194, 0.1221", \
+            "0.13764, 0.13776, 0.1382, 0.1394, 0.1421" \
           );
         }
       }

@@ -202,7 +202,9 @@ could be trusted (doc/design_review.rst, R4-4).
 
 A flip-flop's input edges that leave Q have internal_power on their own pin, in tables of one
 index: CLK with D equal to Q, a group for each stored value (when D&Q and !D&!Q), and D at each
-level of CLK (when CLK and !CLK), the larger of the two stored values. The first move of the pin
+level of CLK (when CLK and !CLK), the larger of the two stored values. The energy from CLK to Q has
+a group for each clock edge, told apart by CLK's level while Q moves (when CLK after a rising edge,
+when !CLK after a falling one), because the falling edge draws about twice the rising one. The first move of the pin
 in each run writes the level that the measured edge leaves. Behind a degraded high the held current
 is a crowbar of microamps that decays over microseconds, so taking it off keeps that current out of
 the edge energy. Liberty has no form for it, and the power bench below measures it.
@@ -226,18 +228,19 @@ new value stored, a first CLK edge writes the old value, D moves to the new valu
 the D ramp one pulse follows, its width taken from 50 % to 50 %. A pulse shorter than its ramp is a
 triangle that stops short of the rail. The pulse stores when Q ends within 10 % of the swing from
 the new value 2 ns after it. Each search halves a bracket from 0.02 to 1.30 ns until it is 5 ps
-wide, in at most ten runs at a 10 ps maximum step, and is made with both values of D at the
-smallest and the largest CLK slew of the constraint tables (50 ps and 1 ns). One ngspice session
-serves each pulse level and D value. Liberty takes the largest least storing width of the four
-cases of a level, because every case must store. A case that does not store at 1.30 ns, or a
+wide, in at most ten runs at a 10 ps maximum step, and is made with both values of D at every CLK
+slew of the clock-to-Q index (20 ps to 1 ns). The slews inside the range matter, because the least
+storing width of a high pulse with D = 1 peaks there (0.165 ns at 0.5 to 0.7 ns against 0.155 ns at
+both ends, typ_3p30V_27C, design review R8-1). One ngspice session serves each pulse level and D
+value. Liberty takes the largest least storing width of the ten cases of a level, because every case
+must store. A case that does not store at 1.30 ns, or a
 bracket still wider than 5 ps after ten runs, stops the characterisation.
 
 A case that already stores at 0.02 ns has no bracket and cannot set the value, and a level where
 no case brackets stops the characterisation too. A high pulse with D = 0 at the 1 ns slew is such a
 case at every corner. In a run at typ_3p30V_27C with a 20 ps pulse, CLK peaked at 1.67 V and clkb
 stayed above 2.41 V, yet a2 fell from 2.73 V to 0.02 V through the NMOS of TG2 while P3 still joined
-b2 to x, so Q took D. The searches of ebhv_detff_cfi_1 take 432 runs over the six corners (about
-100 s of ngspice). A 2 ps step gave the same brackets as 10 ps at typ_3p30V_27C, and a data lead of
+b2 to x, so Q took D. A 2 ps step gave the same brackets as 10 ps at typ_3p30V_27C, and a data lead of
 30 ns in place of 1 ns moved no boundary by more than 2.5 ps.
 
 ## Own checks of the flip-flops
@@ -252,10 +255,10 @@ applies. `python -m ebhvdetgen.constcheck --grid` checks every point of every ta
 30 %, and tests/test_constcheck.py requires the check to fail on it.
 
 ebhvdetgen.pulsecheck checks the pulse widths the same way, with its own deck
-benches/detff_pulse.sp, at typ_3p30V_27C. With both values of D at the 50 ps and the 1 ns CLK slew,
+benches/detff_pulse.sp, at typ_3p30V_27C. With both values of D at every CLK slew of the searches,
 the cell must store at the Liberty min_pulse_width_high and min_pulse_width_low, and with each value
 30 % short the worse case must lose the bit. It runs after the constraint check in the same stage of
-`make test` (16 ngspice runs, a few seconds) and writes build/pulsecheck/report.md, a line for
+`make test` (40 ngspice runs, a few seconds) and writes build/pulsecheck/report.md, a line for
 each case.
 
 benches/detff_power.sp clocks one ebhv_detff_cfi_1 at 1 MHz and one at 10 MHz, each from its own
