@@ -8,27 +8,38 @@ module ebhv_detff_cfi_1 (CLK, D, Q);
   output Q;
 
   reg IQ;
-  reg lost = 1'b0;                  // the last CLK pulse was too short to store
 
-`ifndef SYNTHESIS
+`ifdef SYNTHESIS
+  always @(posedge CLK or negedge CLK)
+    IQ <= D;
+`else
   // A CLK pulse shorter than min_pulse_width_high or _low of the Liberty loses the stored bit in
   // the circuit, so it stores x here. Widths are compared in whole ps to keep the floating-point
-  // noise of $realtime out, and Yosys, which has no $realtime, reads the model without this part.
-  localparam MIN_HIGH_PS = 155;
+  // noise of $realtime out, and Yosys, which has no $realtime, reads the plain form above.
+  // Each edge has a block of its own, so that a pulse of no width (two edges in one time step)
+  // wakes both, and only a pulse between two edges from rail to rail is measured.
+  localparam MIN_HIGH_PS = 165;
   localparam MIN_LOW_PS = 430;
-  reg clocked = 1'b0;
+  reg level = 1'bx;                 // CLK after the last edge
+  reg known = 1'b0;                 // the last edge went from one rail to the other
   reg [63:0] now_ps, last_edge_ps;
-`endif
 
-  always @(posedge CLK or negedge CLK) begin
-`ifndef SYNTHESIS
-    now_ps = $realtime * 1000;
-    lost = clocked && now_ps - last_edge_ps < (CLK === 1'b0 ? MIN_HIGH_PS : MIN_LOW_PS);
-    clocked = 1'b1;
-    last_edge_ps = now_ps;
+  always @(posedge CLK) clocked(1'b1);
+  always @(negedge CLK) clocked(1'b0);
+
+  task clocked(input rising);
+    reg lost, from_rail;
+    begin
+      now_ps = $realtime * 1000;
+      from_rail = level === !rising;
+      lost = known && from_rail && now_ps - last_edge_ps < (rising ? MIN_LOW_PS : MIN_HIGH_PS);
+      known = from_rail && CLK !== 1'bx && CLK !== 1'bz;
+      level = (CLK === 1'bx || CLK === 1'bz) ? 1'bx : rising;
+      last_edge_ps = now_ps;
+      IQ <= lost ? 1'bx : D;
+    end
+  endtask
 `endif
-    IQ <= lost ? 1'bx : D;
-  end
 
   assign Q = IQ;
 

@@ -1,6 +1,6 @@
 # Routed block shiftreg16
 
-shiftreg16 is the 16-bit double-edge shift register of blocks/shiftreg16, placed and routed by blocks/shiftreg16/run (`make block`) with the OpenROAD script pnr.tcl and the platform platform/ebhv, without resizing or clock tree synthesis. All figures are from make at 0724407, read from the files in build/block.
+shiftreg16 is the 16-bit double-edge shift register of blocks/shiftreg16, placed and routed by blocks/shiftreg16/run (`make block`) with the OpenROAD script pnr.tcl and the platform platform/ebhv, without resizing or clock tree synthesis. All figures are from make at bad634a, read from the files in build/block.
 
 ## Area and wiring
 

@@ -1,6 +1,6 @@
 # Layout engines
 
-Written by ebhvdetgen.build from the run: make at 0724407.
+Written by ebhvdetgen.build from the run: make at bad634a.
 
 | Cell | Engine | Why | Size (um) |
 |---|---|---|---|

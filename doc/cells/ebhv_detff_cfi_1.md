@@ -27,28 +27,28 @@ The worst clock-to-Q of each CLK edge is taken over the 6 corners and both outpu
 
 ## Characterisation
 
-The figures below come from the characterisation run make at 0724407 and are read from the Liberty files ebhv_typ_3p30V_m40C.lib, ebhv_typ_3p30V_27C.lib, ebhv_typ_3p30V_125C.lib, ebhv_slow_3p00V_m40C.lib, ebhv_slow_3p00V_27C.lib, ebhv_slow_3p00V_125C.lib. Delay, output slew and internal energy are taken at the middle point of the 5 x 5 tables, an input slew of 300 ps and an output load of 20 fF. Setup and hold are taken at the middle point of the 3 x 3 tables, a D slew of 300 ps and a CLK slew of 300 ps.
+The figures below come from the characterisation run make at bad634a and are read from the Liberty files ebhv_typ_3p30V_m40C.lib, ebhv_typ_3p30V_27C.lib, ebhv_typ_3p30V_125C.lib, ebhv_slow_3p00V_m40C.lib, ebhv_slow_3p00V_27C.lib, ebhv_slow_3p00V_125C.lib. Delay, output slew and internal energy are taken at the middle point of the 5 x 5 tables, an input slew of 300 ps and an output load of 20 fF. Setup and hold are taken at the middle point of the 3 x 3 tables, a D slew of 300 ps and a CLK slew of 300 ps.
 Rise and fall name the edge of the output, and in setup and hold the edge of D.
-The minimum CLK pulses are taken from 50 % to 50 % and store either value of D at CLK slews of 50 ps and 1000 ps. A shorter pulse can lose the stored bit even where setup and hold are met.
+The minimum CLK pulses are taken from 50 % to 50 % and store either value of D at CLK slews of 20, 80, 300, 600 and 1000 ps. A shorter pulse can lose the stored bit even where setup and hold are met.
 Internal energy is per output edge and leaves out the C V^2 drawn from VDD to charge the load. An input edge also moves charge into or out of VDD through the gate capacitance, so one edge can show a negative energy, and the sum of the two is the energy of a whole cycle.
 An input edge that leaves the output unchanged has internal energy on its own pin: a CLK edge with D equal to the stored value, for each stored value, and a D edge at each level of CLK. These are taken at the middle of each pin's slew index.
 Leakage is the cell_leakage_power, the mean of the power of all sources over every state of the inputs and the stored bit, each held with its inputs still for 10 s from its logic levels.
 
-| Corner | CLK rising edge to Q rise delay (ps) | CLK rising edge to Q fall delay (ps) | CLK rising edge to Q rise output slew (ps) | CLK rising edge to Q fall output slew (ps) | CLK falling edge to Q rise delay (ps) | CLK falling edge to Q fall delay (ps) | CLK falling edge to Q rise output slew (ps) | CLK falling edge to Q fall output slew (ps) | CLK to Q rise energy (fJ) | CLK to Q fall energy (fJ) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ_3p30V_m40C | 157 | 391 | 136 | 217 | 277 | 416 | 132 | 218 | 183 | 351 |
-| typ_3p30V_27C | 188 | 438 | 158 | 257 | 307 | 473 | 152 | 260 | 178 | 352 |
-| typ_3p30V_125C | 238 | 518 | 192 | 331 | 356 | 568 | 185 | 335 | 176 | 349 |
-| slow_3p00V_m40C | 207 | 505 | 177 | 310 | 333 | 553 | 173 | 316 | 126 | 254 |
-| slow_3p00V_27C | 245 | 576 | 203 | 372 | 369 | 636 | 198 | 379 | 124 | 258 |
-| slow_3p00V_125C | 303 | 691 | 243 | 476 | 427 | 770 | 238 | 486 | 125 | 258 |
+| Corner | CLK rising edge to Q rise delay (ps) | CLK rising edge to Q fall delay (ps) | CLK rising edge to Q rise output slew (ps) | CLK rising edge to Q fall output slew (ps) | CLK rising edge to Q rise energy (fJ) | CLK rising edge to Q fall energy (fJ) | CLK falling edge to Q rise delay (ps) | CLK falling edge to Q fall delay (ps) | CLK falling edge to Q rise output slew (ps) | CLK falling edge to Q fall output slew (ps) | CLK falling edge to Q rise energy (fJ) | CLK falling edge to Q fall energy (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_3p30V_m40C | 157 | 391 | 136 | 217 | 77.9 | 301 | 277 | 416 | 132 | 218 | 183 | 351 |
+| typ_3p30V_27C | 188 | 438 | 158 | 257 | 67.3 | 293 | 307 | 473 | 152 | 260 | 178 | 352 |
+| typ_3p30V_125C | 238 | 518 | 192 | 331 | 61.6 | 287 | 356 | 568 | 185 | 335 | 176 | 349 |
+| slow_3p00V_m40C | 207 | 505 | 177 | 310 | 35.3 | 208 | 333 | 553 | 173 | 316 | 126 | 254 |
+| slow_3p00V_27C | 245 | 576 | 203 | 372 | 32.1 | 208 | 369 | 636 | 198 | 379 | 124 | 258 |
+| slow_3p00V_125C | 303 | 691 | 243 | 476 | 31.8 | 210 | 427 | 770 | 238 | 486 | 125 | 258 |
 
 | Corner | D rise setup at CLK rising edge (ps) | D fall setup at CLK rising edge (ps) | D rise hold at CLK rising edge (ps) | D fall hold at CLK rising edge (ps) | D rise setup at CLK falling edge (ps) | D fall setup at CLK falling edge (ps) | D rise hold at CLK falling edge (ps) | D fall hold at CLK falling edge (ps) | Minimum CLK high pulse (ps) | Minimum CLK low pulse (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ_3p30V_m40C | 309 | 84.7 | -45.9 | -19.7 | 160 | 201 | -66.2 | -7.19 | 105 | 410 |
-| typ_3p30V_27C | 339 | 89.7 | -55.6 | -14.1 | 182 | 212 | -77.5 | -0.938 | 155 | 430 |
+| typ_3p30V_m40C | 309 | 84.7 | -45.9 | -19.7 | 160 | 201 | -66.2 | -7.19 | 130 | 410 |
+| typ_3p30V_27C | 339 | 89.7 | -55.6 | -14.1 | 182 | 212 | -77.5 | -0.938 | 165 | 430 |
 | typ_3p30V_125C | 389 | 96.6 | -60.9 | -1.25 | 218 | 225 | -92.2 | 20.3 | 235 | 460 |
-| slow_3p00V_m40C | 335 | 96.9 | -41.6 | -36.9 | 174 | 236 | -79.1 | -106 | 170 | 520 |
+| slow_3p00V_m40C | 335 | 96.9 | -41.6 | -36.9 | 174 | 236 | -79.1 | -106 | 180 | 520 |
 | slow_3p00V_27C | 369 | 101 | -54.7 | -29.7 | 197 | 248 | -89.7 | -85.3 | 230 | 535 |
 | slow_3p00V_125C | 424 | 108 | -69.7 | -17.8 | 236 | 262 | -104 | -49.4 | 315 | 560 |
 
@@ -85,12 +85,12 @@ The energy of one CLK period is predicted from the Liberty files for the pattern
 
 | Corner | 1 MHz (pJ) | 10 MHz (pJ) | 100 MHz (pJ) |
 |---|---|---|---|
-| typ_3p30V_m40C | 0.535 | 0.396 | 0.382 |
-| typ_3p30V_27C | 0.631 | 0.404 | 0.381 |
-| typ_3p30V_125C | 2.32 | 0.574 | 0.400 |
-| slow_3p00V_m40C | 0.340 | 0.283 | 0.277 |
-| slow_3p00V_27C | 0.327 | 0.284 | 0.279 |
-| slow_3p00V_125C | 0.949 | 0.349 | 0.289 |
+| typ_3p30V_m40C | 0.476 | 0.337 | 0.323 |
+| typ_3p30V_27C | 0.572 | 0.345 | 0.322 |
+| typ_3p30V_125C | 2.26 | 0.515 | 0.340 |
+| slow_3p00V_m40C | 0.293 | 0.236 | 0.230 |
+| slow_3p00V_27C | 0.281 | 0.237 | 0.232 |
+| slow_3p00V_125C | 0.901 | 0.302 | 0.242 |
 
 The row power_prediction, which compares this prediction with the supply power that the bench measures at 1 and 10 MHz, is open, and signoff/pending gives the measured ratios.
 
