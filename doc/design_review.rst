@@ -98,8 +98,8 @@ First review
      - The study reports the crowbar as its own component at 1, 10 and 100 MHz and carries a
        level-restorer variant. The clocked power bench now measures it against the Liberty
        prediction (DR-14).
-     - ``signoff run`` spec on the build of make at 0724407: 9.94 uW at 1 MHz and 14.1 uW at 10 MHz at
-       typ_3p30V_27C, where Liberty predicts 0.63 and 4.04 uW. tests/test_clock_energy.py holds
+     - ``signoff run`` spec on the build of make at bad634a: 9.94 uW at 1 MHz and 14.1 uW at 10 MHz at
+       typ_3p30V_27C, where Liberty predicts 0.57 and 3.45 uW. tests/test_clock_energy.py holds
        the CLK energy of a cycle within 0.7 to 1.4 times C V^2 of clkb. Not built yet: the
        study's table of power by component.
    * - DR-9
@@ -184,7 +184,8 @@ of the plan's own review. The rows below give how this project covers them.
      - tests/test_verilog.py: Icarus gives x after a high or low pulse 30 % short and D after one
        at the value, and Yosys reads the model with and without -specify. ``signoff run --only
        liberty,logic`` passed on a copy of the tree whose Liberty files held the measured widths,
-       and again on the build of make at 0724407 (``signoff run --only liberty,logic,arcs,spec,faults,rebuilt``).
+       and again on the builds of make at 0724407 and bad634a (``signoff run --only
+       liberty,logic,arcs,spec,faults,rebuilt``).
    * - DR-16
      - OpenROAD-flow-scripts builds its KLayout technology with the map files of its own
        platforms folder, which a platform reached through PLATFORM_DIR does not have, so a
@@ -416,7 +417,7 @@ not built yet, so its rule is written here and into its pending row.
        widths with both data values and both slews, and loses the bit 30 % short.
        tests/test_pulsecheck.py runs it on the extracted netlist, with a case that must fail on
        a width 30 % short in the Liberty. ``arcs`` does not simulate pulse widths of a cell with
-       clocked_on_also. The widths are in lib/ from make at 0724407 (0.155 and 0.43 ns at
+       clocked_on_also. The widths are in lib/ from make at bad634a (0.165 and 0.43 ns at
        typ_3p30V_27C, 0.315 and 0.56 ns at slow_3p00V_125C), and the row
        ``plan:case:min_pulse_width`` has left signoff/pending.
    * - R2-3
@@ -430,8 +431,9 @@ not built yet, so its rule is written here and into its pending row.
        edge, read in the run, is taken off. The clocked bench benches/detff_power.sp and the row
        power_prediction compare the Liberty prediction with the supply power at 1 and 10 MHz, and
        the datasheet gives the energy of a clock period at 1, 10 and 100 MHz.
-     - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners (``signoff run`` on the build of make at 0724407). The
-       prediction is 6 to 20 % of the bench at 1 MHz and 29 to 45 % at 10 MHz, so the row
+     - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners (``signoff run`` on the
+       builds of make at 0724407 and bad634a). The prediction is 6 to 19 % of the bench at 1 MHz
+       and 24 to 38 % at 10 MHz (bad634a), so the row
        ``ebhv:spec:power_prediction`` stands pending until the keepers remove the held crowbar.
        tests/test_power.py (the prediction in closed form), tests/test_clock_energy.py.
 
@@ -503,7 +505,8 @@ yet or a second machine.
        this case's first fix: a window run to the DC current lasts microseconds and would hold
        the crowbar that the power bench measures apart.
      - ``arcs`` energy items from CLK, D and CLK to Q of ebhv_detff_cfi_1 pass at all six
-       corners (``signoff run`` on the build of make at 0724407). Row ``plan:case:input_edge_energy`` for ebhv_mux2_1.
+       corners (``signoff run`` on the builds of make at 0724407 and bad634a). Row
+       ``plan:case:input_edge_energy`` for ebhv_mux2_1.
    * - R3-6
      - The Verilog delays are rounded to 1 ps and must equal the committed ones, while ``rebuilt``
        lets Liberty move by 1 %. The rise delay of ebhv_inv_1 at the typical 27 C middle point is
@@ -698,7 +701,8 @@ slow 27 C and the 125 C corners, push-out at other points, CLK-only energy, the 
        edge writes the stored value and the second is measured. At typ_3p30V_27C and 20 ps a
        rising edge takes -6.5 fJ and a falling one 107 fJ with Q = 0, close to C V^2 of clkb
        (111 fJ in closed form from the extracted netlist and the kit's oxide and junction parameters).
-     - ``arcs`` energy items from CLK at all six corners (``signoff run`` on the build of make at 0724407);
+     - ``arcs`` energy items from CLK at all six corners (``signoff run`` on the builds of make at
+       0724407 and bad634a);
        tests/test_clock_energy.py.
    * - R5-5
      - At the 1 ns end of the CLK index the rising-edge cell_rise is -15.75 ps at
@@ -940,8 +944,8 @@ keepers), and with OpenSTA, Yosys and Icarus.
      - moderate
      - The searches run at every point of ``clock_slews`` (20, 80, 300, 600 and 1000 ps), and the
        pulse check at the same points.
-     - ebhvdetgen.pulsecheck at 600 ps, which fails on the 0.155 ns of make at 0724407.
-       tests/test_pulsecheck.py.
+     - ebhvdetgen.pulsecheck at 600 ps, which failed on the 0.155 ns of make at 0724407 and
+       passes on the 0.165 ns of make at bad634a. tests/test_pulsecheck.py.
    * - R8-2
      - The settled check compares the supply current's move over the last 0.2 ns with its peak,
        so a crowbar of microamps that decays over tens of ns passes and is taken off as held. The
@@ -997,7 +1001,8 @@ keepers), and with OpenSTA, Yosys and Icarus.
 
 Checked and found sound by the same review: OpenSTA 3.1.0 reads the tables of one index, a ``when``
 naming Q on an input pin and min_pulse_width without a warning, reports a short pulse as a
-violation and gives 4.33 uW for the bench at 10 MHz against 4.04 uW from ebhvdetgen.power; the
+violation and gives 4.33 uW for the bench at 10 MHz against 4.04 uW from ebhvdetgen.power (both on
+the Liberty before R8-3); the
 synthesis check and its planted fault behave as they should; the prediction counts each edge of
 the pattern once with the right ``when``, and its state shares are right; the bench moved by 0.02 %
 and 0.07 % with a 0.1 ns step; the negative input-pin energies come from the supply charge itself;
