@@ -1002,8 +1002,8 @@ keepers), and with OpenSTA, Yosys and Icarus.
 Checked and found sound by the same review: OpenSTA 3.1.0 reads the tables of one index, a ``when``
 naming Q on an input pin and min_pulse_width without a warning, reports a short pulse as a
 violation and gives 4.33 uW for the bench at 10 MHz against 4.04 uW from ebhvdetgen.power (both on
-the Liberty before R8-3); the
-synthesis check and its planted fault behave as they should; the prediction counts each edge of
+the Liberty before R8-3); the synthesis check and its planted fault behave as they should; the
+prediction counts each edge of
 the pattern once with the right ``when``, and its state shares are right; the bench moved by 0.02 %
 and 0.07 % with a 0.1 ns step; the negative input-pin energies come from the supply charge itself;
 the runt pulse that stores at every width needs no Liberty or model change; storing was monotonic
