@@ -766,6 +766,13 @@ INPUT_EDGES = ([InputEdge("clock", edge, 0, stored) for stored in (0, 1) for edg
 INPUT_EDGE_MEASURES = ("tin", "vfrom", "vend") + SUPPLY_MEASURES
 
 
+def input_edge_window(settings, slew):
+    """Start of the measured edge and end of its window (ns): after the first move, its gap on the least load."""
+    load = settings.loads[0]
+    moment = settings.lead + write_ramp(settings) + write_gap(settings, load)
+    return moment, moment - settings.lead + settings.stop(slew, load)
+
+
 def input_edge_points(cell, edge, corner, settings):
     """One point a slew of the moving pin (clock_slews for CLK, constraint_slews for D), Q on the least load."""
     vdd = corner.vdd
@@ -777,11 +784,10 @@ def input_edge_points(cell, edge, corner, settings):
     start_level = clock if edge.pin == "clock" else data
     load = settings.loads[0]
     ramp_in = write_ramp(settings)
-    moment = settings.lead + ramp_in + write_gap(settings, load)
     points = []
     for row, slew in enumerate(slews):
         ramp = slew / settings.ramp_share
-        stop = moment + ramp + settings.settle + settings.settle_per_pf * load
+        moment, stop = input_edge_window(settings, slew)
         sources = {
             moving: [(0, start_level * vdd), (settings.lead, start_level * vdd),
                      (settings.lead + ramp_in, (1 - start_level) * vdd), (moment, (1 - start_level) * vdd),
@@ -803,17 +809,15 @@ def input_edge_energy(cell, edge, corner, settings, values, where):
     """Energy (pJ) of each point of one input edge, after checking that Q held its value throughout."""
     vdd = corner.vdd
     slews = settings.clock_slews if edge.pin == "clock" else settings.constraint_slews
-    load = settings.loads[0]
-    moment = settings.lead + write_ramp(settings) + write_gap(settings, load)
     found = []
     for row, slew in enumerate(slews):
         key = f"{row}_0"
+        moment, stop = input_edge_window(settings, slew)
         get = {name: values[f"{name}_{key}"] for name in INPUT_EDGE_MEASURES}
         for instant in ("vfrom", "vend"):
             if abs(get[instant] - edge.stored * vdd) > MARGIN_SHARE * vdd:
                 raise CharacteriseError(f"{where}: {stored_output(cell)} at {get[instant]:.4g} V, not at the "
                                         f"stored {edge.stored * vdd:g} V, at point {key}")
-        stop = moment + slew / settings.ramp_share + settings.settle + settings.settle_per_pf * load
         found.append(switching_energy(get, vdd, moment * NS, stop * NS, get["tin"], settings, where, key) / 1e-12)
     return found
 
@@ -1190,6 +1194,12 @@ def pulse_slews(settings):
     width of a high pulse peaks inside the range (0.165 ns at 0.5 to 0.7 ns against 0.155 ns at both ends,
     typ_3p30V_27C)."""
     return tuple(settings.clock_slews)
+
+
+def pulse_slew_text(settings):
+    """The pulse searches' CLK slews for a sentence, such as "20, 80, 300, 600 and 1000 ps"."""
+    names = [f"{slew * 1000:g}" for slew in pulse_slews(settings)]
+    return f"{', '.join(names[:-1])} and {names[-1]} ps" if len(names) > 1 else f"{names[0]} ps"
 
 
 def pulse_runs(settings):

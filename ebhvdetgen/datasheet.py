@@ -307,10 +307,6 @@ def _use(cell, found, corners):
     return [text]
 
 
-def _listing(words):
-    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
-
-
 def _table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return lines + ["| " + " | ".join(row) + " |" for row in rows]
@@ -386,7 +382,7 @@ def _characterisation_section(cell, corners, found, run):
                       f"{cell.clock} slew of {found[first, 'constraint_clock_slew_ps', '']:g} ps.")
         lines.append(f"Rise and fall name the edge of the output, and in setup and hold the edge of "
                      f"{cell.next_state}.")
-        slews = _listing([f"{slew * 1000:g}" for slew in characterise.pulse_slews(characterise.settings())]) + " ps"
+        slews = characterise.pulse_slew_text(characterise.settings())
         lines.append(f"The minimum {cell.clock} pulses are taken from 50 % to 50 % and store either value of "
                      f"{cell.next_state} at {cell.clock} slews of {slews}. A shorter pulse can lose the stored bit "
                      f"even where setup and hold are met.")

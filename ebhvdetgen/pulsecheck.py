@@ -224,8 +224,7 @@ def report(levels, settings, corners, lib_dir, seconds, workers, run):
     header, body = rows(levels)
     failures = [line for result in levels for line in result.problems()]
     runs = 2 * sum(len(result.cases) for result in levels)
-    names = [f"{slew * 1000:g}" for slew in characterise.pulse_slews(settings)]
-    slews = f"{', '.join(names[:-1])} and {names[-1]} ps" if len(names) > 1 else f"{names[0]} ps"
+    slews = characterise.pulse_slew_text(settings)
     lines = [
         f"# CLK pulse widths of {CELL}",
         "",

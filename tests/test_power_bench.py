@@ -5,7 +5,7 @@ import pytest
 from conftest import ROOT
 from ebhvdetgen import power, spice
 
-BENCH = ROOT / "benches" / "detff_power.sp"
+BENCH = power.BENCH
 NETLIST = ROOT / "build" / "extracted" / "ebhv_detff_cfi_1.spice"
 
 
