@@ -108,19 +108,25 @@ def write_report(results, path, run, short=False):
     write_atomic(path, "\n".join(lines).rstrip() + "\n")
 
 
-def build(out_dir=ROOT / "build", names=None, write_placement=False, table=celltable.TABLE):
+def build(out_dir=ROOT / "build", names=None, write_placement=False, table=celltable.TABLE, variants=None):
+    """Lay out the cells of the table and, with a variants table, the study variants into out_dir/variants."""
     from . import lclayout_engine, lctech, lef
 
     rules = rules_module.load()
     rules_module.check_layers(rules, kit.layer_properties(rules["kit"]))
     cells = celltable.load(table)
     cells_dir = Path(table).parent
+    studied = celltable.load(variants) if variants else {}
+    clash = sorted(set(cells) & set(studied))
+    if clash:
+        raise BuildError(f"a study variant may not share a library cell's name: {', '.join(clash)}")
     if names:
-        unknown = [n for n in names if n not in cells]
+        unknown = [n for n in names if n not in cells and n not in studied]
         if unknown:
             raise BuildError(f"not in the cell table: {', '.join(unknown)}")
-        cells = {n: cells[n] for n in names}
-    for cell in cells.values():
+        studied = {n: studied[n] for n in names if n in studied}
+        cells = {n: cells[n] for n in names if n in cells}
+    for cell in list(cells.values()) + list(studied.values()):
         cell.subckt(rules)
     if any(cell.engine == "auto" for cell in cells.values()):
         if not lclayout_engine.executable().is_file():
@@ -151,6 +157,15 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False, table=cellt
     for result in results:
         cell = cells[result.name]
         lef.write_cell(result.gds, cell, rules, out_dir / "lef" / f"{cell.name}.lef")
+
+    # Study variants go to out_dir/variants only, so that no library view can pick them up.
+    for cell in studied.values():
+        started = time.monotonic()
+        gds = fallback.draw(cell, rules, out_dir / "variants" / "gds" / f"{cell.name}.gds")
+        lef.write_cell(gds, cell, rules, out_dir / "variants" / "lef" / f"{cell.name}.lef")
+        width, height = _layout_size(gds, cell.name, rules)
+        results.append(CellResult(cell.name, "klayout.db", f"study variant, {cell.reason}", gds, width, height,
+                                  time.monotonic() - started))
 
     run = run_name()
     write_report(results, out_dir / "report.md", run)
@@ -244,7 +259,8 @@ def main(argv=None):
         if args.command == "build":
             if args.write_placement and os.environ.get("CI"):
                 raise BuildError("CI never writes placements into cells/")
-            for result in build(names=args.cells or None, write_placement=args.write_placement):
+            for result in build(names=args.cells or None, write_placement=args.write_placement,
+                                variants=celltable.VARIANTS):
                 print(f"{result.name}: {result.engine} ({result.why}), {result.width_um:.2f} x {result.height_um:.2f} um")
         elif args.command == "characterise":
             characterise_views()

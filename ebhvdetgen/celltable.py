@@ -5,6 +5,7 @@ from . import cdl
 from .rules import ROOT, read_toml
 
 TABLE = ROOT / "cells" / "cells.toml"
+VARIANTS = ROOT / "variants" / "variants.toml"     # study variants: drawn and signed off, never in lib/ or lef/
 KINDS = ("logic", "tie", "tap", "fill", "flipflop")
 ENGINES = ("auto", "fallback")
 SUPPLIES = ["VDD", "VSS"]
@@ -27,6 +28,7 @@ class Cell:
     clock: str = ""                 # flip-flops: the pin whose every edge stores next_state
     next_state: str = ""
     dont_use: bool = False          # dont_use : true in every Liberty file
+    script: Path = None             # a drawing shared with another cell (drawn_by); else cells/CELL_layout.py
 
     @property
     def pins(self):
@@ -90,8 +92,14 @@ def load(path=TABLE, cells_dir=None):
         # Every flip-flop of the family stores on both edges, which dfflibmap cannot tell from a posedge one.
         if kind == "flipflop" and not dont_use:
             raise CellTableError(f"{where}: a double-edge flip-flop needs dont_use = true")
+        drawn_by = entry.get("drawn_by", "")
+        if not isinstance(drawn_by, str):
+            raise CellTableError(f"{where}: drawn_by must be a path")
+        if drawn_by and engine != "fallback":
+            raise CellTableError(f"{where}: a cell drawn by another cell's script is pinned to the fallback")
         cells[name] = Cell(name, kind, inputs, outputs, dict(function), engine, reason,
-                           cells_dir / f"{name}.cdl", clock, next_state, dont_use)
+                           cells_dir / f"{name}.cdl", clock, next_state, dont_use,
+                           (path.parent / drawn_by).resolve() if drawn_by else None)
     if not cells:
         raise CellTableError(f"{path}: no cells")
     return cells
