@@ -21,6 +21,8 @@ test: $(VENV)/.installed
 	scripts/stage clocktoq $(PYTHON) -m ebhvdetgen.clocktoq
 	scripts/stage fallback signoff run signoff/ebhv.toml -D layouts=gds_fallback -D lefs=build/lef_fallback \
 		--only drc,lvs,lef,abutment --out build/signoff/ebhv-fallback
+	scripts/stage variants signoff run signoff/ebhv_bare.toml --only drc,lvs,pex,lef,abutment \
+		--out build/signoff/ebhv_bare
 	scripts/stage signoff signoff run signoff/ebhv.toml
 
 pytest: $(VENV)/.installed

@@ -69,24 +69,24 @@ def converged(log, where="ngspice log"):
     return log
 
 
-def run(deck, run_dir, timeout=600):
+def run(deck, run_dir, timeout=600, deck_name="deck.sp", log_name="ngspice.log"):
     """Run one ngspice deck in its own folder, on one thread, with the kit's .spiceinit beside it."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     # ngspice starts two OpenMP threads whatever OMP_NUM_THREADS says, and they spin when runs share the cores.
     init = kit.file("ihp-sg13g2", "libs.tech/ngspice/.spiceinit").read_text()
     (run_dir / ".spiceinit").write_text("set num_threads=1\n" + init)
-    (run_dir / "deck.sp").write_text(deck)
+    (run_dir / deck_name).write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice not found on PATH")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env, capture_output=True,
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, env=env, capture_output=True,
                               text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{run_dir}: ngspice did not finish in {timeout} s") from None
     log = done.stdout + done.stderr
-    (run_dir / "ngspice.log").write_text(log)
+    (run_dir / log_name).write_text(log)
     if done.returncode != 0 or re.search(r"^\s*Error", log, re.M):
-        raise SpiceError(f"{run_dir}: ngspice failed (exit {done.returncode}); see ngspice.log")
+        raise SpiceError(f"{run_dir}: ngspice failed (exit {done.returncode}); see {log_name}")
     return log

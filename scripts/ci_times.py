@@ -7,17 +7,19 @@ from pathlib import Path
 
 # Budgets in minutes. Installs, layout and the three sign-off groups keep the lines of the plan's
 # first budget table (5, 5 and 10 each); the routed block has the 5 minutes of the present one. The
-# tests, the sign-off of the fallback drawings and our own constraint and clock-to-Q checks have
-# lines of our own, and the total of 60 minutes binds.
+# tests and our own constraint and clock-to-Q checks share the plan's 6 minutes. The sign-off of the
+# fallback drawings and of the variants without keepers have lines of our own, and the total of 60
+# minutes binds.
 BUDGET_MINUTES = {
     "install": 5,
     "build": 5,
     "characterise": 15,
     "block": 5,
-    "pytest": 2,
-    "constcheck": 3,
+    "pytest": 3,
+    "constcheck": 2,
     "clocktoq": 1,
     "fallback": 2,
+    "variants": 2,
     "signoff": 30,
 }
 TOTAL_MINUTES = 60

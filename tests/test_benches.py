@@ -10,18 +10,20 @@ from ebhvdetgen.rules import ROOT
 
 CONFIG = ROOT / "tests" / "cases" / "sizing" / "benches.toml"
 MINIMUM = "tests/cases/sizing"
+WIDE_I3 = "tests/cases/weakhigh"
 SLOW_COLD = "slow_3p00V_m40C"
 
 
 class Run:
     """One signoff sim started at once, so that the module's runs share the cores."""
 
-    def __init__(self, folder, bench, corner, schematics="cells", config=CONFIG, meets=True):
+    def __init__(self, folder, bench, corner, schematics="cells", config=CONFIG, meets=True, variants="variants"):
         if shutil.which("signoff") is None:
             pytest.fail("signoff is not on PATH")
         self.out, self.bench, self.corner, self.meets = folder / f"{bench}-{corner}", bench, corner, meets
         self.process = subprocess.Popen(["signoff", "sim", str(config), bench, "--schematic", "--corner", corner,
-                                         "-D", f"schematics={schematics}", "--out", str(self.out), "-j", "1"],
+                                         "-D", f"schematics={schematics}", "-D", f"variants={variants}",
+                                         "--out", str(self.out), "-j", "1"],
                                         cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.text = None
 
@@ -47,6 +49,7 @@ def runs(tmp_path_factory):
         "sized": Run(folder / "sized", "write", SLOW_COLD),
         "missing_node": Run(folder / "missing_node", "weakhigh", SLOW_COLD, config=garbled, meets=False),
         "thresholds": Run(folder / "thresholds", "weakhigh", "typ_3p30V_27C"),
+        "wide_i3": Run(folder / "wide_i3", "weakhigh", SLOW_COLD, variants=WIDE_I3, meets=False),
     }
     yield started
     for run in started.values():
@@ -74,6 +77,13 @@ def test_missing_node_gives_no_figure(runs):
     assert "not measured" in text
 
 
+# DEGRADED HIGH ON THE VARIANT WITHOUT KEEPERS
+def test_i3_threshold_near_the_degraded_high_misses_the_margin(runs):
+    values, _, text = runs["wide_i3"].result()
+    assert values["weak_high_margin"] < 0.5, text
+    assert values["weak_high_restored"] < 0.15
+
+
 # THRESHOLDS AGAINST A DC SWEEP
 DC_DECK = """* switching thresholds of I1, I3 and I4 by DC sweeps, to compare with the weakhigh bench's ramps
 .lib cornerMOShv.lib mos_tt
@@ -82,8 +92,8 @@ DC_DECK = """* switching thresholds of I1, I3 and I4 by DC sweeps, to compare wi
 VDD vdd 0 3.3
 VCLK clk 0 3.3
 VD d 0 0
-X1 clk d q1 vdd 0 ebhv_detff_cfi_1
-X2 clk d q2 vdd 0 ebhv_detff_cfi_1
+X1 clk d q1 vdd 0 ebhv_detff_cfi_bare_1
+X2 clk d q2 vdd 0 ebhv_detff_cfi_bare_1
 VA x1.a1 0 0
 VX x2.x 0 0
 .control

@@ -33,8 +33,8 @@ def test_block_one_second_over_its_five_minutes_fails(tmp_path):
 
 
 def test_total_one_second_over_budget_fails(tmp_path):
-    stages = [("signoff", 1800), ("install", 300), ("build", 300), ("fallback", 120), ("pytest", 120),
-              ("constcheck", 180), ("clocktoq", 60)] + [("fallback", 120)] * 6
+    stages = [("signoff", 1800), ("install", 300), ("build", 300), ("fallback", 120), ("pytest", 180),
+              ("constcheck", 120), ("clocktoq", 60)] + [("fallback", 120)] * 6
     folder = signoff_folder(tmp_path)
     assert ci_times.main(["x", *write(tmp_path, stages), "--signoff", folder]) == 0
     assert ci_times.main(["x", *write(tmp_path, stages + [("install", 1)]), "--signoff", folder]) == 1

@@ -3,12 +3,18 @@ name = "sizing"
 
 [vars]
 schematics = "cells"            # tests/cases/sizing: the minimum sizing
+variants = "variants"           # tests/cases/weakhigh: I3's PMOS widened
 
 [library]
-cells = ["ebhv_detff_cfi_1"]
+cells = ["ebhv_detff_cfi_1", "ebhv_detff_cfi_bare_1"]
 layout = ""
 schematic = "$schematics/{cell}.cdl"
 verilog = "verilog/{cell}.v"
+
+[[cell]]
+name = "ebhv_detff_cfi_bare_1"
+schematic = "$variants/{cell}.cdl"
+verilog = ""
 
 [[bench]]
 name = "write"

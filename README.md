@@ -43,7 +43,7 @@ signoff/pending, which CI prints at its end; nothing may be released while that 
 |---|---|---|---|---|
 | ebhv_inv_1 | Y = !A | lclayout | Wn 0.80 um, Wp 1.80 um, 4 sites | doc/cells/ebhv_inv_1.md |
 | ebhv_tie_1 | HI = 1, LO = 0 | lclayout | no gate on a rail, 6 sites | doc/cells/ebhv_tie_1.md |
-| ebhv_detff_cfi_1 | Q = D on both CLK edges | klayout.db | common feedback inverter, 20 devices, 28 sites, CLK transition at most 1 ns | doc/cells/ebhv_detff_cfi_1.md |
+| ebhv_detff_cfi_1 | Q = D on both CLK edges | klayout.db | common feedback inverter with three keepers, 23 devices, 32 sites (77.4 um2), CLK transition at most 1 ns | doc/cells/ebhv_detff_cfi_1.md |
 | ebhv_tap_1 | none | klayout.db | substrate and NWell ties, also the row endcap, 2 sites | doc/cells/ebhv_tap_1.md |
 | ebhv_fill_1 | none | klayout.db | row filler, no device, 1 site | doc/cells/ebhv_fill_1.md |
 | ebhv_fill_4 | none | klayout.db | row filler, no device, 4 sites | doc/cells/ebhv_fill_4.md |
@@ -56,13 +56,16 @@ within 10 % of VSS halfway up the ramp and after it, at each of the six sign-off
 
 ebhv_detff_cfi_1 is the double-edge flip-flop of "Low Power and High Performance DETFF Using Common
 Feedback Inverter Logic" (Section 2.2), with its own clock inverter and the node names of the paper
-(a1, a2, b1, b2, x, fb). doc/sizing.md gives its sizing and the figures of its two benches, which
-`signoff run` runs at every corner on the extracted netlist:
+(a1, a2, b1, b2, x, fb). Three PMOS half-keepers of 0.30 um by 0.45 um (KA1, KA2 and KX) pull a1, a2
+and x to VDD, gated by b1, b2 and fb, because the NMOS pass and feedback devices leave those nodes at a
+degraded high and the inverters behind them would otherwise rest with both devices on while a bit is
+held. doc/sizing.md gives the sizing and the figures of the benches, which `signoff run` runs at every
+corner on the extracted netlist:
 
 | Bench | Rows |
 |---|---|
 | benches/detff_cfi_write.sp | write_cfi_margin, write_cfi_q, and the stretch row write_cfi_margin_fb |
-| benches/detff_cfi_weakhigh.sp | weak_high_margin, weak_high_restored |
+| benches/detff_cfi_weakhigh.sp, run by ebhvdetgen.weakhigh | weak_high_margin on ebhv_detff_cfi_bare_1, weak_high_restored on ebhv_detff_cfi_1 |
 | benches/retention.sp | retention_cfi |
 
 The retention bench writes each value twice (a falling and a rising edge) into one copy of the cell
@@ -71,8 +74,17 @@ other value inside each hold. The figure is the largest distance of Q from its r
 at most 0.1 V. The largest time step is 1 us, and the source breakpoints shorten it at every edge.
 The fault cfi_cut_feedback (tests/faults/cfi_cut_feedback.patch) cuts I3's output from fb in the CDL
 and the layout source, and `signoff run` requires it to fail retention_cfi, which it does at the two
-125 C corners. The patched drawing needs one more gate column, so that fault is aimed at the spec row
-only.
+125 C corners. In the patched drawing I3's drain column is a net of its own, and KX's gate takes fb from
+the Metal2 through a via in the empty gate column 12.
+
+The paper's topology without keepers is kept as a study variant, ebhv_detff_cfi_bare_1 in variants/.
+The flip-flop's own layout script draws it with the keepers left out, into build/variants/, and it never
+enters lib/, lef/ or the block. signoff/ebhv_bare.toml signs it off for drc, lvs, pex, lef and abutment
+in the CI stage variants. The keepers pull their nodes to the rail within a few ns, so the weak-high
+bench measures the degraded highs and the thresholds they face on this variant: ebhvdetgen.weakhigh
+has signoff extract it from its own configuration and runs the bench on that netlist beside the
+library's. tests/cases/weakhigh holds a copy with I3's PMOS widened to 1.80 um, which
+tests/test_benches.py requires to miss weak_high_margin (0.475 V at slow_3p00V_m40C on the schematic).
 
 lclayout does not route the flip-flop, so the cell table pins it to its klayout.db drawing with
 the reason. Its one Metal2 strip (the fb net) is an OBS in its LEF. The cell is meant to be
