@@ -268,7 +268,7 @@ def _reference_corner(corners):
     return corners[0]
 
 
-def _summary(cell, width, height, sites, site_width, engine):
+def _summary(cell, width, height, sites, site_width, engine, devices=0):
     if cell.kind == "tie":
         levels = [f"{pin} at {cell.function[pin]}" for pin in cell.outputs]
         what = f"{cell.name} is a tie cell that holds {' and '.join(levels)}."
@@ -285,8 +285,10 @@ def _summary(cell, width, height, sites, site_width, engine):
     else:
         functions = [f"{pin} = {cell.function[pin]}" for pin in cell.outputs]
         what = f"{cell.name} is a logic cell with {' and '.join(functions)} (Liberty syntax)."
-    size = (f"It is {width:g} um wide and {height:g} um high ({sites} sites of {site_width:g} um), "
-            f"and its layout is drawn by {engine}.")
+    area = round(width * height, 3)
+    count = f", holds {devices} transistors" if devices else ""
+    size = (f"It is {width:g} um wide and {height:g} um high ({sites} sites of {site_width:g} um, {area:g} um2)"
+            f"{count}, and its layout is drawn by {engine}.")
     return f"{what} {size}"
 
 
@@ -531,12 +533,14 @@ def write(cell, corners, lib_dir, lef_path, gds_path, engine, run, out_dir, pict
     out_dir = Path(out_dir)
     found = figures(cell, corners, lib_dir)
     width, height = _size(cell, lef_path)
-    site_width = rules_module.load()["row.site_width"]
+    rules = rules_module.load()
+    site_width = rules["row.site_width"]
     sites = width / site_width
     if abs(sites - round(sites)) > 1e-6:
         raise DatasheetError(f"{lef_path}: width {width:g} um is not a whole number of {site_width:g} um sites")
 
-    lines = [f"# {cell.name}", "", _summary(cell, width, height, round(sites), site_width, engine), ""]
+    devices = len(cell.subckt(rules).devices)
+    lines = [f"# {cell.name}", "", _summary(cell, width, height, round(sites), site_width, engine, devices), ""]
     use = _use(cell, found, corners)
     if use:
         lines += use + [""]

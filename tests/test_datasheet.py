@@ -18,11 +18,11 @@ TEMPLATES = {
     "delay_5x5": ("input_net_transition", "total_output_net_capacitance", SLEWS, LOADS, "lu_table_template"),
     "energy_5x5": ("input_transition_time", "total_output_net_capacitance", SLEWS, LOADS, "power_lut_template"),
 }
-INV = Cell("ebhv_inv_1", "logic", ["A"], ["Y"], {"Y": "!A"}, "auto", "", Path("ebhv_inv_1.cdl"))
-TAP = Cell("ebhv_tap_1", "tap", [], [], {}, "fallback", "no transistor", Path("ebhv_tap_1.cdl"))
-FILL = Cell("ebhv_fill_4", "fill", [], [], {}, "fallback", "no transistor", Path("ebhv_fill_4.cdl"))
+INV = Cell("ebhv_inv_1", "logic", ["A"], ["Y"], {"Y": "!A"}, "auto", "", ROOT / "cells" / "ebhv_inv_1.cdl")
+TAP = Cell("ebhv_tap_1", "tap", [], [], {}, "fallback", "no transistor", ROOT / "cells" / "ebhv_tap_1.cdl")
+FILL = Cell("ebhv_fill_4", "fill", [], [], {}, "fallback", "no transistor", ROOT / "cells" / "ebhv_fill_4.cdl")
 FLIPFLOP = Cell("ebhv_detff_cfi_1", "flipflop", ["CLK", "D"], ["Q"], {"Q": "IQ"}, "auto", "",
-                Path("ebhv_detff_cfi_1.cdl"), clock="CLK", next_state="D", dont_use=True)
+                ROOT / "cells" / "ebhv_detff_cfi_1.cdl", clock="CLK", next_state="D", dont_use=True)
 FIXTURES = [ROOT / "tests" / "cases" / "verilog" / "ebhv_typ_3p30V_27C.lib",
             ROOT / "tests" / "cases" / "datasheet" / "ebhv_slow_3p00V_125C.lib"]
 
@@ -228,6 +228,7 @@ def test_flipflop_page_gives_both_clock_edges(flipflop_views):
     assert ("ebhv_detff_cfi_1 carries dont_use in every Liberty file, so synthesis never maps a register onto it, "
             "and it is instantiated by hand.") in text
     assert "a D slew of 300 ps and a CLK slew of 300 ps" in text and "26 sites of 0.48 um" in text
+    assert "(26 sites of 0.48 um, 62.899 um2), holds 23 transistors," in text
     assert "store either value of D at CLK slews of 20, 80, 300, 600 and 1000 ps" in text
     assert "| CLK | input | clock, both edges | 7.42 |" in text
     assert "| Q | output | IQ (D at the last CLK edge) |  |" in text
