@@ -18,8 +18,8 @@ module ebhv_detff_cfi_1 (CLK, D, Q);
   // noise of $realtime out, and Yosys, which has no $realtime, reads the plain form above.
   // Each edge has a block of its own, so that a pulse of no width (two edges in one time step)
   // wakes both, and only a pulse between two edges from rail to rail is measured.
-  localparam MIN_HIGH_PS = 165;
-  localparam MIN_LOW_PS = 430;
+  localparam MIN_HIGH_PS = 175;
+  localparam MIN_LOW_PS = 440;
   reg level = 1'bx;                 // CLK after the last edge
   reg known = 1'b0;                 // the last edge went from one rail to the other
   reg [63:0] now_ps, last_edge_ps;
@@ -44,12 +44,12 @@ module ebhv_detff_cfi_1 (CLK, D, Q);
   assign Q = IQ;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.188, 0.438);
-    (negedge CLK => (Q +: D)) = (0.307, 0.473);
-    $setup(D, posedge CLK, 0.339);
-    $hold(posedge CLK, D, -0.014);
-    $setup(D, negedge CLK, 0.212);
-    $hold(negedge CLK, D, -0.001);
+    (posedge CLK => (Q +: D)) = (0.276, 0.399);
+    (negedge CLK => (Q +: D)) = (0.379, 0.433);
+    $setup(D, posedge CLK, 0.295);
+    $hold(posedge CLK, D, 0.003);
+    $setup(D, negedge CLK, 0.271);
+    $hold(negedge CLK, D, -0.082);
   endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 # ebhv_fill_1
 
-ebhv_fill_1 fills a gap in a row. It carries the rails, ThickGateOx, NWell and pSD across the gap, holds no device and has no signal pins. It is 0.48 um wide and 5.04 um high (1 sites of 0.48 um), and its layout is drawn by klayout.db.
+ebhv_fill_1 fills a gap in a row. It carries the rails, ThickGateOx, NWell and pSD across the gap, holds no device and has no signal pins. It is 0.48 um wide and 5.04 um high (1 sites of 0.48 um, 2.419 um2), and its layout is drawn by klayout.db.
 
 ![ebhv_fill_1 layout](ebhv_fill_1.png)
 
@@ -13,7 +13,7 @@ ebhv_fill_1 fills a gap in a row. It carries the rails, ThickGateOx, NWell and p
 
 ## Characterisation
 
-The figures below come from the characterisation run make at bad634a and are read from the Liberty files ebhv_typ_3p30V_m40C.lib, ebhv_typ_3p30V_27C.lib, ebhv_typ_3p30V_125C.lib, ebhv_slow_3p00V_m40C.lib, ebhv_slow_3p00V_27C.lib, ebhv_slow_3p00V_125C.lib.
+The figures below come from the characterisation run make at 572bcfd and are read from the Liberty files ebhv_typ_3p30V_m40C.lib, ebhv_typ_3p30V_27C.lib, ebhv_typ_3p30V_125C.lib, ebhv_slow_3p00V_m40C.lib, ebhv_slow_3p00V_27C.lib, ebhv_slow_3p00V_125C.lib.
 Leakage is the cell_leakage_power, the mean of the power of all sources at the DC operating point (one state, as the cell has no inputs).
 A leakage of 0 means less than 0.0001 pW, below the resolution of the DC solution.
 

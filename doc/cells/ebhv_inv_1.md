@@ -1,6 +1,6 @@
 # ebhv_inv_1
 
-ebhv_inv_1 is a logic cell with Y = !A (Liberty syntax). It is 1.92 um wide and 5.04 um high (4 sites of 0.48 um), and its layout is drawn by lclayout.
+ebhv_inv_1 is a logic cell with Y = !A (Liberty syntax). It is 1.92 um wide and 5.04 um high (4 sites of 0.48 um, 9.677 um2), holds 2 transistors, and its layout is drawn by lclayout.
 
 ![ebhv_inv_1 layout](ebhv_inv_1.png)
 
@@ -15,7 +15,7 @@ ebhv_inv_1 is a logic cell with Y = !A (Liberty syntax). It is 1.92 um wide and 
 
 ## Characterisation
 
-The figures below come from the characterisation run make at bad634a and are read from the Liberty files ebhv_typ_3p30V_m40C.lib, ebhv_typ_3p30V_27C.lib, ebhv_typ_3p30V_125C.lib, ebhv_slow_3p00V_m40C.lib, ebhv_slow_3p00V_27C.lib, ebhv_slow_3p00V_125C.lib. Delay, output slew and internal energy are taken at the middle point of the 5 x 5 tables, an input slew of 300 ps and an output load of 20 fF.
+The figures below come from the characterisation run make at 572bcfd and are read from the Liberty files ebhv_typ_3p30V_m40C.lib, ebhv_typ_3p30V_27C.lib, ebhv_typ_3p30V_125C.lib, ebhv_slow_3p00V_m40C.lib, ebhv_slow_3p00V_27C.lib, ebhv_slow_3p00V_125C.lib. Delay, output slew and internal energy are taken at the middle point of the 5 x 5 tables, an input slew of 300 ps and an output load of 20 fF.
 Rise and fall name the edge of the output.
 Internal energy is per output edge and leaves out the C V^2 drawn from VDD to charge the load. An input edge also moves charge into or out of VDD through the gate capacitance, so one edge can show a negative energy, and the sum of the two is the energy of a whole cycle.
 Leakage is the cell_leakage_power, the mean of the power of all sources at the DC operating point of every input state.
