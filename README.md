@@ -282,6 +282,15 @@ of the bench. The datasheet gives the predicted energy of a clock period at 1, 1
 tests/test_clock_energy.py checks the CLK energy against C V^2 of clkb, worked out in closed form from
 the extracted netlist and the kit's oxide and junction parameters.
 
+reports/clk_energy.md sets our energy tables of ebhv_detff_cfi_1 against the energies that the arcs
+check of `signoff` measures in its ngspice runs (design review DR-18). It lists every energy item of
+the cell at each corner with both figures, their ratio (against both ends where signoff gives a range)
+and the item's status, and then the CLK-to-Q ratio of each corner.
+`python -m ebhvdetgen.energyratio build/signoff/ebhv/report.json --out reports/clk_energy.md` writes
+it after a whole `signoff run signoff/ebhv.toml`, on the commit that was run, because the report names
+the run by that commit (`--run` overrides it). The script runs no simulation, and it writes nothing
+when an item is missing at one of the six corners or cannot be read.
+
 ebhvdetgen.clocktoq picks the worst clock-to-Q of each CLK edge over the corners, over Q rising and
 falling, at the middle table point, for the datasheet and the study. It then runs
 benches/detff_clock_to_q.sp through `signoff sim` at that corner and requires each of the four
@@ -328,6 +337,7 @@ it. ThickGateOx, NWell and pSD reach past the cell box, so every gap in a row mu
 | reports/layout_engines.md | the committed short form of build/report.md | `make views` |
 | reports/ci_times.md | wall time of each CI stage against its budget, with the core count, the sign-off groups and the bench runs | scripts/ci_times.py in `.ci/run`, copied from build/ci_times.md |
 | reports/constcheck.md | every setup and hold pair of the constraint check, with its clock-to-Q | ebhvdetgen.constcheck, copied from build/constcheck/report.md |
+| reports/clk_energy.md | energy items of ebhv_detff_cfi_1 in sign-off's arcs check, with the ratio of our tables to its ngspice runs | ebhvdetgen.energyratio, from build/signoff/ebhv/report.json of a whole sign-off run |
 | reports/block_shiftreg16.md | area, wire length and worst slacks of the routed block | ebhvdetgen.blockreport in `make block`, copied by `make views` |
 | doc/design_review.rst | every failing case of the design reviews, its fix and its test | the project |
 
