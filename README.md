@@ -56,14 +56,15 @@ within 10 % of VSS halfway up the ramp and after it, at each of the six sign-off
 
 ebhv_detff_cfi_1 is the double-edge flip-flop of "Low Power and High Performance DETFF Using Common
 Feedback Inverter Logic" (Section 2.2), with its own clock inverter and the node names of the paper
-(a1, a2, b1, b2, x, fb). doc/sizing.md gives its sizing and the figures of its two benches, which
-`signoff run` runs at every corner on the extracted netlist:
+(a1, a2, b1, b2, x, fb). doc/sizing.md gives its sizing and the figures of the write and weak-high
+benches. `signoff run` runs these benches at every corner on the extracted netlist:
 
 | Bench | Rows |
 |---|---|
 | benches/detff_cfi_write.sp | write_cfi_margin, write_cfi_q, and the stretch row write_cfi_margin_fb |
 | benches/detff_cfi_weakhigh.sp | weak_high_margin, weak_high_restored |
 | benches/retention.sp | retention_cfi |
+| benches/detff_held.sp | held_state_power_cfi |
 
 The retention bench writes each value twice (a falling and a rising edge) into one copy of the cell
 per value, then stops CLK high for 10 ms and low for 10 ms. D equals Q at every edge and takes the
@@ -73,6 +74,18 @@ The fault cfi_cut_feedback (tests/faults/cfi_cut_feedback.patch) cuts I3's outpu
 and the layout source, and `signoff run` requires it to fail retention_cfi, which it does at the two
 125 C corners. The patched drawing needs one more gate column, so that fault is aimed at the spec row
 only.
+
+The held-state bench has one copy of the cell for each of the eight stored states (CLK, D and Q, as
+in the `when` strings of the Liberty leakage), each with its own VDD, VSS, CLK and D sources. Two
+edges write the opposite value and then the stored one, D then takes the state's value, and CLK stays
+at its last level for 10 ms. The figure is the largest power over the eight states at the end of the
+hold, summed over the sources of each copy, and must be at most 10 nW. A copy whose Q did not hold
+the opposite value before the last edge, or does not hold the stored value at the end, fails its
+power measure and voids the run. The largest time step is 100 us. tests/test_hold_leakage.py runs
+the same deck with our own ngspice runner at typ_3p30V_27C and typ_3p30V_125C, and requires the
+Liberty leakage of every state within a factor of 1.35 of the bench. At typ_3p30V_125C it also
+requires the state CLK = 1, D = 1, Q = 0 within a factor of 2 of VDD times the off currents of its
+off devices, each taken from a DC run of a single device.
 
 lclayout does not route the flip-flop, so the cell table pins it to its klayout.db drawing with
 the reason. Its one Metal2 strip (the fb net) is an OBS in its LEF. The cell is meant to be
