@@ -67,6 +67,7 @@ corner on the extracted netlist:
 | benches/detff_cfi_write.sp | write_cfi_margin, write_cfi_q, and the stretch row write_cfi_margin_fb |
 | benches/detff_cfi_weakhigh.sp, run by ebhvdetgen.weakhigh | weak_high_margin on ebhv_detff_cfi_bare_1, weak_high_restored on ebhv_detff_cfi_1 |
 | benches/retention.sp | retention_cfi |
+| benches/detff_held.sp | held_state_power_cfi |
 
 The retention bench writes each value twice (a falling and a rising edge) into one copy of the cell
 per value, then stops CLK high for 10 ms and low for 10 ms. D equals Q at every edge and takes the
@@ -85,6 +86,18 @@ bench measures the degraded highs and the thresholds they face on this variant: 
 has signoff extract it from its own configuration and runs the bench on that netlist beside the
 library's. tests/cases/weakhigh holds a copy with I3's PMOS widened to 1.80 um, which
 tests/test_benches.py requires to miss weak_high_margin (0.475 V at slow_3p00V_m40C on the schematic).
+
+The held-state bench has one copy of the cell for each of the eight stored states (CLK, D and Q, as
+in the `when` strings of the Liberty leakage), each with its own VDD, VSS, CLK and D sources. Two
+edges write the opposite value and then the stored one, D then takes the state's value, and CLK stays
+at its last level for 10 ms. The figure is the largest power over the eight states at the end of the
+hold, summed over the sources of each copy, and must be at most 10 nW. A copy whose Q did not hold
+the opposite value before the last edge, or does not hold the stored value at the end, fails its
+power measure and voids the run. The largest time step is 100 us. tests/test_hold_leakage.py runs
+the same deck with our own ngspice runner at typ_3p30V_27C and typ_3p30V_125C, and requires the
+Liberty leakage of every state within a factor of 1.35 of the bench. At typ_3p30V_125C it also
+requires the state CLK = 1, D = 1, Q = 0 within a factor of 2 of VDD times the off currents of its
+off devices, each taken from a DC run of a single device.
 
 lclayout does not route the flip-flop, so the cell table pins it to its klayout.db drawing with
 the reason. Its one Metal2 strip (the fb net) is an OBS in its LEF. The cell is meant to be
