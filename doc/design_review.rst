@@ -42,8 +42,9 @@ First review
        from .ic at its logic levels and is held with its inputs still for ``leakage_hold`` (10 s),
        and the power is read at the end (R4-4). The crowbar goes to the study as energy per cycle.
      - ``arcs`` leakage items of ebhv_inv_1 and ebhv_detff_cfi_1 pass at all six corners, within
-       1 % of signoff's DC point where it holds the state. tests/test_hold_leakage.py compares the
-       x-high state with a 10 ms hold after a real write, and is a listed miss (R4-8).
+       1 % of signoff's DC point where it holds the state. With the keepers of DR-17,
+       tests/test_hold_leakage.py holds every state's Liberty leakage within a factor of 1.35 of
+       a 10 ms hold after a real write at typ_3p30V_27C and typ_3p30V_125C.
    * - DR-3
      - lclayout stores each placement before routing it, so a failed run leaves an unroutable
        placement that the next run reloads as its only candidate.
@@ -173,8 +174,9 @@ of the plan's own review. The rows below give how this project covers them.
      - serious
      - Liberty energy stays on the settled window that ``arcs`` repeats, and a clocked bench at 1
        and 10 MHz holds the Liberty prediction within 15 % (row power_prediction).
-     - ``arcs`` energy items of ebhv_detff_cfi_1 pass. The bench runs at every corner and the
-       row misses (R2-3), so ``ebhv:spec:power_prediction`` stands pending with its ratios.
+     - ``arcs`` energy items of ebhv_detff_cfi_1 pass. Without keepers the row missed (R2-3).
+       With them it is met at every corner, 0.71 to 1.30 % (``signoff run`` at de4d4fd on the
+       build of make at 572bcfd).
    * - DR-15
      - Icarus ignores timing checks, so a $width check lets a 0.1 ns CLK pulse store D with no
        message, and Yosys's read_verilog -specify stops on $width.
@@ -196,6 +198,94 @@ of the plan's own review. The rows below give how this project covers them.
        same, is not built yet.
      - ``signoff run`` routed (kit DRC and LVS of the streamed block) on the build of e6af548. Row
        ``plan:platform:orfs_config`` for the ORFS path and its layer test.
+
+Plan review, turn 3
+-------------------
+
+After the common-feedback flip-flop landed with its Liberty, retention bench and constraint check,
+measurement moved the plan in three places: weak half-keepers on every node that holds a value
+through a single pass device, a locked held-state power row for each flip-flop, and cheaper
+constraint searches under a rule on drift. The rows below give how this project covers the
+findings of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR-17
+     - Behind the degraded highs the inverters of ebhv_detff_cfi_1 rest with both devices on. The
+       Liberty of 57f20f9 gave up to 9.75 uW for one stored state at typ_3p30V_125C, and the
+       current after a real write depended on how long the state had been held.
+     - serious
+     - Three PMOS half-keepers of 0.30 um by 0.45 um: KA1 on a1 gated by b1, KA2 on a2 gated by
+       b2, KX on x gated by fb (cells/ebhv_detff_cfi_1.cdl, 23 devices). The drawing grew from
+       13 to 15 gate columns (77.4 um2). The paper's topology stays as the variant
+       ebhv_detff_cfi_bare_1. doc/sizing.md gives the sizes and the write rows with and without
+       keepers.
+     - Row held_state_power_cfi (benches/detff_held.sp, 100 us step): at most 1.86 nW, at
+       typ_3p30V_125C, on the extracted netlist at every corner. The Liberty of make at 572bcfd
+       gives 1.86 nW for the worst state there and is within 0.995 to 1.005 of the bench in
+       every state; tests/test_hold_leakage.py requires 1.35 at typ_3p30V_27C and
+       typ_3p30V_125C, and the off currents of eleven single devices from DC runs sum to
+       1.92 nW against the bench's 1.86 nW for the state CLK = 1, D = 1, Q = 0 (required within a
+       factor of 2). retention_cfi 0.014 to 0.022 V, and the fault cfi_cut_feedback, redrawn for
+       the 15 columns, still fails it at the two 125 C corners (3.07 and 3.39 V).
+   * - DR-18
+     - Our CLK-to-Q energy tables were about 1.9 times signoff's re-simulation at every corner,
+       because the window held crowbar current, so Liberty power was wrong by a factor that
+       depended on data and hold time.
+     - serious
+     - The keepers remove the held current. reports/clk_energy.md (ebhvdetgen.energyratio) gives
+       the ratio of our tables to signoff's runs for every energy item at every corner.
+     - ``signoff run`` at de4d4fd on the build of make at 572bcfd: every energy item passes.
+       Where signoff picks the group when "CLK" the ratio is 1.00, and the input pins are 1.00 to
+       1.01. Where it picks when "!CLK" (the falling edge) the ratio is 1.53 to 1.56, because its
+       figure equals our rising-edge table within 0.1 %: signoff simulates the rising edge for
+       both groups. That is open as ``plan:case:clk_fall_energy`` with a 'tool:' reason, and
+       power_prediction, whose bench has both edges, stands in: 0.71 to 1.30 % at every corner.
+       tests/test_clock_energy.py holds the CLK pin energy against C V^2 of clkb, worked out in
+       closed form, within 0.7 to 1.4.
+   * - DR-19
+     - Characterisation of one flip-flop took about 4,700 ngspice runs and 581 s on 2 cores,
+       75 % of it in setup and hold bisections, so three flip-flops would need twice the budget.
+     - serious
+     - Not built in this step. The issue that makes characterisation cheaper (guarded secant
+       searches, their own time step, a drift report) covers it.
+     - reports/ci_times.md gives the characterisation time of each run.
+   * - DR-20
+     - With keepers the weak-high bench reads the keeper's rail, not the pass device's level,
+       so an inverter whose threshold nears the degraded high passes every row.
+     - serious
+     - The degraded highs and their thresholds are measured on ebhv_detff_cfi_bare_1, drawn by
+       the flip-flop's own script with the keepers left out and signed off by
+       signoff/ebhv_bare.toml (drc, lvs, pex, lef and abutment, CI stage variants).
+       ebhvdetgen.weakhigh, the weakhigh bench of signoff/ebhv.toml, has signoff extract the
+       variant from that configuration and runs benches/detff_cfi_weakhigh.sp on it beside the
+       library cell, whose restored outputs stay on the row weak_high_restored.
+     - weak_high_margin on the extracted variant: 0.541 to 0.673 V (``signoff sim weakhigh`` at
+       74796b1). tests/test_benches.py: the copy with I3's PMOS at 1.80 um
+       (tests/cases/weakhigh) must miss it, and does (0.475 V at slow_3p00V_m40C on the
+       schematic); tests/test_weakhigh.py for the command's deck, figures and extraction.
+   * - DR-21
+     - The drift rule of DR-19 could not accept a 10 ps step, because an energy entry near zero
+       moves by several percent.
+     - moderate
+     - Not built in this step, with DR-19.
+     - None yet.
+   * - DR-22
+     - 144 held-state holds of 10 ms at a 1 us step would take 547 s of ngspice.
+     - moderate
+     - The held-state bench runs at a 100 us maximum step. A second run at 1 us agreed within
+       0.06 % on the figure at five corners and 0.24 % at slow_3p00V_m40C (worst single state
+       0.87 %), at about a fifteenth of the time. The tests and constraint-check lines of
+       reports/ci_times.md were rebalanced within the plan's 6 minutes (tests 3, constraint
+       check 2), and the variants without keepers have a sign-off stage of 2 minutes.
+     - ``signoff sim held`` took 5.1 s for six corners with 3 jobs; reports/ci_times.md.
 
 Found while building
 --------------------
@@ -432,9 +522,9 @@ not built yet, so its rule is written here and into its pending row.
        power_prediction compare the Liberty prediction with the supply power at 1 and 10 MHz, and
        the datasheet gives the energy of a clock period at 1, 10 and 100 MHz.
      - ``arcs`` energy items of ebhv_detff_cfi_1 pass at all six corners (``signoff run`` on the
-       builds of make at 0724407 and bad634a). The prediction is 6 to 19 % of the bench at 1 MHz
-       and 24 to 38 % at 10 MHz (bad634a), so the row
-       ``ebhv:spec:power_prediction`` stands pending until the keepers remove the held crowbar.
+       builds of make at 0724407 and bad634a). The prediction was 6 to 19 % of the bench at 1 MHz
+       and 24 to 38 % at 10 MHz without keepers (bad634a). With the keepers the row
+       power_prediction is met, 0.71 to 1.30 % (make at 572bcfd).
        tests/test_power.py (the prediction in closed form), tests/test_clock_energy.py.
 
 Review of the characteriser
@@ -608,9 +698,11 @@ runs are named in each row; the sizing probes were decks outside the repository.
        x-high state with a 10 ms hold cannot hold at that corner (R5-1 found the current steady
        over seconds).
      - moderate
-     - None in the measurement: Liberty keeps the held value, which signoff's DC point repeats in
-       the states it keeps. The crowbar is the study's energy per cycle.
-     - tests/test_hold_leakage.py, a listed miss (strict xfail).
+     - The keepers of DR-17 hold x at VDD, so the current after a write no longer decays. The
+       x-high state at slow_3p00V_m40C is 0.0682 pW in Liberty against 0.0685 pW after a 10 ms
+       hold (make at 572bcfd).
+     - tests/test_hold_leakage.py holds every state within 1.35 at typ_3p30V_27C and
+       typ_3p30V_125C. The earlier listed miss is gone with the crowbar.
    * - R4-9
      - signoff's energy item passed although the table's rise plus fall from CLK to Q (508 fJ at
        typ_3p30V_m40C, 20 ps, 1 fF) is 1.9 times the 268 fJ that its own run reports.
@@ -665,9 +757,9 @@ slow 27 C and the 125 C corners, push-out at other points, CLK-only energy, the 
        holds the state), as the plan asks. The standing current after a write is the crowbar of
        DR-2 and DR-8, which holds for seconds at -40 C; the level restorer of the study is the
        fix in the circuit, and row power_prediction holds the Liberty prediction against a
-       clocked bench.
-     - Rows ``plan:case:x_high_hold_leakage`` and ``ebhv:spec:power_prediction``;
-       tests/test_hold_leakage.py, a listed miss.
+       clocked bench. The keepers of DR-17 are that fix.
+     - tests/test_hold_leakage.py and row held_state_power_cfi (DR-17); row power_prediction,
+       met with the keepers.
    * - R5-2
      - The setup and hold searches pass a run when Q is within 10 % of its rail 2 ns after the
        edge, so the least passing value lies near the metastable point. At typ_3p30V_27C (rising
@@ -990,8 +1082,9 @@ keepers), and with OpenSTA, Yosys and Icarus.
      - The states with Q = 1 and D = 0 carry 1.36 uW of Liberty leakage at typ_3p30V_27C from the
        10 s hold, which the bench's states, held for 12.5 to 125 ns, never reach. Not measured.
      - minor
-     - None. The keepers of the held-level rule take the creep away.
-     - Row ``ebhv:spec:power_prediction``.
+     - The keepers of the held-level rule (DR-17) take the creep away. The worst state at
+       typ_3p30V_27C is 5.1 pW in the Liberty of make at 572bcfd.
+     - Row power_prediction, met with the keepers (0.71 to 1.30 %).
    * - R8-7
      - liberty.load drops dont_use, so a load and a write lose it unless the caller sets it.
      - minor
