@@ -24,12 +24,12 @@ def pwl_level(pairs, at):
 # LIBERTY VALUES
 
 def test_reads_both_widths_of_the_clock_pin():
-    assert pulsecheck.liberty_widths(LIBERTY) == {"high": 0.165, "low": 0.43}
+    assert pulsecheck.liberty_widths(LIBERTY) == {"high": 0.175, "low": 0.44}
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("      min_pulse_width_low : 0.43;\n", ""), "no min_pulse_width_low"),
-    (lambda text: text.replace("min_pulse_width_high : 0.165", "min_pulse_width_high : -0.165"), "not positive"),
+    (lambda text: text.replace("      min_pulse_width_low : 0.44;\n", ""), "no min_pulse_width_low"),
+    (lambda text: text.replace("min_pulse_width_high : 0.175", "min_pulse_width_high : -0.175"), "not positive"),
     (lambda text: text.replace("pin (CLK)", "pin (CK)"), "has 0 pin"),
 ])
 def test_a_missing_or_wrong_width_fails(change, message, tmp_path):
@@ -40,7 +40,7 @@ def test_a_missing_or_wrong_width_fails(change, message, tmp_path):
 
 
 def test_check_fails_on_a_liberty_without_widths_without_running_ngspice(tmp_path):
-    (tmp_path / LIBERTY.name).write_text(LIBERTY.read_text().replace("      min_pulse_width_high : 0.165;\n", ""))
+    (tmp_path / LIBERTY.name).write_text(LIBERTY.read_text().replace("      min_pulse_width_high : 0.175;\n", ""))
     netlist = ROOT / "tests" / "cases" / "characterise" / "ebhv_detff_cfi_1.spice"
     code = pulsecheck.main(["--lib-dir", str(tmp_path), "--netlist", str(netlist), "--out", str(tmp_path / "out"),
                             "--workers", "1"])
@@ -129,11 +129,11 @@ def test_ngspice_cell_stores_at_the_liberty_widths_and_loses_the_bit_30_percent_
 
 
 def test_ngspice_width_30_percent_short_in_the_liberty_fails(netlist, tmp_path):
-    (tmp_path / LIBERTY.name).write_text(LIBERTY.read_text().replace("min_pulse_width_low : 0.43",
-                                                                     "min_pulse_width_low : 0.301"))
+    (tmp_path / LIBERTY.name).write_text(LIBERTY.read_text().replace("min_pulse_width_low : 0.44",
+                                                                     "min_pulse_width_low : 0.308"))
     result = pulsecheck.check([typical()], tmp_path, netlist, tmp_path / "out", workers=4, levels=("low",))[0]
     assert not result.passed
-    assert "does not store at the Liberty value 0.301 ns" in result.problems()[0]
+    assert "does not store at the Liberty value 0.308 ns" in result.problems()[0]
 
 
 def test_ngspice_error_fails_the_case(tmp_path):
