@@ -302,7 +302,11 @@ and the item's status, and then the CLK-to-Q ratio of each corner.
 `python -m ebhvdetgen.energyratio build/signoff/ebhv/report.json --out reports/clk_energy.md` writes
 it after a whole `signoff run signoff/ebhv.toml`, on the commit that was run, because the report names
 the run by that commit (`--run` overrides it). The script runs no simulation, and it writes nothing
-when an item is missing at one of the six corners or cannot be read.
+when an item is missing at one of the six corners or cannot be read. In the run at de4d4fd the ratio
+is 1.00 to 1.01 wherever signoff picked the CLK-to-Q group when "CLK" or an input pin, and 1.53 to
+1.56 where it picked when "!CLK". Its figure for that group equals our when "CLK" table within
+0.1 %, so it simulates the rising CLK edge for both groups, and the falling-edge table is held by the
+power bench instead (pending row plan:case:clk_fall_energy).
 
 ebhvdetgen.clocktoq picks the worst clock-to-Q of each CLK edge over the corners, over Q rising and
 falling, at the middle table point, for the datasheet and the study. It then runs
