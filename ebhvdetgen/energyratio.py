@@ -1,13 +1,11 @@
 import argparse
 import json
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
-from .rules import ROOT
+from . import build, spice
 
 CELL = "ebhv_detff_cfi_1"
 CLOCK_TO_Q = "Q"
@@ -140,14 +138,8 @@ def figures(values, digits):
 
 
 def run_name():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "signoff (no git commit)"
-    return f"signoff at {commit}{' with local changes' if dirty else ''}"
+    """The commit this runs at, as ebhvdetgen.build names a make run."""
+    return build.run_name().replace("make", "signoff run", 1)
 
 
 def render(items, source, run, version=None):

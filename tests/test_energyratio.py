@@ -137,7 +137,7 @@ def test_report_names_its_source_and_run(tmp_path, capsys):
 
 
 def test_default_run_name_is_the_commit():
-    assert energyratio.run_name().startswith(("signoff at ", "signoff (no git commit)"))
+    assert energyratio.run_name().startswith(("signoff run at ", "signoff run (no git commit)"))
 
 
 # FAILURES
