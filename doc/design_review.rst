@@ -282,9 +282,11 @@ findings of that review.
      - moderate
      - The held-state bench runs at a 100 us maximum step. A second run at 1 us agreed within
        0.06 % on the figure at five corners and 0.24 % at slow_3p00V_m40C (worst single state
-       0.87 %), at about a fifteenth of the time. The tests and constraint-check lines of
-       reports/ci_times.md were rebalanced within the plan's 6 minutes (tests 3, constraint
-       check 2), and the variants without keepers have a sign-off stage of 2 minutes.
+       0.87 %), at about a fifteenth of the time. scripts/ci_times.py holds the lines of the
+       plan's budget table: installs 2 and layout 2 minutes, tests 3 and constraint check 2
+       within the plan's 6, sign-off groups drawn 5, re-simulation 15 and benches 25. The
+       stages that sign off the fallback drawings and the variants without keepers take 2
+       minutes each out of the sign-off's 30.
      - ``signoff sim held`` took 5.1 s for six corners with 3 jobs; reports/ci_times.md.
 
 Found while building

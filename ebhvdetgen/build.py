@@ -120,11 +120,16 @@ def build(out_dir=ROOT / "build", names=None, write_placement=False, table=cellt
     clash = sorted(set(cells) & set(studied))
     if clash:
         raise BuildError(f"a study variant may not share a library cell's name: {', '.join(clash)}")
+    for variant in studied.values():
+        if variant.base not in cells:
+            raise BuildError(f"{variant.name}: its base cell {variant.base!r} is not in the cell table")
+        celltable.check_variant(variant, cells[variant.base], rules)
     if names:
         unknown = [n for n in names if n not in cells and n not in studied]
         if unknown:
             raise BuildError(f"not in the cell table: {', '.join(unknown)}")
-        studied = {n: studied[n] for n in names if n in studied}
+        # A variant drawn from a named cell is drawn again with it, so that the two never part.
+        studied = {n: v for n, v in studied.items() if n in names or v.base in names}
         cells = {n: cells[n] for n in names if n in cells}
     for cell in list(cells.values()) + list(studied.values()):
         cell.subckt(rules)

@@ -29,6 +29,8 @@ class Cell:
     next_state: str = ""
     dont_use: bool = False          # dont_use : true in every Liberty file
     script: Path = None             # a drawing shared with another cell (drawn_by); else cells/CELL_layout.py
+    base: str = ""                  # a study variant: the library cell it is made from
+    without: tuple = ()             # the devices of base that the variant leaves out
 
     @property
     def pins(self):
@@ -97,9 +99,43 @@ def load(path=TABLE, cells_dir=None):
             raise CellTableError(f"{where}: drawn_by must be a path")
         if drawn_by and engine != "fallback":
             raise CellTableError(f"{where}: a cell drawn by another cell's script is pinned to the fallback")
+        base = entry.get("base", "")
+        without = entry.get("without", [])
+        if not isinstance(base, str) or (without and not base):
+            raise CellTableError(f"{where}: without needs the name of a base cell")
+        without = tuple(_strings(without, f"{where} without")) if without else ()
         cells[name] = Cell(name, kind, inputs, outputs, dict(function), engine, reason,
                            cells_dir / f"{name}.cdl", clock, next_state, dont_use,
-                           (path.parent / drawn_by).resolve() if drawn_by else None)
+                           (path.parent / drawn_by).resolve() if drawn_by else None, base, without)
     if not cells:
         raise CellTableError(f"{path}: no cells")
     return cells
+
+
+def check_variant(variant, base, rules):
+    """A study variant must be its base cell with exactly the devices of its without list left out."""
+    where = f"{variant.netlist}: {variant.name}"
+    ours, theirs = variant.subckt(rules), base.subckt(rules)
+    if ours.ports != theirs.ports:
+        raise CellTableError(f"{where}: ports {ours.ports} differ from {base.name}'s {theirs.ports}")
+    mine = {d.name: d for d in ours.devices}
+    kept = {d.name: d for d in theirs.devices}
+    absent = [name for name in variant.without if name not in kept]
+    if absent:
+        raise CellTableError(f"{where}: {base.name} has no {', '.join(absent)} to leave out")
+    still = [name for name in variant.without if name in mine]
+    if still:
+        raise CellTableError(f"{where}: still holds {', '.join(still)}, which it leaves out of {base.name}")
+    for name in variant.without:
+        del kept[name]
+    problems = [f"{name} only in {base.name}" for name in sorted(set(kept) - set(mine))]
+    problems += [f"{name} only in the variant" for name in sorted(set(mine) - set(kept))]
+    for name in sorted(set(kept) & set(mine)):
+        a, b = mine[name], kept[name]
+        fields = ("drain", "gate", "source", "bulk", "model", "width_um", "length_um")
+        differ = [field for field in fields if getattr(a, field) != getattr(b, field)]
+        if differ:
+            problems.append(f"{name} differs in {', '.join(differ)}")
+    if problems:
+        raise CellTableError(f"{where} is not {base.name} without {', '.join(variant.without)}: "
+                             + "; ".join(problems))

@@ -5,14 +5,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-# Budgets in minutes. Installs, layout and the three sign-off groups keep the lines of the plan's
-# first budget table (5, 5 and 10 each); the routed block has the 5 minutes of the present one. The
-# tests and our own constraint and clock-to-Q checks share the plan's 6 minutes. The sign-off of the
-# fallback drawings and of the variants without keepers have lines of our own, and the total of 60
-# minutes binds.
+# Budgets in minutes, the lines of the plan's budget table. The tests and our own constraint and
+# clock-to-Q checks share its 6 minutes. The sign-off of the fallback drawings and of the variants
+# without keepers are drawn checks run as stages of their own, so they take their 4 minutes from the
+# sign-off's 30. The total of 60 minutes binds.
 BUDGET_MINUTES = {
-    "install": 5,
-    "build": 5,
+    "install": 2,
+    "build": 2,
     "characterise": 15,
     "block": 5,
     "pytest": 3,
@@ -20,17 +19,17 @@ BUDGET_MINUTES = {
     "clocktoq": 1,
     "fallback": 2,
     "variants": 2,
-    "signoff": 30,
+    "signoff": 26,
 }
 TOTAL_MINUTES = 60
 
-# The three sign-off groups of the plan, 10 minutes each, by the checks of signoff's report
+# The plan's three sign-off groups, by the checks of signoff's report
 SIGNOFF_GROUPS = {
     "drawn": ("drc", "abutment", "lvs", "pex", "lef", "original", "routed"),
     "resimulation": ("logic", "liberty", "arcs"),
     "benches": ("spec", "faults"),
 }
-SIGNOFF_GROUP_MINUTES = 10
+SIGNOFF_GROUP_MINUTES = {"drawn": 5, "resimulation": 15, "benches": 25}
 
 
 class TimesError(Exception):
@@ -148,12 +147,12 @@ def read_signoff(folder):
 
 
 def signoff_table(groups, benches):
-    budget = SIGNOFF_GROUP_MINUTES * 60
     lines = ["", "Sign-off by the plan's groups (seconds of signoff's own checks, which run side by side, so "
              "the groups add up to more than the stage):", "",
              "| Group | Checks | Time (s) | Budget (s) | Within |", "|---|---|---|---|---|"]
     over = []
     for group, seconds in groups.items():
+        budget = SIGNOFF_GROUP_MINUTES[group] * 60
         within = seconds <= budget
         if not within:
             over.append(f"signoff_{group}")

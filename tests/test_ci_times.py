@@ -18,13 +18,13 @@ def write(tmp_path, stages, pending=""):
 
 
 def test_within_budget_passes(tmp_path, capsys):
-    assert ci_times.main(["x", *write(tmp_path, [("install", 300), ("build", 10)])]) == 0
-    assert "| install | 300 | 300 | yes |" in capsys.readouterr().out
+    assert ci_times.main(["x", *write(tmp_path, [("install", 120), ("build", 10)])]) == 0
+    assert "| install | 120 | 120 | yes |" in capsys.readouterr().out
 
 
 def test_one_second_over_fails_unless_listed(tmp_path):
-    assert ci_times.main(["x", *write(tmp_path, [("install", 301)])]) == 1
-    assert ci_times.main(["x", *write(tmp_path, [("install", 301)], "plan:time:install  slow mirror\n")]) == 0
+    assert ci_times.main(["x", *write(tmp_path, [("install", 121)])]) == 1
+    assert ci_times.main(["x", *write(tmp_path, [("install", 121)], "plan:time:install  slow mirror\n")]) == 0
 
 
 def test_block_one_second_over_its_five_minutes_fails(tmp_path):
@@ -33,11 +33,14 @@ def test_block_one_second_over_its_five_minutes_fails(tmp_path):
 
 
 def test_total_one_second_over_budget_fails(tmp_path):
-    stages = [("signoff", 1800), ("install", 300), ("build", 300), ("fallback", 120), ("pytest", 180),
-              ("constcheck", 120), ("clocktoq", 60)] + [("fallback", 120)] * 6
+    # the characterisation's 15 minutes as three more block stages, which need no corner table
+    stages = [(name, minutes * 60) for name, minutes in ci_times.BUDGET_MINUTES.items() if name != "characterise"]
+    stages += [("block", 300)] * 3
+    assert sum(seconds for _, seconds in stages) == ci_times.TOTAL_MINUTES * 60
     folder = signoff_folder(tmp_path)
     assert ci_times.main(["x", *write(tmp_path, stages), "--signoff", folder]) == 0
-    assert ci_times.main(["x", *write(tmp_path, stages + [("install", 1)]), "--signoff", folder]) == 1
+    stages[0] = (stages[0][0], stages[0][1] - 1)
+    assert ci_times.main(["x", *write(tmp_path, stages + [("block", 2)]), "--signoff", folder]) == 1
 
 
 # SIGN-OFF GROUPS AND BENCH RUNS
@@ -70,19 +73,19 @@ def test_signoff_groups_and_bench_runs_are_printed(tmp_path, capsys):
     times, rows = write(tmp_path, [("signoff", 200)])
     assert ci_times.main(["x", times, rows, "--signoff", signoff_folder(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "| drawn | drc, abutment, lvs, pex, lef, original, routed | 12.9 | 600 | yes |" in out
-    assert "| resimulation | logic, liberty, arcs | 68.4 | 600 | yes |" in out
-    assert "| benches | spec, faults | 50.2 | 600 | yes |" in out
+    assert "| drawn | drc, abutment, lvs, pex, lef, original, routed | 12.9 | 300 | yes |" in out
+    assert "| resimulation | logic, liberty, arcs | 68.4 | 900 | yes |" in out
+    assert "| benches | spec, faults | 50.2 | 1500 | yes |" in out
     assert "| retention | 2 | 20.0 |" in out and "| weakhigh | 1 | 2.0 |" in out
 
 
 def test_signoff_group_one_second_over_fails_unless_listed(tmp_path):
-    seconds = dict(CHECK_SECONDS, spec=600.0 - 2.9 + 1.0)
+    seconds = dict(CHECK_SECONDS, spec=1500.0 - 2.9 + 1.0)
     times, rows = write(tmp_path, [("signoff", 700)])
     assert ci_times.main(["x", times, rows, "--signoff", signoff_folder(tmp_path, seconds)]) == 1
     times, rows = write(tmp_path, [("signoff", 700)], "plan:time:signoff_benches  long benches\n")
     assert ci_times.main(["x", times, rows, "--signoff", signoff_folder(tmp_path, seconds)]) == 0
-    seconds = dict(CHECK_SECONDS, spec=600.0 - 2.9)
+    seconds = dict(CHECK_SECONDS, spec=1500.0 - 2.9)
     times, rows = write(tmp_path, [("signoff", 700)])
     assert ci_times.main(["x", times, rows, "--signoff", signoff_folder(tmp_path, seconds)]) == 0
 

@@ -115,6 +115,24 @@ def test_liberty_leakage_of_every_state_matches_the_held_bench(held, name):
     assert not misses, misses
 
 
+# In the state CLK = 1, D = 1, Q = 0 at 125 C the D driver supplies about 13 % of the power, and Liberty sums
+# every source, so a bench that left the input drivers out would miss it by more than this.
+SOURCES_FACTOR = 1.05
+
+
+def test_the_bench_sums_the_input_drivers_as_liberty_does(held):
+    library = liberty.read(ROOT / "lib" / f"ebhv_{CLOSED_FORM_CORNER}.lib")
+    table_pw = leakage_pw(library, CELL, CLOSED_FORM_STATE)
+    bench_pw = held[CLOSED_FORM_CORNER][STATES.index(CLOSED_FORM_STATE)] * 1e3
+    assert within(table_pw, bench_pw, SOURCES_FACTOR), (table_pw, bench_pw)
+
+
+def test_sources_comparison_refuses_the_driver_share():
+    assert within(1.049, 1, SOURCES_FACTOR) and within(1, 1.049, SOURCES_FACTOR)
+    assert not within(1.051, 1, SOURCES_FACTOR) and not within(1, 1.051, SOURCES_FACTOR)
+    assert not within(1.860, 1.608, SOURCES_FACTOR)
+
+
 def test_a_bit_not_written_or_not_held_voids_the_run(netlist, tmp_path):
     text = BENCH.read_text()
     source = "Vd_c1d1q1 d_c1d1q1 0 pwl(0 0 {data1} 0 {data1 + ramp} {vdd})"
