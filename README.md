@@ -80,7 +80,9 @@ the Metal2 through a via in the empty gate column 12.
 
 The paper's topology without keepers is kept as a study variant, ebhv_detff_cfi_bare_1 in variants/.
 The flip-flop's own layout script draws it with the keepers left out, into build/variants/, and it never
-enters lib/, lef/ or the block. signoff/ebhv_bare.toml signs it off for drc, lvs, pex, lef and abutment
+enters lib/, lef/ or the block. The build stops unless its CDL is the library cell's with exactly
+MKA1, MKA2 and MKX left out (`base` and `without` in variants/variants.toml), and building the
+library cell alone draws the variant again too. signoff/ebhv_bare.toml signs it off for drc, lvs, pex, lef and abutment
 in the CI stage variants. The keepers pull their nodes to the rail within a few ns, so the weak-high
 bench measures the degraded highs and the thresholds they face on this variant: ebhvdetgen.weakhigh
 has signoff extract it from its own configuration and runs the bench on that netlist beside the
@@ -358,11 +360,12 @@ it. ThickGateOx, NWell and pSD reach past the cell box, so every gap in a row mu
 | reports/block_shiftreg16.md | area, wire length and worst slacks of the routed block | ebhvdetgen.blockreport in `make block`, copied by `make views` |
 | doc/design_review.rst | every failing case of the design reviews, its fix and its test | the project |
 
-The budgets of scripts/ci_times.py keep the lines of the plan's first budget table (installs 5
-minutes, layout 5, characterisation 15, sign-off 30 in three groups of 10), with the 5 minutes of
-the present table for the routed block, 2 minutes each for the tests and the sign-off of the
-fallback drawings, 3 for the constraint check and 1 for the clock-to-Q check, and 60 minutes for the
-whole run. A CI stage or sign-off group over its budget fails `.ci/run` unless signoff/pending has a
+The budgets of scripts/ci_times.py are the lines of the plan's budget table: installs 2 minutes,
+layout 2, characterisation 15, routed block 5, and 6 for the tests (3), the constraint check (2)
+and the clock-to-Q check (1). The sign-off has 30 minutes, of which the stages that sign off the
+fallback drawings and the variants without keepers take 2 each, and its groups have 5 (drawn
+checks), 15 (re-simulation) and 25 (benches and faults) of signoff's own check time. The whole run
+has 60 minutes. A CI stage or sign-off group over its budget fails `.ci/run` unless signoff/pending has a
 `plan:time:STAGE` row for it (`plan:time:signoff_GROUP` for a group).
 
 ## Packages
