@@ -1105,3 +1105,88 @@ the runt pulse that stores at every width needs no Liberty or model change; stor
 in width in every case on a 20 ps grid. Not checked by the review: ``signoff run``, the pulse
 widths at the other four corners at interior slews, the full characterisation and the effect of Q
 load on the pulse width.
+
+Review of the keeper step
+-------------------------
+
+After the keepers, the variant without them, the held-state bench and the energy report were built,
+one fresh reviewer read the plan, its reviews and the change at c9f06f6, reran the benches on the
+extracted netlists, edited copies of the netlists on the schematic, and ran a deck of its own for
+the CLK-to-Q energies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R9-1
+     - The variant's CDL was a separate copy. With MI1N and MI2N narrowed to 0.40 um in the
+       library cell only, write_cfi_margin still passed (0.526 V) and weak_high_margin read the
+       unchanged variant (0.692 V), although the same edit in the variant misses it at five
+       corners (0.437 V at slow_3p00V_125C). I1 and I2 gate KA1 and KA2.
+     - serious
+     - variants/variants.toml names the variant's ``base`` and the devices it leaves out
+       (``without``), and the build stops unless the variant's CDL is the base cell's with
+       exactly those devices left out (ebhvdetgen.celltable.check_variant).
+     - tests/test_variants.py: MI1N resized on either side, a rewired device, a keeper left in
+       the variant, a keeper missing from the library cell and a device only in the variant all
+       fail, and the build stops before any view. The weak-high case is tied to the variant
+       there too (only MI3P's width differs).
+   * - R9-2
+     - The datasheet still called power_prediction open after its row had left signoff/pending,
+       so tests/test_views.py failed at c9f06f6.
+     - moderate
+     - The page was written again by ebhvdetgen.datasheet from the same Liberty (2c832a4).
+     - tests/test_views.py.
+   * - R9-3
+     - The pulse-check case still held the widths of the cell without keepers (0.165 and
+       0.43 ns), where the keeper cell needs 0.175 and 0.44 ns, so tests/test_pulsecheck.py
+       failed at c9f06f6.
+     - moderate
+     - The case carries the widths of make at 572bcfd (2c832a4).
+     - tests/test_pulsecheck.py; .ci/run on a clean clone of 2c832a4 passed.
+   * - R9-4
+     - signoff simulates the rising CLK edge for both CLK-to-Q energy groups, and the power bench
+       has Q rising only at rising edges and Q falling only at falling ones, so the falling
+       edge's Q-rise table was compared by nothing.
+     - moderate
+     - A second simulation of all four entries at one point. The reviewer's own deck gave 109.1,
+       284.2, 230.1 and 378.9 fJ against 109.3, 284.5, 229.9 and 378.3 fJ in Liberty.
+     - tests/test_clock_to_q_energy.py; row ``plan:case:clk_fall_energy`` keeps signoff's part
+       open with a 'tool:' reason.
+   * - R9-5
+     - With the CLK and D terms dropped from the held bench's sum, the state CLK = 1, D = 1,
+       Q = 0 fell from 1.860 to 1.608 nW at typ_3p30V_125C, and both the 1.35 test and the closed
+       form still passed.
+     - minor
+     - Liberty sums every source, and bench and Liberty agree within 0.995 to 1.005, so that
+       state is held to Liberty within 1.05.
+     - tests/test_hold_leakage.py, with the factor's limits both ways and the dropped-driver
+       figures.
+   * - R9-6
+     - Building ebhv_detff_cfi_1 alone left the variant's drawing stale, and the weak-high bench
+       would extract it.
+     - minor
+     - A variant whose base is named is drawn again with it.
+     - ebhvdetgen.build; CI always builds every cell.
+   * - R9-7
+     - scripts/ci_times.py kept the first budget table (installs and layout 5 minutes each,
+       sign-off groups 10 each) against the plan's 2, 2 and 5, 15 and 25.
+     - minor
+     - The lines are the plan's now (DR-22).
+     - tests/test_ci_times.py; reports/ci_times.md.
+
+Checked and found sound by the same review: every figure of doc/sizing.md, this file and
+signoff/pending that it reran on the extracted netlists (weak_high_margin 0.541 to 0.673 V,
+write_cfi_margin 0.583 V, write_cfi_margin_fb 0.414 V, held_state_power_cfi 1.86 nW, retention_cfi
+0.014 to 0.022 V, power_prediction 0.71 to 1.30 %, the wide-I3 case 0.475 V, the keeper widths of
+1.20 and 1.80 um, the closed form 1.916 nW); the held bench checks Q before and after and voids a
+run that lost it; Liberty leakage within 0.5 % of the bench at all six corners; ``signoff extract``
+refuses a variant whose CDL differs from its drawing; the variant's sign-off; the cut-feedback fault
+(3.07 and 3.39 V at the 125 C corners); the weak-high bench measures the inverters that gate the
+keepers. Not checked by the review: a whole ``signoff run``, the routed block, the DRC margins of the
+keeper drawing beyond a clean run, and a library-only defect carried through the layout.
