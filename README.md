@@ -305,8 +305,26 @@ the run by that commit (`--run` overrides it). The script runs no simulation, an
 when an item is missing at one of the six corners or cannot be read. In the run at de4d4fd the ratio
 is 1.00 to 1.01 wherever signoff picked the CLK-to-Q group when "CLK" or an input pin, and 1.53 to
 1.56 where it picked when "!CLK". Its figure for that group equals our when "CLK" table within
-0.1 %, so it simulates the rising CLK edge for both groups, and the falling-edge table is held by the
-power bench instead (pending row plan:case:clk_fall_energy).
+0.1 %, so it simulates the rising CLK edge for both groups, and the row plan:case:clk_fall_energy
+stays in signoff/pending. The power bench, which has both edges, holds the falling-edge tables at
+every corner. tests/test_clock_to_q_energy.py also simulates all four CLK-to-Q energies a second
+time with a deck of its own on the extracted netlist, at typ_3p30V_27C, 20 ps CLK slew and 1 fF,
+and requires each within 5 % of its table. That is tight enough to catch a factor of 2 or the two
+CLK edges swapped.
+
+| CLK edge | Q edge | Second simulation (fJ) | Liberty (fJ) |
+|---|---|---|---|
+| rise | rise | 109.3 | 109.3 |
+| rise | fall | 284.0 | 284.5 |
+| fall | rise | 229.8 | 229.9 |
+| fall | fall | 378.2 | 378.3 |
+
+The deck writes the old value with one CLK edge, moves D, and measures the next edge with a straight
+ramp of slew / 0.6 (the Liberty's 20 to 80 % thresholds, slew_derate 1). It integrates the VDD
+charge from the edge to 2.5 ns after the ramp, takes off the held current read before the edge and
+at the window's end, and for a rising Q the load's C V^2, as the characteriser does. A run in which
+Q does not flip, the CLK slew is off by more than 1 %, or the supply current still moves by more
+than 1 % of its peak over 0.2 ns at either end of the window fails. The test takes about 5 s.
 
 ebhvdetgen.clocktoq picks the worst clock-to-Q of each CLK edge over the corners, over Q rising and
 falling, at the middle table point, for the datasheet and the study. It then runs
