@@ -246,8 +246,10 @@ findings of that review.
        Where signoff picks the group when "CLK" the ratio is 1.00, and the input pins are 1.00 to
        1.01. Where it picks when "!CLK" (the falling edge) the ratio is 1.53 to 1.56, because its
        figure equals our rising-edge table within 0.1 %: signoff simulates the rising edge for
-       both groups. That is open as ``plan:case:clk_fall_energy`` with a 'tool:' reason, and
-       power_prediction, whose bench has both edges, stands in: 0.71 to 1.30 % at every corner.
+       both groups. That is open as ``plan:case:clk_fall_energy`` with a 'tool:' reason. Our own
+       checks stand in: power_prediction, whose bench has both edges, 0.71 to 1.30 % at every
+       corner, and a second simulation of all four CLK-to-Q entries at typ_3p30V_27C within
+       0.2 % (tests/test_clock_to_q_energy.py, R9-4).
        tests/test_clock_energy.py holds the CLK pin energy against C V^2 of clkb, worked out in
        closed form, within 0.7 to 1.4.
    * - DR-19
@@ -1154,8 +1156,11 @@ the CLK-to-Q energies.
        has Q rising only at rising edges and Q falling only at falling ones, so the falling
        edge's Q-rise table was compared by nothing.
      - moderate
-     - A second simulation of all four entries at one point. The reviewer's own deck gave 109.1,
-       284.2, 230.1 and 378.9 fJ against 109.3, 284.5, 229.9 and 378.3 fJ in Liberty.
+     - A second simulation of all four entries at one point (typ_3p30V_27C, 20 ps, 1 fF), in a
+       deck of its own: 109.33, 284.02, 229.84 and 378.15 fJ against 109.28, 284.51, 229.94 and
+       378.31 fJ in Liberty, within 0.2 % (the reviewer's deck gave 109.1, 284.2, 230.1 and
+       378.9 fJ). Each must lie within 5 %, and a Liberty with the two edge groups exchanged
+       misses all four.
      - tests/test_clock_to_q_energy.py; row ``plan:case:clk_fall_energy`` keeps signoff's part
        open with a 'tool:' reason.
    * - R9-5
