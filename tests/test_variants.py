@@ -38,42 +38,26 @@ def test_the_variant_is_the_library_cell_without_its_keepers():
     assert variant.script == (ROOT / "cells" / f"{BASE}_layout.py").resolve()
 
 
-@pytest.mark.parametrize("side", ["cells", "variants"])
-def test_a_data_inverter_resized_on_one_side_only_fails(tmp_path, side):
+I4P = "MI4P Q x VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1\n"
+BROKEN = {
+    "I1 resized in the library cell": ("cells", "MI1N b1 a1 VSS VSS sg13_hv_nmos w=0.80u",
+                                       "MI1N b1 a1 VSS VSS sg13_hv_nmos w=0.40u", "MI1N differs in width_um"),
+    "I1 resized in the variant": ("variants", "MI1N b1 a1 VSS VSS sg13_hv_nmos w=0.80u",
+                                  "MI1N b1 a1 VSS VSS sg13_hv_nmos w=0.40u", "MI1N differs in width_um"),
+    "P4 rewired": ("variants", "MP4 a2 clkb fb VSS", "MP4 a2 CLK fb VSS", "MP4 differs in gate"),
+    "keeper left in the variant": ("variants", I4P, I4P + "MKX x fb VDD VDD sg13_hv_pmos w=0.30u l=0.45u ng=1\n",
+                                   "still holds MKX"),
+    "keeper missing from the library cell": ("cells", "MKA2 a2 b2 VDD VDD sg13_hv_pmos w=0.30u l=0.45u ng=1\n", "",
+                                             "has no MKA2 to leave out"),
+    "device only in the variant": ("variants", I4P, I4P + I4P.replace("MI4P", "MI4Q"), "MI4Q only in the variant"),
+}
+
+
+@pytest.mark.parametrize("side, old, new, message", BROKEN.values(), ids=BROKEN.keys())
+def test_a_variant_that_parted_from_its_base_fails(tmp_path, side, old, new, message):
     cells, variants = tables(tmp_path)
-    netlist = cells / f"{BASE}.cdl" if side == "cells" else variants / f"{VARIANT}.cdl"
-    edit(netlist, "MI1N b1 a1 VSS VSS sg13_hv_nmos w=0.80u", "MI1N b1 a1 VSS VSS sg13_hv_nmos w=0.40u")
-    with pytest.raises(celltable.CellTableError, match="MI1N differs in width_um"):
-        check(cells, variants)
-
-
-def test_a_rewired_device_fails(tmp_path):
-    cells, variants = tables(tmp_path)
-    edit(variants / f"{VARIANT}.cdl", "MP4 a2 clkb fb VSS", "MP4 a2 CLK fb VSS")
-    with pytest.raises(celltable.CellTableError, match="MP4 differs in gate"):
-        check(cells, variants)
-
-
-def test_a_keeper_left_in_the_variant_fails(tmp_path):
-    cells, variants = tables(tmp_path)
-    edit(variants / f"{VARIANT}.cdl", "MI4P Q x VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1\n",
-         "MI4P Q x VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1\nMKX x fb VDD VDD sg13_hv_pmos w=0.30u l=0.45u ng=1\n")
-    with pytest.raises(celltable.CellTableError, match="still holds MKX"):
-        check(cells, variants)
-
-
-def test_a_keeper_missing_from_the_library_cell_fails(tmp_path):
-    cells, variants = tables(tmp_path)
-    edit(cells / f"{BASE}.cdl", "MKA2 a2 b2 VDD VDD sg13_hv_pmos w=0.30u l=0.45u ng=1\n", "")
-    with pytest.raises(celltable.CellTableError, match="has no MKA2 to leave out"):
-        check(cells, variants)
-
-
-def test_a_device_only_in_the_variant_fails(tmp_path):
-    cells, variants = tables(tmp_path)
-    edit(variants / f"{VARIANT}.cdl", "MI4P Q x VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1\n",
-         "MI4P Q x VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1\nMI4Q Q x VDD VDD sg13_hv_pmos w=1.80u l=0.45u ng=1\n")
-    with pytest.raises(celltable.CellTableError, match="MI4Q only in the variant"):
+    edit(cells / f"{BASE}.cdl" if side == "cells" else variants / f"{VARIANT}.cdl", old, new)
+    with pytest.raises(celltable.CellTableError, match=message):
         check(cells, variants)
 
 
