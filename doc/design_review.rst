@@ -1137,7 +1137,10 @@ the CLK-to-Q energies.
      - tests/test_variants.py: MI1N resized on either side, a rewired device, a keeper left in
        the variant, a keeper missing from the library cell and a device only in the variant all
        fail, and the build stops before any view. The weak-high case is tied to the variant
-       there too (only MI3P's width differs).
+       there too (only MI3P's width differs). The first clean-clone CI run after this fix
+       (a96f4bd) failed ``faults``: the cut-feedback patch changed the library cell only, so its
+       build stopped at the tie. The patch now cuts I3 from fb in the variant's CDL as well, and
+       ``signoff run --only faults`` on that run's build passed 4 of 4.
    * - R9-2
      - The datasheet still called power_prediction open after its row had left signoff/pending,
        so tests/test_views.py failed at c9f06f6.
