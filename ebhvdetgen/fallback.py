@@ -240,7 +240,7 @@ def script_path(cell_name, cells_dir=None):
 
 def draw(cell, rules, out_gds, cells_dir=None):
     """Run cells/CELL_layout.py, whose draw(rules, cell, Drawer) returns a Drawer."""
-    script = getattr(cell, "script", None) or script_path(cell.name, cells_dir)
+    script = cell.script or script_path(cell.name, cells_dir)
     if not script.is_file():
         raise DrawError(f"{script}: fallback script not found for {cell.name}")
     spec = importlib.util.spec_from_file_location(f"ebhv_layout_{cell.name}", script)
