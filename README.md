@@ -386,7 +386,7 @@ checks), 15 (re-simulation) and 25 (benches and faults) of signoff's own check t
 has 60 minutes. A CI stage or sign-off group over its budget fails `.ci/run` unless signoff/pending has a
 `plan:time:STAGE` row for it (`plan:time:signoff_GROUP` for a group). The plan's line of one
 flip-flop under 250 s of characterisation is not met yet: ebhv_detff_cfi_1 takes nearly all of the
-stage's 796 s in the two-core CI run of 2282dc5, and signoff/pending holds it as
+stage's 791 s in the two-core CI run of 7efc816, and signoff/pending holds it as
 `plan:case:characterisation_cost`.
 
 ## Packages
