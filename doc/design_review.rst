@@ -335,6 +335,12 @@ Found while building
      - serious
      - lclayout runs with PYTHONHASHSEED=0, and without address randomisation (see L-1).
      - tests/test_build.py, test_lclayout_gives_the_same_layout_every_run.
+   * - B-8
+     - write_cfi_margin falls under 0.5 V at slow_3p00V_m40C with an allowed 1 ns CLK
+       transition; the write bench's edges are 0.3 ns. Every edge still stores the right bit.
+     - minor
+     - doc/sizing.md and the README name the bench's edges.
+     - None.
 
 Review of the changes
 ---------------------

@@ -64,7 +64,7 @@ corner on the extracted netlist:
 
 | Bench | Rows |
 |---|---|
-| benches/detff_cfi_write.sp | write_cfi_margin, write_cfi_q, and the stretch row write_cfi_margin_fb |
+| benches/detff_cfi_write.sp (CLK and D ramps of 0.3 ns from 20 to 80 %, D from an ideal source) | write_cfi_margin, write_cfi_q, and the stretch row write_cfi_margin_fb |
 | benches/detff_cfi_weakhigh.sp, run by ebhvdetgen.weakhigh | weak_high_margin on ebhv_detff_cfi_bare_1, weak_high_restored on ebhv_detff_cfi_1 |
 | benches/retention.sp | retention_cfi |
 | benches/detff_held.sp | held_state_power_cfi |

@@ -10,7 +10,7 @@ All three flip-flops of the family are sized by one rule, so that the study comp
 - Degraded levels. An inverter whose input is reached through a single pass device keeps its threshold at least 0.5 V from the degraded level, measured 20 ns after the write on the variant without keepers, and its output within 0.15 V of the rail on the library cell.
 - Held levels. No inverter may rest with both of its devices on while a value is held. A node that holds a value through a single NMOS or PMOS gets a weak half-keeper to the rail that its degraded level falls short of, gated by the output of the inverter that the node drives. A keeper is 0.30 um wide and one gate long unless the write ratio asks for a stack.
 
-The write and weak-high figures come from our own benches, which `signoff run` runs at every corner on the extracted netlist:
+The write and weak-high figures come from our own benches, which `signoff run` runs at every corner on the extracted netlist. The write bench drives CLK and D with ramps of 0.3 ns from 20 to 80 %, and D comes from an ideal source:
 
 | Bench | Figure | Limit | Row |
 |---|---|---|---|
@@ -74,6 +74,8 @@ Extracted layout with keepers (`signoff sim signoff/ebhv.toml write` and `weakhi
 | write_cfi_margin_fb | 0.414 V | slow_3p00V_m40C | 0.414 to 0.569 V, under 0.5 V at three corners |
 | weak_high_margin (variant) | 0.541 V | slow_3p00V_125C | 0.541 to 0.673 V |
 | weak_high_restored | 0.5 uV | typ_3p30V_125C | under 1 uV at every corner |
+
+The write margin shrinks as the CLK edge slows: with a 1 ns CLK transition, write_cfi_margin fails its 0.5 V at slow_3p00V_m40C, although every edge still stores the right value (the write deck with its ramps lengthened, run outside the repository).
 
 Extracted variant without keepers, in the write bench (the same deck as the run above, with the library cell's netlist replaced by the `signoff extract` netlist of ebhv_detff_cfi_bare_1, run outside the repository):
 
